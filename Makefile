@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile : netlists, tests, benches and sign-off for TRESQ
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIG  ?= signoff/tresq.toml
+BENCH   ?= ringdown
+CORNER  ?= tt
+NETDIR  := build/netlist
+LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: netlist rtl build test sim signoff ci clean
+
+# ---- netlists from xschem -------------------------------------------------
+netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
+
+$(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(NETDIR) $(HOME)/.xschem
+	$(XSCHEM) -o $(NETDIR) -N $*.spice $<
+	@test -s $@
+
+# ---- sequencer for d_cosim ----------------------------------------------------
+rtl: build/rtl/seq.vvp
+
+build/rtl/seq.vvp: rtl/seq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+build: netlist rtl
+
+# ---- Python tests ----------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+# ---- one bench at one corner -----------------------------------------------
+sim: build
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ---- whole sign-off ----------------------------------------------------------
+signoff: build
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+# ---- the test command of CI --------------------------------------------------
+ci: build
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
+	@echo "==== signoff/pending: figures and parts not met yet ===="
+	@cat signoff/pending
+
+clean:
+	rm -rf build

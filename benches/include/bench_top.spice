@@ -1,0 +1,33 @@
+* ---------------------------------------------------------------------------
+* bench_top.spice : sequencer in d_cosim and the next-stage load
+* ---------------------------------------------------------------------------
+
+* ---- test sequencer: RTL under Icarus, outputs through kit buffers -------------
+* The input bridge keeps a 1 ns delay because 0.3 ns let one p1 edge reach the
+* RTL twice after a rejected time step.
+.subckt sequencer vdd vss p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring
+Ain  [p1 rst_n test sel] [d_p1 d_rst_n d_test d_sel] seq_in
+Aseq [d_p1 d_rst_n d_test d_sel] [d_in_en d_inject d_rst_int d_bus_en d_bus_sel d_ring] seq_rtl
+Aout [d_in_en d_inject d_rst_int d_bus_en d_bus_sel d_ring]
++    [b_in_en b_inject b_rst_int b_bus_en b_bus_sel b_ring] seq_out
+Xb0 b_in_en   vss vss vdd vdd in_en   sky130_fd_sc_hd__buf_2
+Xb1 b_inject  vss vss vdd vdd inject  sky130_fd_sc_hd__buf_2
+Xb2 b_rst_int vss vss vdd vdd rst_int sky130_fd_sc_hd__buf_2
+Xb3 b_bus_en  vss vss vdd vdd bus_en  sky130_fd_sc_hd__buf_2
+Xb4 b_bus_sel vss vss vdd vdd bus_sel sky130_fd_sc_hd__buf_2
+Xb5 b_ring    vss vss vdd vdd ring    sky130_fd_sc_hd__buf_2
+.model seq_in  adc_bridge in_low=0.7 in_high=1.0 rise_delay=1n fall_delay=1n
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
+.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
+.ends
+
+* ---- next stage: another section's input branch on vout ---------------------
+* Its summing node and vcmi come from a stiff bench level, because the next
+* section's amplifier is not part of this bench.
+.subckt next_stage vdd vss vout vcm clk
+Vnext  next_src 0 0.93
+Rnext  next_src vcmi 50
+Rsum   next_src s2 50
+Xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
+Xcj  vout vcm vcmi s2 vdd vss p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
+.ends

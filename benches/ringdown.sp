@@ -1,0 +1,51 @@
+TRESQ step ring-down of the whole filter
+* ---------------------------------------------------------------------------
+* ringdown.sp : step ring-down of the whole TRESQ filter
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/tresq.spice
+.include $ROOT/benches/include/bench_top.spice
+
+.param code=16 select=1 test_at=300n
+
+* ---- supplies and references ------------------------------------------------
+Vdd     vdd     0       {vdd}
+Vcm     vcm_src 0       0.45
+Rcm     vcm_src vcm     50
+Ibias   vdd     ibias   10u
+Ribias  vdd     ibias   1meg
+
+* ---- clock and pins -----------------------------------------------------------
+Vclk    clk_src 0       pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk    clk_src clk     50
+Vrstn   rst_n   0       pwl(0 0 20n 0 21n {vdd})
+Vtest   test    0       pwl(0 0 {test_at} 0 {test_at+1n} {vdd})
+Vsel    sel     0       {select*vdd}
+Vt0     trim0   0       {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1     trim1   0       {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2     trim2   0       {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3     trim3   0       {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4     trim4   0       {vdd*floor(code/16)}
+Rin     vcm_src vin     500
+
+* ---- filter, sequencer and loads ------------------------------------------------
+Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin vout tbus
++    in_en inject rst_int bus_en bus_sel ring p1 tresq
+Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
+Xload vdd 0 vout vcm clk next_stage
+Ctbus   tbus    0       10p
+
+.control
+save v(tbus) v(xdut.v1) v(xdut.v2) v(inject) v(ring) i(vdd)
+tran 0.2n 22u
+meas tran t_inject_rise when v(inject)=0.9 rise=1
+meas tran t_inject_fall when v(inject)=0.9 fall=1
+let inject_ns = (t_inject_fall - t_inject_rise)*1e9
+meas tran idd_avg avg i(vdd) from=t_inject_fall to=22u
+let idd_ma = -idd_avg*1000
+echo "inject_ns = $&inject_ns"
+echo "idd_ma = $&idd_ma"
+echo "t_inject_fall = $&t_inject_fall"
+linearize v(tbus) v(xdut.v1) v(xdut.v2)
+wrdata ringdown.txt v(tbus) v(xdut.v1) v(xdut.v2)
+.endc
+.end
