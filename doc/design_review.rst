@@ -1,0 +1,100 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : findings against the TRESQ plan and their cover
+.. ---------------------------------------------------------------------------
+
+======================
+TRESQ plan review
+======================
+
+1. Findings
+===========
+
+The plan was read against the requirements by reviewers who had no part in it. Each finding below was
+worked through a concrete case before it was accepted. The table gives the failing case, its severity,
+the fix taken (or the reason for none) and the test or run that covers it. Where the cover is a bench
+that does not yet meet its limit, the row in signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The capacitor values of the requirements are the published Q = 16, +10 dB set, so they give
+       Q 16.0 and +10 dB instead of Q 5 and 0 dB.
+     - blocks every filter row
+     - The rows rule. The set is derived again for 500 kHz, Q 5 and 0 dB (CA, CB, CD kept), then CB and
+       CD are prewarped and CE corrected on the project's own integrator equations.
+     - tests/test_synthesis.py (published prewarp and the Q = 5 set)
+   * - R2
+     - At ss_cold the two switch thresholds add to about 2.0 V, so a transmission gate between 0.6 and
+       1.2 V stays off.
+     - blocks every row at ss_cold
+     - No transmission gate in that band. Nodes at or below 0.55 V use NMOS switches (sw), nodes at the
+       amplifier input level use bootstrapped NMOS switches (swb).
+     - sw_ron bench at every corner (doc/switches.md)
+   * - R3
+     - With one common level no amplifier biases at ss_cold.
+     - blocks every row at ss_cold
+     - Two levels: vcm (0.45 V) for every signal plate, vcmi (about 0.93 V) for amplifier inputs, made
+       by a replica in levels. Integrating and holding capacitors keep their own DC levels.
+     - amp_dc at every corner, doc/headroom.md
+   * - R4
+     - A diode load returned to a plain follower carries the output signal current through the
+       follower's 250 to 670 ohm and moves the stage gain.
+     - blocks amp_gain
+     - The output stage's return is a regulated node below 45 ohm up to 10 MHz, inside each amplifier.
+     - amp_dc
+   * - R5
+     - A differential pair with diode loads and a single-ended take-off gives gm1 / (2 gm_L1).
+     - blocks amp_gain
+     - The factor of 2 is counted in the stage gains.
+     - amp_dc
+   * - R6
+     - CE connected in both phases kicks V1 while the Nagaraj amplifier holds on a small capacitor, and
+       resampling the holding capacitor would remove the damping.
+     - blocks fp, Q and gain
+     - CE and every trim unit connect between V2 and the Nagaraj summing node in phase 2 only and float
+       in phase 1. An unused trim unit is held at its references.
+     - ringdown, and the charge model of tresq/biquad.py
+   * - R7
+     - Phase margin was budgeted at one feedback factor and load, but the worst case is the highest
+       feedback factor with the largest real load.
+     - blocks amp_pm
+     - The feedback factor and load of each amplifier in each phase are tabulated from the integrator
+       netlists, and amp_loop breaks the loop in each phase with its real switches and capacitors.
+     - amp_loop at every corner
+   * - R8
+     - A GBW of 40 MHz at typical leaves 5.3 time constants at ss_hot with high capacitance.
+     - costs fp margin
+     - GBW of 40 MHz or more at ss_hot with the real loads.
+     - ringdown at ss_hot
+   * - R9
+     - An NMOS bus follower on the V2 level is in triode at ss_cold, and a level-dependent gain biases
+       the fitted Q.
+     - blocks fp and Q readings at ss_cold
+     - The selected output is AC-coupled into an NMOS follower whose gate is held at vdd until the
+       ring starts, with its body on its source.
+     - ringdown (bus tracking check)
+   * - R10
+     - A sequencer on the clock edge moved its outputs while phase 2 was still high, so part of the
+       inject packet landed a cycle early.
+     - costs Q and gain accuracy
+     - The sequencer runs on p1, so its outputs move after p2d has fallen. The fit starts one cycle
+       after inject.
+     - ringdown (inject width check)
+   * - R11
+     - The ring-down-length runs of CI exceed the 30-minute aim at the plan's CPU figures.
+     - costs CI time
+     - CPU per run is measured and tabulated in the README. The trim bench confirms with one ring-down
+       at the chosen code.
+     - CI time table in the README
+   * - R12
+     - Budget slips (ring amplitude, CJ rounding, unit size, trim units).
+     - cosmetic
+     - Corrected in the unit table.
+     - tests/test_synthesis.py

@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# gen_ki_core.py : types the Ki integrator core schematic
+# ---------------------------------------------------------------------------
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
+from xsch import Schematic, symbol_pins  # noqa: E402
+from tresq.synthesis import design, unit_counts  # noqa: E402
+from gen_arrays import BOTTOM_LOAD as BOTTOM_PLATE_FF, WIRE_LOAD as WIRE_FF  # noqa: E402
+
+PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "p1r", "p1rb", "p2r", "p2rb", "rst", "rstb"]
+AMP_OWN = {"inp", "inn", "out", "vdd", "vss"}
+
+
+def array(sheet, name, units, top, bottom, x0, y0, columns=40):
+    for unit in range(units):
+        sheet.cap(f"C{name}{unit + 1}", x0 + 40 * (unit % columns), y0 + 90 * (unit // columns),
+                  top, bottom, note=f"{name}, {units} units" if unit == 0 else None)
+    rows = (units + columns - 1) // columns
+    return y0 + 90 * rows + 120
+
+
+def parasitic(sheet, name, net, farads, x, y):
+    sheet.instance("capa.sym", name, x, y, {"p": net, "m": "vss"}, f"value={farads:.4g}",
+                   note=f"estimated plate and wire load on {net}")
+
+
+def main(path):
+    units = unit_counts(design()[1])
+    amp_bias = [pin for pin in symbol_pins("amp.sym") if pin not in AMP_OWN]
+
+    sheet = Schematic("ki_core.sch : Ki integrator with its amplifier, switches and CB/CC array")
+    for net in ["v1", "cct", "ccb"] + amp_bias + ["vcm", "vcmi"]:
+        sheet.port("iopin", net)
+    for net in PHASES:
+        sheet.port("ipin", net)
+    for net in ["v2", "s2"]:
+        sheet.port("iopin", net)
+    sheet.port("iopin", "vdd")
+    sheet.port("iopin", "vss")
+
+    # amplifier
+    nets = {"inp": "vcmi", "inn": "n2", "out": "v2", "vdd": "vdd", "vss": "vss"}
+    nets.update({pin: pin for pin in amp_bias})
+    sheet.instance("amp.sym", "xamp", -400, -600, nets, note="amplifier 2")
+
+    # switches
+    switch = {"vdd": "vdd", "vss": "vss"}
+    table = [
+        ("swb", "xs2",  "s2",  "vcmi", "p2r", "S2 tied to vcmi in the hold phase and in reset"),
+        ("swb", "xd2",  "d2",  "s2",   "p1r", "CB joins S2 while integrating and in reset"),
+        ("swb", "xh2n", "h2",  "n2",   "p2",  "Ch2 holds V2 in phase 2"),
+        ("swb", "xh2r", "h2",  "vcmi", "p1",  "Ch2 samples V2 in phase 1"),
+        ("swb", "xat2", "at",  "vcmi", "p2",  "CA samples V1 against vcmi"),
+        ("swb", "xat1", "at",  "s2",   "p1",  "CA delivers to S2"),
+        ("sw",  "xab2", "ab",  "v1",   "p2d", "CA bottom plate on V1"),
+        ("sw",  "xab1", "ab",  "vcm",  "p1d", "CA bottom plate on vcm"),
+        ("sw",  "xrst", "v2",  "vcm",  "rst", "V2 forced to vcm in reset"),
+    ]
+    for row, (kind, name, a, b, phase, note) in enumerate(table):
+        sheet.instance(f"{kind}.sym", name, 0, -600 + 120 * row,
+                       dict(switch, a=a, b=b, on=phase, onb=phase + "b"),
+                       note=note)
+
+    # capacitor arrays
+    y = 600
+    y = array(sheet, "B", units["CB"], "d2", "v2", 0, y)
+    y = array(sheet, "C", units["CC"], "cct", "ccb", 0, y)
+    y = array(sheet, "A", units["CA"], "at", "ab", 0, y)
+    y = array(sheet, "S", units["Cs2"], "n2", "s2", 0, y)
+    y = array(sheet, "H", units["Ch2"], "h2", "v2", 0, y)
+
+    # estimated loads
+    loads = [
+        ("d2", units["CB"] * WIRE_FF),
+        ("v2", units["CB"] * (BOTTOM_PLATE_FF + WIRE_FF) + units["Ch2"] * (BOTTOM_PLATE_FF + WIRE_FF)),
+        ("cct", units["CC"] * WIRE_FF),
+        ("ccb", units["CC"] * (BOTTOM_PLATE_FF + WIRE_FF)),
+        ("at", units["CA"] * WIRE_FF),
+        ("ab", units["CA"] * (BOTTOM_PLATE_FF + WIRE_FF)),
+        ("n2", units["Cs2"] * WIRE_FF),
+        ("s2", units["Cs2"] * (BOTTOM_PLATE_FF + WIRE_FF)),
+        ("h2", units["Ch2"] * WIRE_FF),
+    ]
+    for index, (net, femto) in enumerate(loads):
+        parasitic(sheet, f"Cp{index + 1}", net, femto * 1e-15, -800, 600 + 120 * index)
+    sheet.write(path, "tools/gen_ki_core.py")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "..", "xschem", "ki_core.sch"))
