@@ -2,6 +2,8 @@ TRESQ step ring-down of the whole filter
 * ---------------------------------------------------------------------------
 * ringdown.sp : step ring-down of the whole TRESQ filter
 * ---------------------------------------------------------------------------
+.include $ROOT/spice/arrays.spice
+.include $ROOT/spice/nagaraj.spice
 .include $ROOT/spice/tresq.spice
 .include $ROOT/benches/include/bench_top.spice
 

@@ -1,0 +1,30 @@
+* ---------------------------------------------------------------------------
+* tresq.spice : TRESQ switched-capacitor bandpass biquad
+* ---------------------------------------------------------------------------
+.subckt tresq vdd vss vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
++ in_en inject rst_int bus_en bus_sel ring p1
+
+* ---- levels and clock -----------------------------------------------------------
+xlev   vcm ibias vcmi nbias pbias retbias vdd vss levels
+xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
+
+* ---- reset gating ------------------------------------------------------------------
+* Reset holds both summing nodes and both d plates at vcmi while the outputs
+* are forced to vcm, so each integrating capacitor starts at its own levels.
+xrb    rst_int vss vss vdd vdd rstb sky130_fd_sc_hd__inv_2
+xrs    rstb    vss vss vdd vdd rst  sky130_fd_sc_hd__inv_2
+xo1    p1 rst  vss vss vdd vdd p1r  sky130_fd_sc_hd__or2_2
+xo2    p2 rst  vss vss vdd vdd p2r  sky130_fd_sc_hd__or2_2
+xi1    p1r     vss vss vdd vdd p1rb sky130_fd_sc_hd__inv_2
+xi2    p2r     vss vss vdd vdd p2rb sky130_fd_sc_hd__inv_2
+
+* ---- integrators ------------------------------------------------------------------
+xnag   v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi nbias pbias retbias
++      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb vdd vss nagaraj
+xki    v1 cct ccb nbias pbias retbias vcm vcmi
++      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb v2 s2 vdd vss ki_core
+xin    vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
+
+* ---- test bus (V2 is the output pin itself) ------------------------------------------
+xbus   v1 v2 bus_en bus_sel ring nbias tbus vdd vss testbus
+.ends
