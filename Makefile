@@ -16,8 +16,9 @@ netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
 
 $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
-	$(XSCHEM) -o $(NETDIR) -N $*.spice $<
-	@test -s $@
+	$(XSCHEM) -o $(NETDIR) -N $*.full.spice $<
+	awk '{print} /^\.ends/{exit}' $(NETDIR)/$*.full.spice > $@
+	@grep -q '^\.ends' $@
 
 # ---- sequencer for d_cosim ----------------------------------------------------
 rtl: build/rtl/seq.vvp

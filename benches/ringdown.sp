@@ -33,21 +33,21 @@ Rin     vcm_src vin     500
 Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin vout tbus
 +    in_en inject rst_int bus_en bus_sel ring p1 tresq
 Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
-Xload vdd 0 vout vcm clk next_stage
+Xload vdd 0 vout vcm next_stage
 Ctbus   tbus    0       10p
 
+.options xtrtol=7
 .control
-save v(tbus) v(xdut.v1) v(xdut.v2) v(inject) v(ring) i(vdd)
-tran 0.2n 22u
+save v(tbus) v(xdut.v1) v(vout) v(inject) v(ring) i(vdd)
+tran 5n 22.5u
 meas tran t_inject_rise when v(inject)=0.9 rise=1
 meas tran t_inject_fall when v(inject)=0.9 fall=1
 let inject_ns = (t_inject_fall - t_inject_rise)*1e9
-meas tran idd_avg avg i(vdd) from=t_inject_fall to=22u
+meas tran idd_avg avg i(vdd) from=t_inject_fall to=22.5u
 let idd_ma = -idd_avg*1000
 echo "inject_ns = $&inject_ns"
 echo "idd_ma = $&idd_ma"
 echo "t_inject_fall = $&t_inject_fall"
-linearize v(tbus) v(xdut.v1) v(xdut.v2)
-wrdata ringdown.txt v(tbus) v(xdut.v1) v(xdut.v2)
+wrdata ringdown.txt v(tbus) v(xdut.v1) v(vout)
 .endc
 .end

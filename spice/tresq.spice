@@ -3,6 +3,15 @@
 * ---------------------------------------------------------------------------
 .subckt tresq vdd vss vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
 + in_en inject rst_int bus_en bus_sel ring p1
+xcore  vdd vss vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
++      in_en inject rst_int bus_en bus_sel ring p1 v1 v1 v2 tresq_core
+.ends
+
+* The core brings each amplifier output (a1, a2) out beside its integrator
+* output (v1, v2). They are one net in tresq and are split only by the
+* loop-gain bench.
+.subckt tresq_core vdd vss vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
++ in_en inject rst_int bus_en bus_sel ring p1 a1 v1 a2
 
 * ---- levels and clock -----------------------------------------------------------
 xlev   vcm ibias vcmi nbias pbias retbias vdd vss levels
@@ -19,10 +28,10 @@ xi1    p1r     vss vss vdd vdd p1rb sky130_fd_sc_hd__inv_2
 xi2    p2r     vss vss vdd vdd p2rb sky130_fd_sc_hd__inv_2
 
 * ---- integrators ------------------------------------------------------------------
-xnag   v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi nbias pbias retbias
+xnag   a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi nbias pbias retbias
 +      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb vdd vss nagaraj
 xki    v1 cct ccb nbias pbias retbias vcm vcmi
-+      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb v2 s2 vdd vss ki_core
++      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb a2 v2 s2 vdd vss ki_core
 xin    vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
 
 * ---- test bus (V2 is the output pin itself) ------------------------------------------

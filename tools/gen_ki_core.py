@@ -38,13 +38,15 @@ def main(path):
         sheet.port("iopin", net)
     for net in PHASES:
         sheet.port("ipin", net)
-    for net in ["v2", "s2"]:
+    # The amplifier output has its own port, joined to v2 one level up, so a
+    # loop-gain bench can break the loop there.
+    for net in ["a2", "v2", "s2"]:
         sheet.port("iopin", net)
     sheet.port("iopin", "vdd")
     sheet.port("iopin", "vss")
 
     # amplifier
-    nets = {"inp": "vcmi", "inn": "n2", "out": "v2", "vdd": "vdd", "vss": "vss"}
+    nets = {"inp": "vcmi", "inn": "n2", "out": "a2", "vdd": "vdd", "vss": "vss"}
     nets.update({pin: pin for pin in amp_bias})
     sheet.instance("amp.sym", "xamp", -400, -600, nets, note="amplifier 2")
 

@@ -1,0 +1,46 @@
+TRESQ tone at fp through vin in normal operation
+* ---------------------------------------------------------------------------
+* tone.sp : settled response to a tone at fp, read at vout
+* ---------------------------------------------------------------------------
+.include $ROOT/spice/arrays.spice
+.include $ROOT/spice/nagaraj.spice
+.include $ROOT/spice/tresq.spice
+.include $ROOT/benches/include/bench_top.spice
+
+.param code=16 tone_hz=500e3 amplitude=0.05
+
+* ---- supplies and references ------------------------------------------------
+Vdd     vdd     0       {vdd}
+Vcm     vcm_src 0       0.45
+Rcm     vcm_src vcm     50
+Ibias   vdd     ibias   10u
+Ribias  vdd     ibias   1meg
+
+* ---- clock and pins ---------------------------------------------------------
+Vclk    clk_src 0       pulse(0 {vdd} 0 1n 1n 49n 100n)
+Rclk    clk_src clk     50
+Vrstn   rst_n   0       pwl(0 0 20n 0 21n {vdd})
+Vtest   test    0       0
+Vsel    sel     0       0
+Vt0     trim0   0       {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1     trim1   0       {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2     trim2   0       {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3     trim3   0       {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4     trim4   0       {vdd*floor(code/16)}
+Vtone   vin_src vcm_src sin(0 {amplitude} {tone_hz} 200n)
+Rin     vin_src vin     500
+
+* ---- filter, sequencer and loads ------------------------------------------------
+Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin vout tbus
++    in_en inject rst_int bus_en bus_sel ring p1 tresq
+Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
+Xload vdd 0 vout vcm next_stage
+Ctbus   tbus    0       10p
+
+.options xtrtol=7
+.control
+save v(vin) v(vout)
+tran 5n 20.5u
+wrdata tone.txt v(vin) v(vout)
+.endc
+.end

@@ -1,0 +1,115 @@
+# -----------------------------------------------------------------------------
+# test_bench.py : ring-down bench measurements
+# -----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from tresq import bench
+
+
+def ring(fp=500e3, q=5.0, count=200, amplitude=0.03, sign=1.0):
+    theta = 2 * math.pi * fp / bench.FS
+    radius = math.exp(-theta / (2 * q))
+    k = np.arange(count)
+    return sign * amplitude * radius ** k * np.cos(theta * k + 0.3)
+
+
+def write_record(path, columns, period=1e-9, count=30000):
+    time = np.arange(count) * period
+    data = []
+    for column in columns:
+        data += [time, column(time)]
+    np.savetxt(path, np.column_stack(data))
+
+
+# ---- bus tracking -------------------------------------------------------------------------
+
+def test_bus_gain_and_sign():
+    selected = ring()
+    gain, correlation = bench.bus_tracking(0.8 * selected + 1.2, selected)
+    assert gain == pytest.approx(0.8, rel=1e-9)
+    assert correlation == pytest.approx(1.0, abs=1e-12)
+    gain, correlation = bench.bus_tracking(-0.8 * selected, selected)
+    assert gain == pytest.approx(-0.8, rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.check_bus(gain, correlation, "v2")
+
+
+def test_bus_on_the_other_output_fails():
+    v1 = ring(fp=500e3)
+    v2 = ring(fp=500e3, amplitude=0.03) * 0 + np.roll(v1, 5)
+    gain, correlation = bench.bus_tracking(v1, v2)
+    with pytest.raises(bench.BenchError):
+        bench.check_bus(gain, correlation, "v2")
+
+
+def test_silent_bus_fails():
+    with pytest.raises(bench.BenchError):
+        bench.bus_tracking(np.zeros(200), ring())
+
+
+# ---- sampling instants ------------------------------------------------------------------
+
+def test_ring_instants_start_in_the_period_after_inject():
+    instants = bench.ring_instants(1.7023e-6, count=3)
+    assert instants == pytest.approx([1.795e-6, 1.895e-6, 1.995e-6])
+
+
+def test_short_record_fails():
+    time = np.linspace(0, 1e-6, 100)
+    with pytest.raises(bench.BenchError):
+        bench.sample(time, time, bench.ring_instants(0.5e-6))
+
+
+# ---- log values and records ---------------------------------------------------------------
+
+def test_log_value_reads_and_refuses():
+    text = "inject_ns = 100.2\nidd_ma = 4.1\n"
+    assert bench.log_value(text, "inject_ns") == pytest.approx(100.2)
+    with pytest.raises(bench.BenchError):
+        bench.log_value(text, "t_inject_fall")
+    with pytest.raises(bench.BenchError):
+        bench.log_value("inject_ns = nan-ish\n", "inject_ns")
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(str(tmp_path / "none.txt"), ["vin", "vout"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\nabc def\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(str(garbled), ["vin", "vout"])
+    narrow = tmp_path / "narrow.txt"
+    np.savetxt(narrow, np.ones((50, 2)))
+    with pytest.raises(bench.BenchError):
+        bench.read_columns(str(narrow), ["vin", "vout"])
+
+
+# ---- tone gain ----------------------------------------------------------------------------------
+
+def test_tone_gain_with_a_decaying_ring(tmp_path):
+    frequency = 500e3
+    theta = 2 * math.pi * frequency / bench.FS
+    pole = math.exp(-theta / 10) * complex(math.cos(theta), math.sin(theta))
+    sigma = -math.log(abs(pole)) * bench.FS
+
+    def vin(time):
+        return 0.45 + 0.05 * np.sin(2 * math.pi * frequency * time)
+
+    def vout(time):
+        tone = 0.45 + 0.0446 * np.sin(2 * math.pi * frequency * time + 0.4)
+        ring_part = 0.2 * np.exp(-sigma * time) * np.cos(2 * math.pi * frequency * time)
+        return tone + ring_part
+
+    write_record(tmp_path / "tone.txt", [vin, vout], period=1e-9, count=21000)
+    gain = bench.tone_gain(str(tmp_path), frequency, pole)
+    assert gain == pytest.approx(20 * math.log10(0.0446 / 0.05), abs=0.01)
+    assert gain < 0
+
+
+def test_tone_gain_refuses_a_missing_tone(tmp_path):
+    write_record(tmp_path / "tone.txt", [lambda t: 0.45 + 0 * t, lambda t: 0.45 + 0 * t], count=21000)
+    with pytest.raises(bench.BenchError):
+        bench.tone_gain(str(tmp_path), 500e3, 0.95 + 0.3j)

@@ -1,0 +1,228 @@
+# -----------------------------------------------------------------------------
+# bench.py : ring-down post-processing and the trim bench
+# -----------------------------------------------------------------------------
+"""Figures of the whole-filter benches.
+
+`python3 -m tresq.bench ringdown` runs after each ring-down deck and prints
+fp_khz and q of the record read at tbus.  `python3 -m tresq.bench trim` is a
+command bench: ring-down at code 16 read at tbus with V1 selected, the code
+from the fitted Q, one ring-down at that code read at vout, and a tone at the
+fitted fp applied to vin in normal operation for the peak gain.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from tresq import fit, synthesis
+
+FS = fit.FS
+PERIOD = 1 / FS
+SAMPLE_PHASE = 95e-9            # end of phase 2, where V1 and V2 are both valid
+RING_SAMPLES = 200
+FP_LIMITS = (495.0, 505.0)       # kHz, the specification's fp row
+MIN_BUS_CORRELATION = 0.999
+BUS_GAIN_LIMITS = (0.5, 1.1)
+TONE_AMPLITUDE = 0.05            # V peak at vin
+TONE_SETTLE = 6e-6              # power-up ring is fitted, not waited out
+TONE_CYCLES = 140
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class BenchError(RuntimeError):
+    """A bench whose run or record cannot give its figure."""
+
+
+# ---- records -------------------------------------------------------------------------
+
+def log_value(text, name):
+    """Value printed by the deck as 'name = number'; every figure must be there."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not match:
+        raise BenchError(f"the run printed no {name}")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BenchError(f"{name} is not a number: {match.group(1)!r}") from None
+
+
+def read_columns(path, names):
+    """wrdata file with a time and value column pair for each vector."""
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: no record written")
+    try:
+        data = np.loadtxt(path)
+    except ValueError as error:
+        raise BenchError(f"{path}: garbled record ({error})") from None
+    if data.ndim != 2 or data.shape[1] != 2 * len(names) or len(data) < 10:
+        raise BenchError(f"{path}: expected {2 * len(names)} columns of samples")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def ring_instants(t_inject_fall, count=RING_SAMPLES):
+    """End of phase 2 in each period from the one after inject on."""
+    first = math.floor(t_inject_fall / PERIOD + 1e-6)
+    return (first + np.arange(count)) * PERIOD + SAMPLE_PHASE
+
+
+def sample(time, value, instants):
+    if instants[-1] > time[-1] or instants[0] < time[0]:
+        raise BenchError("the record is shorter than the ring-down")
+    return np.interp(instants, time, value)
+
+
+def bus_tracking(bus, selected):
+    """Gain and correlation of the bus against the selected output, AC parts only."""
+    bus_ac = bus - np.mean(bus)
+    selected_ac = selected - np.mean(selected)
+    norm = math.sqrt(np.dot(bus_ac, bus_ac) * np.dot(selected_ac, selected_ac))
+    if norm == 0:
+        raise BenchError("no ring on the bus or on the selected output")
+    correlation = float(np.dot(bus_ac, selected_ac) / norm)
+    gain = float(np.dot(bus_ac, selected_ac) / np.dot(selected_ac, selected_ac))
+    return gain, correlation
+
+
+def check_bus(gain, correlation, label):
+    if correlation < MIN_BUS_CORRELATION or not BUS_GAIN_LIMITS[0] <= gain <= BUS_GAIN_LIMITS[1]:
+        raise BenchError(f"tbus does not follow {label}: gain {gain:.4f}, correlation {correlation:.5f}")
+
+
+def analyse_ringdown(folder, log_text, selected, read_at="tbus"):
+    """Fit of one ring-down run; `selected` names the output on the bus."""
+    inject_ns = log_value(log_text, "inject_ns")
+    if abs(inject_ns - 100.0) > 5.0:
+        raise BenchError(f"inject lasted {inject_ns:.1f} ns, not one period")
+    t_fall = log_value(log_text, "t_inject_fall")
+    time, values = read_columns(os.path.join(folder, "ringdown.txt"), ["tbus", "v1", "v2"])
+    instants = ring_instants(t_fall)
+    record = {name: sample(time, value, instants) for name, value in values.items()}
+
+    gain, correlation = bus_tracking(record["tbus"], record[selected])
+    check_bus(gain, correlation, selected)
+    result = fit.fit_ringdown(record[read_at], FS)
+    return result, gain, correlation
+
+
+# ---- ring-down deck post-processing ---------------------------------------------------
+
+def ringdown_post():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    log_path = os.path.join(folder, "run.log")
+    if not os.path.exists(log_path):
+        raise BenchError(f"{log_path}: no run log")
+    log_text = open(log_path).read()
+    result, gain, _ = analyse_ringdown(folder, log_text, "v2")
+    print(f"fp_khz = {result.fp / 1e3:.4f}")
+    print(f"q = {result.q:.4f}")
+    print(f"bus_gain = {gain:.4f}")
+
+
+# ---- trim command bench -------------------------------------------------------------
+
+def deck_text(template, parameters, header, netlist):
+    """A bench deck with the corner's header and cells in front of it."""
+    lines = open(os.path.join(ROOT, "benches", template)).read().splitlines()
+    title, body = lines[0], "\n".join(lines[1:])
+    for name, value in parameters.items():
+        body, count = re.subn(rf"(\.param[^\n]*\b{name}=)\S+", rf"\g<1>{value}", body)
+        if count != 1:
+            raise BenchError(f"{template}: parameter {name} not found once")
+    body = body.replace("$ROOT", ROOT)
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f".param vdd={os.environ['SIGNOFF_VDD']}\n.temp {os.environ['SIGNOFF_TEMP']}\n{body}\n")
+
+
+def run_deck(name, template, parameters):
+    """Run one deck in its own folder under SIGNOFF_DIR; returns folder and log."""
+    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(deck_text(template, parameters, os.environ["SIGNOFF_HEADER"],
+                               os.environ["SIGNOFF_NETLIST"]))
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT)
+
+    log_path = os.path.join(folder, "run.log")
+    with open(log_path, "w") as log:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    log_text = open(log_path).read()
+    failed = re.search(r"^\s*error|simulation\(s\) aborted|timestep too small", log_text,
+                       re.MULTILINE | re.IGNORECASE)
+    if status != 0 or failed:
+        raise BenchError(f"{name}: ngspice failed, see {log_path}")
+    return folder, log_text
+
+
+def tone_gain(folder, frequency, pole):
+    """Amplitude of vout over vin at the tone frequency.
+
+    The filter's own ring from power-up decays with the fitted pole, so it is
+    fitted beside the tone and does not bias the amplitude.
+    """
+    time, values = read_columns(os.path.join(folder, "tone.txt"), ["vin", "vout"])
+    first = math.ceil(TONE_SETTLE / PERIOD)
+    instants = (first + np.arange(TONE_CYCLES)) * PERIOD + SAMPLE_PHASE
+    phase = 2 * math.pi * frequency * instants
+    decay = complex(pole) ** np.arange(TONE_CYCLES)
+    amplitude = {}
+    for name in ("vin", "vout"):
+        samples = sample(time, values[name], instants)
+        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(TONE_CYCLES), decay.real, decay.imag])
+        (cosine, sine, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+        amplitude[name] = math.hypot(cosine, sine)
+    if amplitude["vin"] < 0.5 * TONE_AMPLITUDE:
+        raise BenchError(f"the tone at vin is {amplitude['vin']:.4f} V, not {TONE_AMPLITUDE} V")
+    return 20 * math.log10(amplitude["vout"] / amplitude["vin"])
+
+
+def trim_bench():
+    table = synthesis.trim_table(synthesis.design()[1])
+
+    # ring-down at mid code, V1 on the bus
+    folder, log_text = run_deck("code16", "ringdown.sp", {"code": synthesis.CODE_MID, "select": 0})
+    untrimmed, gain_v1, _ = analyse_ringdown(folder, log_text, "v1")
+    code = fit.trim_code(untrimmed.q, synthesis.CODE_MID, table)
+
+    # confirming ring-down at the chosen code, read at vout
+    folder, log_text = run_deck("confirm", "ringdown.sp", {"code": code, "select": 1})
+    trimmed, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2")
+    fp_khz = trimmed.fp / 1e3
+    if not FP_LIMITS[0] <= fp_khz <= FP_LIMITS[1]:
+        raise BenchError(f"fp at the chosen code {code} is {fp_khz:.3f} kHz, outside 495 to 505 kHz")
+
+    # tone at fp in normal operation
+    folder, _ = run_deck("tone", "tone.sp", {"code": code, "tone_hz": f"{trimmed.fp:.1f}"})
+    gain_db = tone_gain(folder, trimmed.fp, trimmed.pole)
+
+    print(f"q_code16 = {untrimmed.q:.4f}")
+    print(f"bus_gain_v1 = {gain_v1:.4f}")
+    print(f"code = {code}")
+    print(f"fp_khz = {fp_khz:.4f}")
+    print(f"q = {trimmed.q:.4f}")
+    print(f"gain_db = {gain_db:.4f}")
+
+
+def main(arguments):
+    commands = {"ringdown": ringdown_post, "trim": trim_bench}
+    if len(arguments) != 1 or arguments[0] not in commands:
+        print("usage: python3 -m tresq.bench ringdown|trim", file=sys.stderr)
+        return 2
+    try:
+        commands[arguments[0]]()
+    except (BenchError, fit.RecordError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
