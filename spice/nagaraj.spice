@@ -3,7 +3,9 @@
 * ---------------------------------------------------------------------------
 * Integrates in phase 2 and holds in phase 1. CD keeps the state: its d plate
 * floats while S1 is tied to vcmi, so Cs1 can store the amplifier's input
-* error (offset included) without touching CD's charge.
+* error (offset included) without touching CD's charge. In reset the inputs
+* are shorted as well, so the amplifier does not fight the switch that holds
+* V1 at vcm.
 
 * The amplifier output a1 is a port of its own, joined to v1 one level up, so a
 * loop-gain bench can break the loop there.
@@ -24,6 +26,7 @@ xd1    d1   s1   p2r  p2rb vdd vss swb
 xh1n   h1   n1   p1   p1b  vdd vss swb
 xh1r   h1   vcmi p2   p2b  vdd vss swb
 xrst   v1   vcm  rst  rstb vdd vss sw
+xn1r   n1   vcmi rst  rstb vdd vss swb
 
 * ---- CC switches (CC sits in the Ki core's array) -----------------------------
 xccs   cct  s1   p2   p2b  vdd vss swb

@@ -17,6 +17,20 @@ xcore  vdd vss vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
 xlev   vcm ibias vcmi nbias pbias retbias vdd vss levels
 xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
 
+* ---- vcm decoupling ----------------------------------------------------------------
+* Every sampling plate returns its charge to vcm once a period, so vcm is held
+* by about 19 pF on chip and not by the bench's 50 ohm alone.
+xdc1   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc2   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc3   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc4   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc5   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc6   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc7   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc8   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc9   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc10  vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * ---- reset gating ------------------------------------------------------------------
 * Reset holds both summing nodes and both d plates at vcmi while the outputs
 * are forced to vcm, so each integrating capacitor starts at its own levels.

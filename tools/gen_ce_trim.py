@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# gen_ce_trim.py : types the CE trim array schematic
+# ---------------------------------------------------------------------------
+"""Type xschem/ce_trim.sch: CE as fixed units plus five binary trim groups.
+
+The gate logic helpers are shared with gen_inbranch.py.
+"""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
+from xsch import Schematic  # noqa: E402
+from tresq.synthesis import ce_fixed_units, design  # noqa: E402
+from gen_arrays import BOTTOM_LOAD, WIRE_LOAD  # noqa: E402
+
+BITS = 5
+PHASES = ["p2", "p2b", "p2d", "p2db"]
+SUPPLIES = {"vdd": "vdd", "vss": "vss"}
+
+# gate sizes (um)
+NAND_N = 4          # series stack, about one 2 um device
+NAND_P = 3
+INV_N = 2           # drives one switch gate within 0.5 ns
+INV_P = 4
+PASS_N = 2          # always-on pass gate, one inverter delay
+PASS_P = 4
+
+
+# ---- gate logic in transistors ----------------------------------------------
+def inverter(sheet, name, x, y, source, output, note=None):
+    sheet.mos("pfet", f"MP{name}", x, y, output, source, "vdd", "vdd", INV_P, 0.15, note)
+    sheet.mos("nfet", f"MN{name}", x, y + 80, output, source, "vss", "vss", INV_N, 0.15, None)
+
+
+def nand(sheet, name, x, y, inputs, output):
+    below = "vss"
+    for index, source in enumerate(inputs):
+        sheet.mos("pfet", f"MP{name}_{index}", x + 60 * index, y, output, source, "vdd", "vdd", NAND_P, 0.15,
+                  "NAND, series NMOS doubled" if index == 0 else None)
+        above = output if index == len(inputs) - 1 else f"{output}_{index}"
+        sheet.mos("nfet", f"MN{name}_{index}", x + 60 * index, y + 80 + 60 * index, above, source, below,
+                  "vss", NAND_N, 0.15, None)
+        below = above
+
+
+def pass_gate(sheet, name, x, y, source, output):
+    sheet.mos("pfet", f"MP{name}", x, y, output, "vss", source, "vdd", PASS_P, 0.15,
+              "always on, matches the inverter delay")
+    sheet.mos("nfet", f"MN{name}", x, y + 80, source, "vdd", output, "vss", PASS_N, 0.15, None)
+
+
+def gated_pair(sheet, name, x, y, inputs, on):
+    """on = AND(inputs) and its complement on + 'b', both one stage after the NAND.
+
+    The complement passes a pass gate instead of a second inverter, so on and
+    onb cross together and a bootstrapped switch never has its bottom plate
+    pulled down while its gate is still high.
+    """
+    low = f"{on}_n"
+    nand(sheet, name, x, y, inputs, low)
+    inverter(sheet, f"{name}i", x + 200, y, low, on)
+    pass_gate(sheet, f"{name}p", x + 300, y, low, on + "b")
+
+
+# ---- unit arrays ----------------------------------------------------------------
+def unit_array(sheet, label, count, top, bottom, x, y, columns=30):
+    for unit in range(count):
+        sheet.cap(f"C{label}_{unit + 1}", x + 40 * (unit % columns), y + 90 * (unit // columns), top, bottom,
+                  note=f"{label}, {count} units" if unit == 0 else None)
+    sheet.instance("capa.sym", f"Ct{label}", x - 100, y, {"p": top, "m": "vss"},
+                   f"value={count * WIRE_LOAD * 1e-15:.4g}", note="estimated top-plate wiring")
+    sheet.instance("capa.sym", f"Cb{label}", x - 100, y + 90, {"p": bottom, "m": "vss"},
+                   f"value={count * (WIRE_LOAD + BOTTOM_LOAD) * 1e-15:.4g}",
+                   note="estimated bottom plate and wiring")
+    return y + 90 * ((count + columns - 1) // columns) + 150
+
+
+def main(path):
+    fixed = ce_fixed_units(design()[1])
+    sheet = Schematic("ce_trim.sch : CE of the Nagaraj integrator, fixed and binary units")
+    ports = [("iopin", "v2"), ("iopin", "s1")] + [("ipin", f"trim{bit}") for bit in range(BITS)]
+    ports += [("ipin", name) for name in PHASES]
+    ports += [("iopin", "vcm"), ("iopin", "vcmi"), ("iopin", "vdd"), ("iopin", "vss")]
+    for kind, net in ports:
+        sheet.port(kind, net)
+
+    # ---- fixed units, joined in every phase 2 --------------------------------
+    # S1 is the a side of every bootstrapped switch, so the boot charge comes
+    # from the summing node and not from a floating plate.
+    y = -600
+    sheet.instance("swb.sym", "xfixed_top", 0, y, dict(SUPPLIES, a="s1", b="top_fixed", on="p2", onb="p2b"),
+                   note="fixed units onto S1 in phase 2")
+    sheet.instance("sw.sym", "xfixed_bottom", 0, y + 120,
+                   dict(SUPPLIES, a="v2", b="bottom_fixed", on="p2d", onb="p2db"),
+                   note="fixed units onto V2 in phase 2, opens after S1")
+    y = unit_array(sheet, "fixed", fixed, "top_fixed", "bottom_fixed", 700, y)
+
+    # ---- binary groups -------------------------------------------------------------
+    # A group that is off keeps its bottom plate on vcm and has its top plate
+    # reset to vcmi in every phase 2, so the boot capacitor is refreshed each cycle.
+    for bit in range(BITS):
+        code, spare = f"trim{bit}", f"trim{bit}_n"
+        top, bottom = f"top{bit}", f"bottom{bit}"
+        inverter(sheet, f"T{bit}", -1400, y, code, spare, note="trim bit complement")
+        gated_pair(sheet, f"E{bit}", -1200, y, ["p2", code], f"early{bit}")
+        gated_pair(sheet, f"L{bit}", -1200, y + 300, ["p2d", code], f"late{bit}")
+        gated_pair(sheet, f"H{bit}", -1200, y + 600, ["p2", spare], f"hold{bit}")
+
+        sheet.instance("swb.sym", f"xtop{bit}", 0, y,
+                       dict(SUPPLIES, a="s1", b=top, on=f"early{bit}", onb=f"early{bit}b"),
+                       note=f"group {bit} onto S1 in phase 2")
+        sheet.instance("sw.sym", f"xbottom{bit}", 0, y + 120,
+                       dict(SUPPLIES, a="v2", b=bottom, on=f"late{bit}", onb=f"late{bit}b"),
+                       note=f"group {bit} onto V2 in phase 2")
+        sheet.instance("swb.sym", f"xtop_hold{bit}", 0, y + 240,
+                       dict(SUPPLIES, a="vcmi", b=top, on=f"hold{bit}", onb=f"hold{bit}b"),
+                       note=f"group {bit} top plate reset to vcmi while unused")
+        sheet.instance("sw.sym", f"xbottom_hold{bit}", 0, y + 360,
+                       dict(SUPPLIES, a="vcm", b=bottom, on=spare, onb=code),
+                       note=f"group {bit} bottom plate on vcm while unused")
+        y = max(unit_array(sheet, f"bit{bit}", 2 ** bit, top, bottom, 700, y), y + 900)
+    sheet.write(path, "tools/gen_ce_trim.py")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else os.path.join(HERE, "..", "xschem", "ce_trim.sch"))
