@@ -46,10 +46,10 @@ signoff: build
 
 # ---- the test command of CI --------------------------------------------------
 ci: build
-	$(PYTHON) -m pytest -q tests
-	$(MAKE) --no-print-directory signoff
 	@echo "==== signoff/pending: figures and parts not met yet ===="
 	@cat signoff/pending
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

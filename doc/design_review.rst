@@ -98,3 +98,41 @@ that does not yet meet its limit, the row in signoff/pending says so.
      - cosmetic
      - Corrected in the unit table.
      - tests/test_synthesis.py
+
+2. Second reading
+=================
+
+A second reading of the plan brought three more cases. Each held for the plan, and each is now met by
+a check in the bench that it names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Peak gain came from the injected packet with in_en low, so a vin switch that never closes would
+       pass every row, and a reset state 2 mV off the operating point starts a second ring that can
+       move the packet reading by 0.6 dB.
+     - blocks gain_trimmed
+     - Peak gain is read from a tone at fp applied to vin at the chosen code, in normal operation with
+       TEST never pulsed, and the settled amplitude at vout is fitted beside the power-up ring.
+     - trim bench (gain_db)
+   * - S2
+     - fp was judged at code 16 only, while the trim moves fp by up to 0.26 %, so a corner at 504.2 kHz
+       could leave the trim above 505 kHz unseen.
+     - blocks fp after trim
+     - The trim bench fails when the fp fitted at the chosen code lies outside 495 to 505 kHz.
+     - trim bench (fp_khz)
+   * - S3
+     - No bench required the test bus to carry V1, so an open V1 leg of the mux or a swap of V1 and V2
+       would pass every row.
+     - blocks production test
+     - The ring-down bench selects V2 and the trim bench's code-16 ring-down selects V1. Each fails
+       unless tbus follows the selected output in amplitude and sign (gain 0.5 to 1.1, correlation of
+       the sampled rings 0.99 or more).
+     - ringdown, trim

@@ -9,11 +9,11 @@
 
 * The amplifier output a1 is a port of its own, joined to v1 one level up, so a
 * loop-gain bench can break the loop there.
-.subckt nagaraj a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi nbias pbias retbias
+.subckt nagaraj a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias retbias
 + p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb vdd vss
 
 * ---- amplifier 1 ------------------------------------------------------------
-xamp   vcmi n1 a1 nbias pbias retbias vdd vss amp
+xamp   vcma n1 a1 nbias pbias retbias vdd vss amp
 
 * ---- integrating, offset and holding arrays -----------------------------------
 xcd    d1   v1   vss  array_cd
@@ -35,5 +35,5 @@ xccv   ccb  v2   p2d  p2db vdd vss sw
 xccg   ccb  vcm  p1d  p1db vdd vss sw
 
 * ---- CE with its trim units ----------------------------------------------------
-xce    v2 s1 trim0 trim1 trim2 trim3 trim4 p2 p2b p2d p2db vcm vcmi vdd vss ce_trim
+xce    v2 s1 trim0 trim1 trim2 trim3 trim4 p2 p2b p2d p2db vcm vdd vss ce_trim
 .ends

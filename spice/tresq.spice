@@ -31,6 +31,16 @@ xdc8   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdc9   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xdc10  vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* ---- quiet amplifier input level ------------------------------------------
+* CA samples V1 against vcmi in phase 2, so vcmi carries V1 at tens of MHz.
+* Fed to the amplifiers' inp, that closed a second loop through both
+* amplifiers and left V2 ringing near 36 MHz while it held. The amplifiers
+* take their input level from vcmi through a 1 MHz low-pass instead; the
+* difference is a DC offset, which the offset-storage capacitors remove.
+xrma   vcmi vcma vss sky130_fd_pr__res_high_po w=1 l=20
+xcma1  vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma2  vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * ---- reset gating ------------------------------------------------------------------
 * Reset holds both summing nodes and both d plates at vcmi while the outputs
 * are forced to vcm, so each integrating capacitor starts at its own levels.
@@ -42,9 +52,9 @@ xi1    p1r     vss vss vdd vdd p1rb sky130_fd_sc_hd__inv_2
 xi2    p2r     vss vss vdd vdd p2rb sky130_fd_sc_hd__inv_2
 
 * ---- integrators ------------------------------------------------------------------
-xnag   a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi nbias pbias retbias
+xnag   a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias retbias
 +      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb vdd vss nagaraj
-xki    v1 cct ccb nbias pbias retbias vcm vcmi
+xki    v1 cct ccb nbias pbias retbias vcm vcmi vcma
 +      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb a2 v2 s2 vdd vss ki_core
 xin    vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
 

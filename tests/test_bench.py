@@ -113,3 +113,18 @@ def test_tone_gain_refuses_a_missing_tone(tmp_path):
     write_record(tmp_path / "tone.txt", [lambda t: 0.45 + 0 * t, lambda t: 0.45 + 0 * t], count=21000)
     with pytest.raises(bench.BenchError):
         bench.tone_gain(str(tmp_path), 500e3, 0.95 + 0.3j)
+
+
+# ---- trim decks ------------------------------------------------------------------------------------
+
+def test_trim_deck_is_shortened_and_parameterised(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    text = bench.deck_text("ringdown.sp", {"code": 21, "select": 0}, "head.spice", "cells.spice", "17.5u")
+    assert ".param code=21 select=0" in text
+    assert "\ntran 5n 17.5u\n" in text
+    assert "to=17.5u" in text and "22.5u" not in text
+    assert ".param vdd=1.62" in text and ".temp -40" in text
+    assert "$ROOT" not in text
+    with pytest.raises(bench.BenchError):
+        bench.deck_text("ringdown.sp", {"no_such_parameter": 1}, "head.spice", "cells.spice")

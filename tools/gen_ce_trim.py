@@ -27,6 +27,7 @@ INV_N = 2           # drives one switch gate within 0.5 ns
 INV_P = 4
 PASS_N = 2          # always-on pass gate, one inverter delay
 PASS_P = 4
+SELECT_W = 20       # static trim select, settles a 16-unit group within 1 ns
 
 
 # ---- gate logic in transistors ----------------------------------------------
@@ -83,7 +84,7 @@ def main(path):
     sheet = Schematic("ce_trim.sch : CE of the Nagaraj integrator, fixed and binary units")
     ports = [("iopin", "v2"), ("iopin", "s1")] + [("ipin", f"trim{bit}") for bit in range(BITS)]
     ports += [("ipin", name) for name in PHASES]
-    ports += [("iopin", "vcm"), ("iopin", "vcmi"), ("iopin", "vdd"), ("iopin", "vss")]
+    ports += [("iopin", "vcm"), ("iopin", "vdd"), ("iopin", "vss")]
     for kind, net in ports:
         sheet.port(kind, net)
 
@@ -99,29 +100,19 @@ def main(path):
     y = unit_array(sheet, "fixed", fixed, "top_fixed", "bottom_fixed", 700, y)
 
     # ---- binary groups -------------------------------------------------------------
-    # A group that is off keeps its bottom plate on vcm and has its top plate
-    # reset to vcmi in every phase 2, so the boot capacitor is refreshed each cycle.
+    # Every group's top plate stays on the fixed units' top plate. The trim bit
+    # statically puts a group's bottom plate either beside the fixed bottom
+    # plate (counted in CE) or on vcm (unused). An unused group then adds only
+    # capacitance to S1 in phase 2 and carries no charge, and no group needs
+    # clocked switches or gates of its own.
     for bit in range(BITS):
-        code, spare = f"trim{bit}", f"trim{bit}_n"
-        top, bottom = f"top{bit}", f"bottom{bit}"
+        code, spare, bottom = f"trim{bit}", f"trim{bit}_n", f"bottom{bit}"
         inverter(sheet, f"T{bit}", -1400, y, code, spare, note="trim bit complement")
-        gated_pair(sheet, f"E{bit}", -1200, y, ["p2", code], f"early{bit}")
-        gated_pair(sheet, f"L{bit}", -1200, y + 300, ["p2d", code], f"late{bit}")
-        gated_pair(sheet, f"H{bit}", -1200, y + 600, ["p2", spare], f"hold{bit}")
-
-        sheet.instance("swb.sym", f"xtop{bit}", 0, y,
-                       dict(SUPPLIES, a="s1", b=top, on=f"early{bit}", onb=f"early{bit}b"),
-                       note=f"group {bit} onto S1 in phase 2")
-        sheet.instance("sw.sym", f"xbottom{bit}", 0, y + 120,
-                       dict(SUPPLIES, a="v2", b=bottom, on=f"late{bit}", onb=f"late{bit}b"),
-                       note=f"group {bit} onto V2 in phase 2")
-        sheet.instance("swb.sym", f"xtop_hold{bit}", 0, y + 240,
-                       dict(SUPPLIES, a="vcmi", b=top, on=f"hold{bit}", onb=f"hold{bit}b"),
-                       note=f"group {bit} top plate reset to vcmi while unused")
-        sheet.instance("sw.sym", f"xbottom_hold{bit}", 0, y + 360,
-                       dict(SUPPLIES, a="vcm", b=bottom, on=spare, onb=code),
-                       note=f"group {bit} bottom plate on vcm while unused")
-        y = max(unit_array(sheet, f"bit{bit}", 2 ** bit, top, bottom, 700, y), y + 900)
+        sheet.mos("nfet", f"MS{bit}", -900, y, "bottom_fixed", code, bottom, "vss", SELECT_W, 0.15,
+                  "static select into CE, 2 units of Ron margin at 0.65 V" if bit == 0 else None)
+        sheet.mos("nfet", f"MU{bit}", -700, y, "vcm", spare, bottom, "vss", SELECT_W, 0.15,
+                  "static park on vcm while unused" if bit == 0 else None)
+        y = max(unit_array(sheet, f"bit{bit}", 2 ** bit, "top_fixed", bottom, 700, y), y + 300)
     sheet.write(path, "tools/gen_ce_trim.py")
 
 

@@ -34,7 +34,7 @@ def main(path):
     amp_bias = [pin for pin in symbol_pins("amp.sym") if pin not in AMP_OWN]
 
     sheet = Schematic("ki_core.sch : Ki integrator with its amplifier, switches and CB/CC array")
-    for net in ["v1", "cct", "ccb"] + amp_bias + ["vcm", "vcmi"]:
+    for net in ["v1", "cct", "ccb"] + amp_bias + ["vcm", "vcmi", "vcma"]:
         sheet.port("iopin", net)
     for net in PHASES:
         sheet.port("ipin", net)
@@ -46,7 +46,7 @@ def main(path):
     sheet.port("iopin", "vss")
 
     # amplifier
-    nets = {"inp": "vcmi", "inn": "n2", "out": "a2", "vdd": "vdd", "vss": "vss"}
+    nets = {"inp": "vcma", "inn": "n2", "out": "a2", "vdd": "vdd", "vss": "vss"}
     nets.update({pin: pin for pin in amp_bias})
     sheet.instance("amp.sym", "xamp", -400, -600, nets, note="amplifier 2")
 

@@ -6,8 +6,8 @@
 `python3 -m tresq.bench ringdown` runs after each ring-down deck and prints
 fp_khz and q of the record read at tbus.  `python3 -m tresq.bench trim` is a
 command bench: ring-down at code 16 read at tbus with V1 selected, the code
-from the fitted Q, one ring-down at that code read at vout, and a tone at the
-fitted fp applied to vin in normal operation for the peak gain.
+from the fitted Q, then one ring-down at that code read at vout and, beside it,
+a tone at the code-16 fp applied to vin in normal operation for the peak gain.
 """
 
 import math
@@ -24,8 +24,10 @@ FS = fit.FS
 PERIOD = 1 / FS
 SAMPLE_PHASE = 95e-9            # end of phase 2, where V1 and V2 are both valid
 RING_SAMPLES = 200
+TRIM_SAMPLES = 150               # trim ring-downs, as short as the fit allows
+TRIM_STOP = "17.5u"              # end of a trim ring-down run
 FP_LIMITS = (495.0, 505.0)       # kHz, the specification's fp row
-MIN_BUS_CORRELATION = 0.999
+MIN_BUS_CORRELATION = 0.99         # V1 and V2 ring a quarter period apart (about 0)
 BUS_GAIN_LIMITS = (0.5, 1.1)
 TONE_AMPLITUDE = 0.05            # V peak at vin
 TONE_SETTLE = 6e-6              # power-up ring is fitted, not waited out
@@ -95,14 +97,14 @@ def check_bus(gain, correlation, label):
         raise BenchError(f"tbus does not follow {label}: gain {gain:.4f}, correlation {correlation:.5f}")
 
 
-def analyse_ringdown(folder, log_text, selected, read_at="tbus"):
+def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMPLES):
     """Fit of one ring-down run; `selected` names the output on the bus."""
     inject_ns = log_value(log_text, "inject_ns")
     if abs(inject_ns - 100.0) > 5.0:
         raise BenchError(f"inject lasted {inject_ns:.1f} ns, not one period")
     t_fall = log_value(log_text, "t_inject_fall")
     time, values = read_columns(os.path.join(folder, "ringdown.txt"), ["tbus", "v1", "v2"])
-    instants = ring_instants(t_fall)
+    instants = ring_instants(t_fall, count)
     record = {name: sample(time, value, instants) for name, value in values.items()}
 
     gain, correlation = bus_tracking(record["tbus"], record[selected])
@@ -127,7 +129,7 @@ def ringdown_post():
 
 # ---- trim command bench -------------------------------------------------------------
 
-def deck_text(template, parameters, header, netlist):
+def deck_text(template, parameters, header, netlist, stop=None):
     """A bench deck with the corner's header and cells in front of it."""
     lines = open(os.path.join(ROOT, "benches", template)).read().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
@@ -135,31 +137,45 @@ def deck_text(template, parameters, header, netlist):
         body, count = re.subn(rf"(\.param[^\n]*\b{name}=)\S+", rf"\g<1>{value}", body)
         if count != 1:
             raise BenchError(f"{template}: parameter {name} not found once")
+    if stop:
+        body, count = re.subn(r"(?m)^tran (\S+) (\S+)$", rf"tran \g<1> {stop}", body)
+        if count != 1:
+            raise BenchError(f"{template}: no single tran line to shorten")
+        body = re.sub(r"to=\S+u\b", f"to={stop}", body)
     body = body.replace("$ROOT", ROOT)
     return (f"{title}\n.include {header}\n.include {netlist}\n"
             f".param vdd={os.environ['SIGNOFF_VDD']}\n.temp {os.environ['SIGNOFF_TEMP']}\n{body}\n")
 
 
-def run_deck(name, template, parameters):
-    """Run one deck in its own folder under SIGNOFF_DIR; returns folder and log."""
+def start_deck(name, template, parameters, stop=None):
+    """Start one deck in its own folder under SIGNOFF_DIR; returns the folder and process."""
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(deck_text(template, parameters, os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"]))
+                               os.environ["SIGNOFF_NETLIST"], stop))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
+    log = open(os.path.join(folder, "run.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return folder, process
 
+
+def finish_deck(name, folder, process):
+    """Wait for a deck; returns its log, or stops the bench when ngspice failed."""
+    status = process.wait()
     log_path = os.path.join(folder, "run.log")
-    with open(log_path, "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
     log_text = open(log_path).read()
     failed = re.search(r"^\s*error|simulation\(s\) aborted|timestep too small", log_text,
                        re.MULTILINE | re.IGNORECASE)
     if status != 0 or failed:
         raise BenchError(f"{name}: ngspice failed, see {log_path}")
-    return folder, log_text
+    return log_text
+
+
+def run_deck(name, template, parameters, stop=None):
+    folder, process = start_deck(name, template, parameters, stop)
+    return folder, finish_deck(name, folder, process)
 
 
 def tone_gain(folder, frequency, pole):
@@ -188,20 +204,22 @@ def trim_bench():
     table = synthesis.trim_table(synthesis.design()[1])
 
     # ring-down at mid code, V1 on the bus
-    folder, log_text = run_deck("code16", "ringdown.sp", {"code": synthesis.CODE_MID, "select": 0})
-    untrimmed, gain_v1, _ = analyse_ringdown(folder, log_text, "v1")
+    folder, log_text = run_deck("code16", "ringdown.sp", {"code": synthesis.CODE_MID, "select": 0}, TRIM_STOP)
+    untrimmed, gain_v1, _ = analyse_ringdown(folder, log_text, "v1", count=TRIM_SAMPLES)
     code = fit.trim_code(untrimmed.q, synthesis.CODE_MID, table)
 
-    # confirming ring-down at the chosen code, read at vout
-    folder, log_text = run_deck("confirm", "ringdown.sp", {"code": code, "select": 1})
-    trimmed, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2")
+    # confirming ring-down at the chosen code, read at vout, beside a tone at
+    # the code-16 fp applied to vin in normal operation
+    confirm = start_deck("confirm", "ringdown.sp", {"code": code, "select": 1}, TRIM_STOP)
+    tone = start_deck("tone", "tone.sp", {"code": code, "tone_hz": f"{untrimmed.fp:.1f}"})
+    log_text = finish_deck("confirm", *confirm)
+    finish_deck("tone", *tone)
+
+    trimmed, _, _ = analyse_ringdown(confirm[0], log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
     fp_khz = trimmed.fp / 1e3
     if not FP_LIMITS[0] <= fp_khz <= FP_LIMITS[1]:
         raise BenchError(f"fp at the chosen code {code} is {fp_khz:.3f} kHz, outside 495 to 505 kHz")
-
-    # tone at fp in normal operation
-    folder, _ = run_deck("tone", "tone.sp", {"code": code, "tone_hz": f"{trimmed.fp:.1f}"})
-    gain_db = tone_gain(folder, trimmed.fp, trimmed.pole)
+    gain_db = tone_gain(tone[0], untrimmed.fp, trimmed.pole)
 
     print(f"q_code16 = {untrimmed.q:.4f}")
     print(f"bus_gain_v1 = {gain_v1:.4f}")

@@ -73,6 +73,50 @@ def sample_periodic(time, value, start, count, fs=FS):
 
 # ---- fit ---------------------------------------------------------------------------
 
+def damped_basis(pole, count):
+    powers = pole ** np.arange(count)
+    return np.column_stack([powers.real, -powers.imag, np.ones(count)])
+
+
+def misfit(x, pole):
+    """Least-squares residual of offset + Re(B p^k) for one pole."""
+    basis = damped_basis(pole, len(x))
+    coefficients, *_ = np.linalg.lstsq(basis, x, rcond=None)
+    return float(np.sum((x - basis @ coefficients) ** 2))
+
+
+def refine_pole(x, guess, rounds=6, points=21):
+    """Pole that minimises the misfit, by shrinking grids in angle and radius.
+
+    The recursion's estimate is biased when the record carries settling
+    errors of a few percent, so it only seeds the search. Where it does not
+    ring, the strongest spectral line seeds it instead.
+    """
+    spectrum = np.abs(np.fft.rfft((x - np.mean(x)) * np.hanning(len(x)), 16 * len(x)))
+    line = np.argmax(spectrum[1:]) + 1
+    seeds = [2 * math.pi * line / (16 * len(x))]
+    if guess is not None and 0 < np.angle(guess) < math.pi and 0 < abs(guess) < 1:
+        seeds.insert(0, float(np.angle(guess)))
+    best = None
+    for angle in seeds:
+        radius = min(abs(guess), 0.999) if guess is not None and 0 < abs(guess) < 1 else 0.97
+        span_angle, span_log = 0.5 * angle, 0.1
+        for _ in range(rounds):
+            angles = angle + span_angle * np.linspace(-1, 1, points)
+            logs = math.log(radius) + span_log * np.linspace(-1, 1, points)
+            grid = [(misfit(x, math.exp(r) * complex(math.cos(a), math.sin(a))), a, math.exp(r))
+                    for a in angles if 0 < a < math.pi for r in logs if r < 0]
+            if not grid:
+                break
+            error, angle, radius = min(grid)
+            span_angle, span_log = span_angle / 5, span_log / 5
+        if best is None or error < best[0]:
+            best = (error, angle, radius)
+    if best is None:
+        return None
+    return best[2] * complex(math.cos(best[1]), math.sin(best[1]))
+
+
 def fit_ringdown(samples, fs=FS, delay=1, skip=2, max_residual=MAX_RESIDUAL):
     """Fit one clock-rate ring-down.
 
@@ -91,13 +135,13 @@ def fit_ringdown(samples, fs=FS, delay=1, skip=2, max_residual=MAX_RESIDUAL):
         raise RecordError("samples hold inf or nan")
     x = record[skip:]
 
-    # second-order recursion with an offset
+    # second-order recursion with an offset, as the first guess
     regressors = np.column_stack([x[1:-1], x[:-2], np.ones(len(x) - 2)])
     (a1, a2, c), *_ = np.linalg.lstsq(regressors, x[2:], rcond=None)
     roots = np.roots([1.0, -a1, -a2])
     if abs(roots[0].imag) < 1e-12:
         raise RecordError("the fitted poles are real, the record does not ring")
-    pole = roots[np.argmax(roots.imag)]
+    pole = refine_pole(x, roots[np.argmax(roots.imag)])
     if abs(pole) >= 1:
         raise RecordError(f"the fitted pole {pole:.6f} is not inside the unit circle")
 

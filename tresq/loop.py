@@ -16,14 +16,32 @@ import sys
 import numpy as np
 
 TONES = np.array([5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6])
-WINDOW = (550e-9, 950e-9)            # whole periods of every tone
-CASES = {                            # (held phase, amplifier 1 broken): name
+PERIOD = 100e-9
+PREAMBLE = 1.5e-6                    # clocked, reset for the first three quarters
+RESUME_CYCLES = 3                    # clock periods before each held window
+HOLD = 600e-9                        # one held window
+TONE_LEAD = 100e-9                   # tones start this long into the window
+SETTLE = 200e-9                      # analysis starts this long into the window
+ITONE = 4e-6                         # shunt tone amplitude, A
+CASES = {                            # (held phase 1, amplifier 1 broken): name
     (1, 1): "amp1_p1",
     (1, 0): "amp2_p1",
     (0, 1): "amp1_p2",
     (0, 0): "amp2_p2",
 }
 COLUMNS = ["a1", "v1", "a2", "v2", "i1", "i2"]
+
+
+def _windows():
+    windows = []
+    for index, (held, amp1, kind) in enumerate(
+            (held, amp1, kind) for held in (1, 0) for amp1 in (True, False) for kind in ("v", "i")):
+        start = PREAMBLE + index * (RESUME_CYCLES * PERIOD + HOLD) + RESUME_CYCLES * PERIOD
+        windows.append({"held": held, "amp1": amp1, "kind": kind, "start": start})
+    return windows
+
+
+WINDOWS = _windows()
 
 
 class LoopError(ValueError):
@@ -50,27 +68,32 @@ def read_record(path):
         raise LoopError(f"{path}: garbled record ({error})") from None
     if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
         raise LoopError(f"{path}: expected {2 * len(COLUMNS)} columns")
-    time = data[:, 0]
-    inside = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+
+
+def window_slice(record, window):
+    """Signals and time inside one window's analysis span (whole tone periods)."""
+    time, signals = record
+    begin, end = window["start"] + SETTLE, window["start"] + HOLD
+    inside = (time >= begin) & (time <= end)
     if np.count_nonzero(inside) < 1000:
-        raise LoopError(f"{path}: the record does not cover the tone window")
-    return {name: data[inside, 2 * index + 1] for index, name in enumerate(COLUMNS)}, time[inside]
+        raise LoopError(f"the record does not cover the window at {begin * 1e9:.0f} ns")
+    return {name: value[inside] for name, value in signals.items()}, time[inside]
 
 
-def loop_gain(voltage_record, current_record, amplifier_one):
-    """T at each tone from the two records of one case."""
+def loop_gain(voltage_record, current_record, amplifier_one, tone_start):
+    """T at each tone from the voltage and current windows of one case."""
     amp, net, current = ("a1", "v1", "i1") if amplifier_one else ("a2", "v2", "i2")
     signals, time = voltage_record
     tv = -phasors(time, signals[amp]) / phasors(time, signals[net])
     signals, time = current_record
     amp_current = phasors(time, signals[current])
-    # the injected tones, as the probe's shunt sources drive them
-    network_current = amp_current + injected_current(time)
+    network_current = amp_current + injected_current(tone_start)
     ti = -amp_current / network_current
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def injected_current(time, amplitude=4e-6, start=450e-9):
+def injected_current(start, amplitude=ITONE):
     """Phasors of the shunt tones sin(w (t - start)) into the network node."""
     omega = 2 * math.pi * TONES
     return amplitude * np.exp(-1j * (omega * start + math.pi / 2))
@@ -93,11 +116,16 @@ def phase_margin(gain, tones=TONES):
 
 
 def main(folder):
+    record = read_record(os.path.join(folder, "loop.txt"))
     margins = {}
     for (held, amplifier_one), name in CASES.items():
-        voltage = read_record(os.path.join(folder, f"loop_{held}{amplifier_one}1.txt"))
-        current = read_record(os.path.join(folder, f"loop_{held}{amplifier_one}0.txt"))
-        margin, crossover = phase_margin(loop_gain(voltage, current, amplifier_one))
+        pair = {}
+        for window in WINDOWS:
+            if window["held"] == held and window["amp1"] == bool(amplifier_one):
+                pair[window["kind"]] = window
+        gain = loop_gain(window_slice(record, pair["v"]), window_slice(record, pair["i"]),
+                         amplifier_one, pair["i"]["start"] + TONE_LEAD)
+        margin, crossover = phase_margin(gain)
         margins[name] = margin
         print(f"pm_{name} = {margin:.2f}")
         print(f"fc_{name}_mhz = {crossover / 1e6:.2f}")

@@ -43,9 +43,7 @@ T {p2db} -28 56 0 0 0.08 0.08 {}
 B 5 -42.5 67.5 -37.5 72.5 {name=vcm dir=inout}
 L 4 -40 70 -30 70 {}
 T {vcm} -28 66 0 0 0.08 0.08 {}
-B 5 -42.5 77.5 -37.5 82.5 {name=vcmi dir=inout}
 L 4 -40 80 -30 80 {}
-T {vcmi} -28 76 0 0 0.08 0.08 {}
 B 5 -42.5 87.5 -37.5 92.5 {name=vdd dir=inout}
 L 4 -40 90 -30 90 {}
 T {vdd} -28 86 0 0 0.08 0.08 {}
