@@ -26,7 +26,7 @@ xd1    d1   s1   p2r  p2rb vdd vss swb
 xh1n   h1   n1   p1   p1b  vdd vss swb
 xh1r   h1   vcmi p2   p2b  vdd vss swb
 xrst   v1   vcm  rst  rstb vdd vss sw
-xn1r   n1   vcmi rst  rstb vdd vss swb
+xn1r   n1   vcma rst  rstb vdd vss swb
 
 * ---- CC switches (CC sits in the Ki core's array) -----------------------------
 xccs   cct  s1   p2   p2b  vdd vss swb

@@ -126,7 +126,7 @@ Ctbus   tbus    0       10p
 .options xtrtol=7
 .control
 save v(a1) v(v1) v(a2) v(vout) i(vp1amm) i(vp2amm)
-tran 0.25n {stop * 1e9:.0f}n {PREAMBLE * 1e9:.0f}n
+tran 0.5n {stop * 1e9:.0f}n {PREAMBLE * 1e9:.0f}n
 wrdata loop.txt v(a1) v(v1) v(a2) v(vout) i(vp1amm) i(vp2amm)
 echo "loop_windows = {len(WINDOWS)}"
 .endc

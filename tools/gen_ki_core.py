@@ -62,7 +62,7 @@ def main(path):
         ("sw",  "xab2", "ab",  "v1",   "p2d", "CA bottom plate on V1"),
         ("sw",  "xab1", "ab",  "vcm",  "p1d", "CA bottom plate on vcm"),
         ("sw",  "xrst", "v2",  "vcm",  "rst", "V2 forced to vcm in reset"),
-        ("swb", "xn2r", "n2",  "vcmi", "rst", "inputs shorted in reset, so the amplifier does not fight xrst"),
+        ("swb", "xn2r", "n2",  "vcma", "rst", "inputs shorted in reset, so the amplifier does not fight xrst"),
     ]
     for row, (kind, name, a, b, phase, note) in enumerate(table):
         sheet.instance(f"{kind}.sym", name, 0, -600 + 120 * row,
