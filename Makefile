@@ -35,7 +35,7 @@ test:
 
 # ---- one bench at one corner -----------------------------------------------
 sim: build
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: build

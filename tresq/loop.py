@@ -15,6 +15,8 @@ import sys
 
 import numpy as np
 
+from tresq import bench
+
 TONES = np.array([5e6, 10e6, 15e6, 20e6, 30e6, 40e6, 60e6, 80e6])
 PERIOD = 100e-9
 PREAMBLE = 1.5e-6                    # clocked, reset for the first three quarters
@@ -60,15 +62,11 @@ def phasors(time, value, tones=TONES):
 
 
 def read_record(path):
-    if not os.path.exists(path):
-        raise LoopError(f"{path}: no record")
+    """Time and the probe signals of the amp_loop record."""
     try:
-        data = np.loadtxt(path)
-    except ValueError as error:
-        raise LoopError(f"{path}: garbled record ({error})") from None
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
-        raise LoopError(f"{path}: expected {2 * len(COLUMNS)} columns")
-    return data[:, 0], {name: data[:, 2 * index + 1] for index, name in enumerate(COLUMNS)}
+        return bench.read_columns(path, COLUMNS)
+    except bench.BenchError as error:
+        raise LoopError(str(error)) from None
 
 
 def window_slice(record, window):

@@ -30,7 +30,34 @@ The table gives each locked figure with the run that made it. Figures come from 
 (transistor level with estimated wire loads) unless marked. A row not met stands in
 signoff/pending with its reason.
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/tresq.toml` through `.ci/run` on a clean
+clone (2026-12-24, 8 cores), on the schematic with estimated wire loads. No block is drawn yet, so no
+figure comes from an extracted layout, and no figure comes from the model.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| amp_gain (V/V) | 92 to 108 | 99.21 | 101.82 | 103.59 | 95.00 | met |
+| amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 95.05 to 102.78 | | | | met |
+| seq_failures, seq_reset_unknowns | 0 | 0, 0 | | | | met |
+| seq_route_violations | 0 | 0 | | | | met |
+| seq_setup_slack, seq_hold_slack (ns) | 0 or more | 36.03, 0.204 | | | | met |
+| function_typical, fp (kHz) | 495 to 505 | no value | no value | no value | no value | open: reset |
+| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | no value | | | | open: reset |
+| supply_current (mA) | 5 or less | 4.23 printed, row no value | | | | open: reset |
+| q_untrimmed (stretch) | printed | no value | no value | no value | no value | open: reset |
+| q_trimmed, gain_trimmed | 4.75 to 5.25, -0.5 to 0.5 dB | no value | no value | no value | no value | open: trim decks |
+| amp_pm (deg) | 55 or more | no value | no value | no value | no value | open: reset |
+| model_fp, thd_stretch | 0.3 %, -50 dBc | not built | | | | open: model |
+
+Both planted faults were caught in the same run: the amplifier load typed twice as wide gave
+50.4 to 54.7 V/V (amp_gain), and an inject of two periods gave 376 failures (seq_failures).
+
+The ring-down runs at every corner and shows the whole filter clocked by the sequencer, but it does
+not ring as a small-signal biquad yet: reset leaves V2 at the 1.8 V rail, so the filter swings rail to
+rail (doc/notes/tresq-reset-fight.md). The trim bench's decks stop at the first cell outside ki_core
+(doc/notes/trim-command-netlist.md). Both fixes are written down and not yet run. The amplifier alone
+meets its gain at every corner and over mismatch, with 60.5 to 88.7 degrees of phase margin and
+41.7 MHz or more of GBW in its own stability bench (benches/amp_stab.sp, doc/headroom.md).
 
 ## 3. Getting started
 
@@ -66,4 +93,18 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-CI_TABLE
+The CI run above took 60.5 minutes of wall time and 401 CPU-minutes on 8 cores, which misses the
+30-minute aim. The CPU time of each bench run, read from the process table during that run, is given
+below.
+
+| bench | runs | CPU minutes each | note |
+|---|---|---|---|
+| ringdown | 4 corners and 8 mismatch samples | about 30 | 22.5 us of the whole filter |
+| amp_loop | 4 corners | about 20 | 8.7 us with 0.5 ns steps |
+| trim | 4 corners | under 1 | stops at once (see above); about 60 once it runs |
+| amp_dc | 4 corners and 16 samples | under 1 | |
+| seq_flow | 1 | 2 | OpenROAD on 2 to 8 cores |
+| seq_bench, faults | 1 each | under 1 | |
+
+Once the trim bench runs, its two ring-downs and its tone add about 240 CPU-minutes, with a critical
+path of about 55 minutes, so the whole CI will take about 100 minutes on 8 cores.

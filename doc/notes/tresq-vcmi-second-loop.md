@@ -6,6 +6,8 @@ CA samples V1 against vcmi, and vcmi was also the amplifiers' inp. V2 drove CC i
 drove V1, CA put V1 onto vcmi, and vcmi moved V2 through amplifier 2's inp: a second loop around
 both amplifiers that the single-amplifier stability bench could not see.
 
-**Fix.** The amplifiers take their input level (vcma) from vcmi through a low-pass of about 1 MHz
+**Fix (in place, effect not yet seen).** The amplifiers take their input level (vcma) from vcmi through a low-pass of about 1 MHz
 (res_high_po and 3.7 pF of MiM), so nothing is sampled onto the node that sets inp. The offset
 between vcma and vcmi is a DC offset, which the offset-storage capacitors remove.
+The ring-down runs since then start from a railed reset (see the note on reset), so whether the
+hold-phase ringing is gone is not yet shown.
