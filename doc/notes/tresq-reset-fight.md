@@ -13,3 +13,13 @@ are to be removed, so that reset ties only the summing nodes and inner plates to
 amplifier inputs together; each output then settles at the amplifier's own balanced level, and the
 filter starts from a state within its linear range. The ring-down, the trim bench and the loop-gain
 bench all start from this reset and must be run again after the change.
+
+**Trial of the fix (scratch copy, not in the product).** With both output switches removed, one
+ring-down at tt (`signoff sim signoff/tresq.toml ringdown --corner tt --samples 0` on a copy) rang at
+498.9 kHz with Q 5.20 on V2 and 501.6 kHz with Q 4.87 on V1 (fit residual 2.9 % and 2.5 %). During
+reset both outputs still sat at 0.08 V, because with its inputs shorted each amplifier rests far below
+vcm (its own balance point times the gain of 100), so the ring started about 0.4 V away, clipped on
+its first swing, and the bus check still failed (tbus against V2: gain 0.82, correlation 0.82). Reset
+therefore also needs the amplifiers' resting level brought to vcm, for example by closing each
+integrator's hold loop (Ch from n to the output) during reset so that the output rests where Ch was
+charged, and the bus follower must stay linear over a ring of that size.
