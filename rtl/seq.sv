@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module seq #(
-    parameter int RESET_CYCLES  = 8,
+    parameter int RESET_CYCLES  = 32,
     parameter int SETTLE_CYCLES = 2
 ) (
     input  logic p1,
@@ -27,8 +27,10 @@ module seq #(
         RING   = 3'd4
     } state_t;
 
-    state_t     state;
-    logic [3:0] count;
+    localparam int COUNT_BITS = $clog2(RESET_CYCLES > SETTLE_CYCLES ? RESET_CYCLES : SETTLE_CYCLES);
+
+    state_t                state;
+    logic [COUNT_BITS-1:0] count;
     logic [1:0] test_sync;
     logic [1:0] sel_sync;
     logic       test_seen;
@@ -58,12 +60,12 @@ module seq #(
             case (state)
                 NORMAL: begin
                     state <= RESET;
-                    count <= 4'(RESET_CYCLES - 1);
+                    count <= COUNT_BITS'(RESET_CYCLES - 1);
                 end
                 RESET: begin
                     if (count == 0) begin
                         state <= SETTLE;
-                        count <= 4'(SETTLE_CYCLES - 1);
+                        count <= COUNT_BITS'(SETTLE_CYCLES - 1);
                     end else begin
                         count <= count - 1'b1;
                     end
