@@ -10,14 +10,18 @@ module seq_tb;
     localparam int HIGH_TIME     = 45;
     localparam int DRIVE_AT      = 60;
     localparam int CHECK_AT      = 90;
-    localparam int RANDOM_CYCLES = 6000;
     localparam int SEED          = 5917;
     localparam int REPORT_LIMIT  = 20;
 
-    localparam int RESET_LENGTH  = 8;
+    localparam int RESET_LENGTH  = 32;
     localparam int SETTLE_LENGTH = 2;
     localparam int INJECT_AT     = RESET_LENGTH + SETTLE_LENGTH + 1;
     localparam int RING_FROM     = INJECT_AT + 1;
+
+    // Random TEST pulses and the run length scale with the sequence, so the
+    // coverage of each state does not shrink as the reset grows.
+    localparam int LONGEST_TEST  = RING_FROM + 18;
+    localparam int RANDOM_CYCLES = 500 * RING_FROM;
 
     // ---- design under test ------------------------------------------------
     // Every input starts unknown, like every flop of the design.
@@ -48,6 +52,12 @@ module seq_tb;
     } outputs_t;
 
     string names [6] = '{"ring", "bus_sel", "bus_en", "rst_int", "inject", "in_en"};
+
+    // ---- copies at other reset lengths ------------------------------------
+    // 33 is the first count that needs a sixth counter bit.
+    reset_count #(.LENGTH(24)) count_24 (.p1(p1), .rst_n(rst_n), .test(test), .sel(sel));
+    reset_count #(.LENGTH(32)) count_32 (.p1(p1), .rst_n(rst_n), .test(test), .sel(sel));
+    reset_count #(.LENGTH(33)) count_33 (.p1(p1), .rst_n(rst_n), .test(test), .sel(sel));
 
     // ---- reference model --------------------------------------------------
     // The model counts p1 edges since the synchronised TEST was first seen
@@ -162,6 +172,16 @@ module seq_tb;
     // ---- directed timelines -----------------------------------------------
     // One character per cycle. Inputs are 0, 1 or x. States: N normal,
     // R reset, S settle, I inject, G ring.
+    function automatic string times(input string text, input int count);
+        string result = "";
+        for (int i = 0; i < count; i++) result = $sformatf("%s%s", result, text);
+        return result;
+    endfunction
+
+    function automatic string sequence_states(input int ring_cycles);
+        return {times("R", RESET_LENGTH), times("S", SETTLE_LENGTH), "I", times("G", ring_cycles)};
+    endfunction
+
     function automatic logic level(input byte character);
         case (character)
             "0":     return 1'b0;
@@ -220,7 +240,7 @@ module seq_tb;
         for (int n = 0; n < RANDOM_CYCLES; n++) begin
             if (--hold <= 0) begin
                 test_level = !test_level;
-                hold = test_level ? pick(1, 30) : pick(1, 8);
+                hold = test_level ? pick(1, LONGEST_TEST) : pick(1, 8);
             end
             if (pick(1, 6) == 1) sel_level = !sel_level;
 
@@ -242,6 +262,11 @@ module seq_tb;
         if (count < least) report($sformatf("coverage: %0d %s, at least %0d needed", count, what, least));
     endtask
 
+    task automatic check_length(input int length, input int completed, input int wrong);
+        failures += wrong;
+        require($sformatf("completed resets of the %0d-cycle copy", length), completed, 20);
+    endtask
+
     // ---- sequence of cases ------------------------------------------------
     initial begin
         // rst_n falls before the first p1 edge, so no edge can move a flop
@@ -257,56 +282,62 @@ module seq_tb;
 
         // whole sequence, then TEST falls
         timeline("full, sel high",
-                 "01111111111111111111100000",
-                 "11111111111111111111111111",
-                 "11111111111111111111111111",
-                 "NNNNRRRRRRRRSSIGGGGGGGGGNN",
-                 "00001111111111111111111100");
+                 {"0", times("1", INJECT_AT + 9), "00000"},
+                 times("1", INJECT_AT + 15),
+                 times("1", INJECT_AT + 15),
+                 {"NNNN", sequence_states(9), "NN"},
+                 {"0000", times("1", INJECT_AT + 9), "00"});
         timeline("full, sel low",
-                 "01111111111111111111100000",
-                 "00000000000000000000000000",
-                 "11111111111111111111111111",
-                 "NNNNRRRRRRRRSSIGGGGGGGGGNN",
-                 "00000000000000000000000000");
+                 {"0", times("1", INJECT_AT + 9), "00000"},
+                 times("0", INJECT_AT + 15),
+                 times("1", INJECT_AT + 15),
+                 {"NNNN", sequence_states(9), "NN"},
+                 times("0", INJECT_AT + 15));
 
         // sel changed mid-sequence
         timeline("sel midway",
-                 "01111111111111111111100000",
-                 "00000000001111110000000000",
-                 "11111111111111111111111111",
-                 "NNNNRRRRRRRRSSIGGGGGGGGGNN",
-                 "00000000000011111100000000");
+                 {"0", times("1", INJECT_AT + 9), "00000"},
+                 {times("0", RESET_LENGTH + 2), "111111", times("0", SETTLE_LENGTH + 8)},
+                 times("1", INJECT_AT + 15),
+                 {"NNNN", sequence_states(9), "NN"},
+                 {times("0", RESET_LENGTH + 4), "111111", times("0", SETTLE_LENGTH + 6)});
 
         // TEST shorter than the sequence
         timeline("one-cycle TEST", "01000000", "00000000", "11111111", "NNNNRNNN", "00000000");
         timeline("TEST dropped in reset",
                  "0111100000", "0000000000", "1111111111", "NNNNRRRRNN", "0000000000");
         timeline("TEST dropped in settle",
-                 "01111111110000", "00000000000000", "11111111111111",
-                 "NNNNRRRRRRRRSN", "00000000000000");
+                 {"0", times("1", RESET_LENGTH + 1), "0000"},
+                 times("0", RESET_LENGTH + 6),
+                 times("1", RESET_LENGTH + 6),
+                 {"NNNN", times("R", RESET_LENGTH), "SN"},
+                 times("0", RESET_LENGTH + 6));
         timeline("TEST dropped after inject",
-                 "0111111111110000", "1111111111111111", "1111111111111111",
-                 "NNNNRRRRRRRRSSIN", "0000111111111110");
+                 {"0", times("1", INJECT_AT), "0000"},
+                 times("1", INJECT_AT + 5),
+                 times("1", INJECT_AT + 5),
+                 {"NNNN", sequence_states(0), "N"},
+                 {"0000", times("1", INJECT_AT), "0"});
 
         // rst_n asserted mid-sequence with TEST held high
         timeline("rst_n in reset",
-                 "01111111111111111111111110000",
-                 "11111111111111111111111111111",
-                 "11111100111111111111111111111",
-                 "NNNNRRNNNNNRRRRRRRRSSIGGGGGGN",
-                 "00001100000111111111111111110");
+                 {"0", times("1", INJECT_AT + 13), "0000"},
+                 times("1", INJECT_AT + 18),
+                 {"11111100", times("1", INJECT_AT + 10)},
+                 {"NNNNRRNNNNN", sequence_states(6), "N"},
+                 {"00001100000", times("1", INJECT_AT + 6), "0"});
         timeline("rst_n in ring",
-                 "01111111111111111111111111111111110000",
-                 "00000000000000000000000000000000000000",
-                 "11111111111111111011111111111111111111",
-                 "NNNNRRRRRRRRSSIGGNNNNRRRRRRRRSSIGGGGGN",
-                 "00000000000000000000000000000000000000");
+                 {"0", times("1", 2 * INJECT_AT + 11), "0000"},
+                 times("0", 2 * INJECT_AT + 16),
+                 {times("1", INJECT_AT + 6), "0", times("1", INJECT_AT + 9)},
+                 {"NNNN", sequence_states(2), "NNNN", sequence_states(5), "N"},
+                 times("0", 2 * INJECT_AT + 16));
         timeline("rst_n in settle, unknown inputs",
-                 "0111111111111xx11111111111111111110000",
-                 "0111111111111xx11111111111111111111111",
-                 "11111111111110011111111111111111111111",
-                 "NNNNRRRRRRRRSNNNNNRRRRRRRRSSIGGGGGGGGN",
-                 "00001111111110000011111111111111111110");
+                 {"0", times("1", RESET_LENGTH + 4), "xx", times("1", INJECT_AT + 8), "0000"},
+                 {"0", times("1", RESET_LENGTH + 4), "xx", times("1", INJECT_AT + 12)},
+                 {times("1", RESET_LENGTH + 5), "00", times("1", INJECT_AT + 12)},
+                 {"NNNN", times("R", RESET_LENGTH), "SNNNNN", sequence_states(8), "N"},
+                 {"0000", times("1", RESET_LENGTH + 1), "00000", times("1", INJECT_AT + 8), "0"});
 
         // random sequences
         random_run();
@@ -318,14 +349,76 @@ module seq_tb;
         require("resets mid-sequence", resets_midway, 8);
         require("sel changes during ring", sel_changes, 20);
         require("resets with unknown inputs", unknown_resets, 4);
+        check_length(24, count_24.completed, count_24.wrong);
+        check_length(32, count_32.completed, count_32.wrong);
+        check_length(33, count_33.completed, count_33.wrong);
 
         $display("coverage: %0d cycles, %0d inject pulses, %0d ended in reset, %0d ended in settle",
                  cycle_count, inject_pulses, aborts_reset, aborts_settle);
         $display("coverage: %0d resets mid-sequence, %0d with unknown inputs, %0d sel changes during ring",
                  resets_midway, unknown_resets, sel_changes);
+        $display("coverage: %0d, %0d and %0d completed resets of the 24, 32 and 33-cycle copies",
+                 count_24.completed, count_32.completed, count_33.completed);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;
+    end
+
+endmodule
+
+// ---- reset length of one copy ---------------------------------------------
+module reset_count #(
+    parameter int LENGTH       = 24,
+    parameter int REPORT_LIMIT = 20
+) (
+    input logic p1,
+    input logic rst_n,
+    input logic test,
+    input logic sel
+);
+
+    logic in_en, inject, rst_int, bus_en, bus_sel, ring;
+
+    seq #(.RESET_CYCLES(LENGTH)) dut (
+        .p1     (p1),
+        .rst_n  (rst_n),
+        .test   (test),
+        .sel    (sel),
+        .in_en  (in_en),
+        .inject (inject),
+        .rst_int(rst_int),
+        .bus_en (bus_en),
+        .bus_sel(bus_sel),
+        .ring   (ring)
+    );
+
+    int run       = 0;
+    int completed = 0;
+    int wrong     = 0;
+
+    task automatic report();
+        wrong++;
+        if (wrong <= REPORT_LIMIT)
+            $display("FAIL at %0d ns: rst_int of the %0d-cycle copy high for %0d cycles, then %b%b%b%b",
+                     $time, LENGTH, run, in_en, bus_en, inject, ring);
+    endtask
+
+    // Outputs move on the rising edge of p1 and inputs after the falling one,
+    // so the falling edge sees each cycle's settled state. A reset that does
+    // not end in normal operation must last exactly LENGTH cycles and lead to
+    // settle, and none may last longer.
+    always @(negedge p1) begin
+        if (rst_int === 1'b1) begin
+            run++;
+        end else if (run > 0) begin
+            if (in_en !== 1'b1) begin
+                completed++;
+                if (run != LENGTH || {bus_en, inject, ring} !== 3'b100) report();
+            end else if (run > LENGTH) begin
+                report();
+            end
+            run = 0;
+        end
     end
 
 endmodule

@@ -79,7 +79,7 @@ samples onto it.
 ## 6. Test mode
 
 When test rises (synchronised to p1 in two flops), in_en falls and CJ samples vcm, the bus buffer is
-enabled on the selected output, both integrators are reset for 8 periods (summing nodes and inner
+enabled on the selected output, both integrators are reset for 32 periods (summing nodes and inner
 plates at vcmi, outputs at vcm, amplifier inputs shorted), 2 periods pass, and inject makes CJ sample
 vss for exactly one period. The filter then rings from a charge packet of CJ vcm, and ring stays high
 until test falls. The ring-down is fitted once per period at the end of phase 2, starting one period
