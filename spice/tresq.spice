@@ -42,20 +42,38 @@ xcma1  vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcma2  vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- reset gating ------------------------------------------------------------------
-* Reset holds both summing nodes and both d plates at vcmi while the outputs
-* are forced to vcm, so each integrating capacitor starts at its own levels.
-xrb    rst_int vss vss vdd vdd rstb sky130_fd_sc_hd__inv_2
-xrs    rstb    vss vss vdd vdd rst  sky130_fd_sc_hd__inv_2
-xo1    p1 rst  vss vss vdd vdd p1r  sky130_fd_sc_hd__or2_2
-xo2    p2 rst  vss vss vdd vdd p2r  sky130_fd_sc_hd__or2_2
-xi1    p1r     vss vss vdd vdd p1rb sky130_fd_sc_hd__inv_2
-xi2    p2r     vss vss vdd vdd p2rb sky130_fd_sc_hd__inv_2
+* Reset keeps every summing-node switch on its plain phase and only steers
+* signal plates: CC takes V1, CA takes V2 with its phases exchanged, and CE's
+* top plate is parked on vcmi. rst_int moves just after p1 rises, so it gates
+* the phase-2 switches directly; the phase-1 switches take it through a latch
+* open in phase 2, so no switch changes its phase while it is closed.
+xrb    rst_int vss vss vdd vdd rstb     sky130_fd_sc_hd__inv_2
+xrs    rstb    vss vss vdd vdd rst      sky130_fd_sc_hd__inv_2
+xrl    rst p2  vss vss vdd vdd rst_late sky130_fd_sc_hd__dlxtp_1
+
+xg1    rst p2       vss vss vdd vdd p2_run   sky130_fd_sc_hd__and2b_2
+xg2    rst p2       vss vss vdd vdd p2_rst   sky130_fd_sc_hd__and2_2
+xg3    rst p2d      vss vss vdd vdd p2d_run  sky130_fd_sc_hd__and2b_2
+xg4    rst p2d      vss vss vdd vdd p2d_rst  sky130_fd_sc_hd__and2_2
+xg5    rst_late p1d vss vss vdd vdd p1d_run  sky130_fd_sc_hd__and2b_2
+xg6    rst_late p1d vss vss vdd vdd p1d_rst  sky130_fd_sc_hd__and2_2
+
+* Each complement follows its phase, so a bootstrapped switch opens before
+* its bottom plate is released.
+xn1    p2_run   vss vss vdd vdd p2_runb  sky130_fd_sc_hd__inv_2
+xn2    p2_rst   vss vss vdd vdd p2_rstb  sky130_fd_sc_hd__inv_2
+xn3    p2d_run  vss vss vdd vdd p2d_runb sky130_fd_sc_hd__inv_2
+xn4    p2d_rst  vss vss vdd vdd p2d_rstb sky130_fd_sc_hd__inv_2
+xn5    p1d_run  vss vss vdd vdd p1d_runb sky130_fd_sc_hd__inv_2
+xn6    p1d_rst  vss vss vdd vdd p1d_rstb sky130_fd_sc_hd__inv_2
 
 * ---- integrators ------------------------------------------------------------------
 xnag   a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias retbias
-+      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb vdd vss nagaraj
++      p1 p1b p1d p1db p2 p2b p2d p2db p2_run p2_runb p2_rst p2_rstb
++      p2d_run p2d_runb p2d_rst p2d_rstb vdd vss nagaraj
 xki    v1 cct ccb nbias pbias retbias vcm vcmi vcma
-+      p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb p2r p2rb rst rstb a2 v2 s2 vdd vss ki_core
++      p1 p1b p2 p2b p1d_run p1d_runb p1d_rst p1d_rstb p2d_run p2d_runb p2d_rst p2d_rstb
++      a2 v2 s2 vdd vss ki_core
 xin    vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
 
 * ---- test bus (V2 is the output pin itself) ------------------------------------------

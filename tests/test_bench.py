@@ -128,3 +128,30 @@ def test_trim_deck_is_shortened_and_parameterised(monkeypatch):
     assert "$ROOT" not in text
     with pytest.raises(bench.BenchError):
         bench.deck_text("ringdown.sp", {"no_such_parameter": 1}, "head.spice", "cells.spice")
+
+
+def test_outside_cells_leave_the_bench_cells_alone(tmp_path):
+    leaves = tmp_path / "netlist"
+    leaves.mkdir()
+    (leaves / "ki_core.spice").write_text(".subckt ki_core a b\n.ends\n")
+    (leaves / "amp.spice").write_text(".subckt amp a b\n.ends\n")
+    (leaves / "levels.spice").write_text(".subckt levels a b\n.ends\n")
+    (leaves / "levels.full.spice").write_text(".subckt levels a b\n.ends\n")
+    (tmp_path / "child.spice").write_text(".SUBCKT AMP a b\n.ends\n")
+    (tmp_path / "bench.spice").write_text(".include child.spice\n.subckt ki_core a b\n.ends\n")
+    kit = tmp_path / "kit.spice"
+    kit.write_text(".subckt sky130_fd_sc_hd__inv_2 A Y\n.ends\n")
+
+    lines = bench.outside_cells(str(tmp_path / "bench.spice"), str(leaves), str(kit))
+    assert lines == [f".include {leaves / 'levels.spice'}", f".include {kit}"]
+
+
+def test_outside_cells_refuse_missing_inputs(tmp_path):
+    (tmp_path / "bench.spice").write_text(".subckt ki_core a b\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.outside_cells(str(tmp_path / "no_such.spice"), str(tmp_path), str(tmp_path / "kit.spice"))
+    with pytest.raises(bench.BenchError):
+        bench.outside_cells(str(tmp_path / "bench.spice"), str(tmp_path / "empty"), str(tmp_path / "kit.spice"))
+    (tmp_path / "levels.spice").write_text(".subckt levels a b\n.ends\n")
+    with pytest.raises(bench.BenchError):
+        bench.outside_cells(str(tmp_path / "bench.spice"), str(tmp_path), str(tmp_path / "no_kit.spice"))

@@ -17,7 +17,7 @@ from tresq.synthesis import ce_fixed_units, design  # noqa: E402
 from gen_arrays import BOTTOM_LOAD, WIRE_LOAD  # noqa: E402
 
 BITS = 5
-PHASES = ["p2", "p2b", "p2d", "p2db"]
+PHASES = ["join", "joinb", "park", "parkb", "p2d", "p2db"]
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 
 # gate sizes (um)
@@ -82,7 +82,7 @@ def unit_array(sheet, label, count, top, bottom, x, y, columns=30):
 def main(path):
     fixed = ce_fixed_units(design()[1])
     sheet = Schematic("ce_trim.sch : CE of the Nagaraj integrator, fixed and binary units")
-    ports = [("iopin", "v2"), ("iopin", "s1")] + [("ipin", f"trim{bit}") for bit in range(BITS)]
+    ports = [("iopin", "v2"), ("iopin", "s1"), ("iopin", "vcmi")] + [("ipin", f"trim{bit}") for bit in range(BITS)]
     ports += [("ipin", name) for name in PHASES]
     ports += [("iopin", "vcm"), ("iopin", "vdd"), ("iopin", "vss")]
     for kind, net in ports:
@@ -92,9 +92,14 @@ def main(path):
     # S1 is the a side of every bootstrapped switch, so the boot charge comes
     # from the summing node and not from a floating plate.
     y = -600
-    sheet.instance("swb.sym", "xfixed_top", 0, y, dict(SUPPLIES, a="s1", b="top_fixed", on="p2", onb="p2b"),
+    # In reset the top plate is parked on vcmi instead, so V2 settling
+    # through CE does not kick V1.
+    sheet.instance("swb.sym", "xfixed_top", 0, y, dict(SUPPLIES, a="s1", b="top_fixed", on="join", onb="joinb"),
                    note="fixed units onto S1 in phase 2")
-    sheet.instance("sw.sym", "xfixed_bottom", 0, y + 120,
+    sheet.instance("swb.sym", "xfixed_park", 0, y + 120,
+                   dict(SUPPLIES, a="vcmi", b="top_fixed", on="park", onb="parkb"),
+                   note="fixed units onto vcmi in phase 2 of reset")
+    sheet.instance("sw.sym", "xfixed_bottom", 0, y + 240,
                    dict(SUPPLIES, a="v2", b="bottom_fixed", on="p2d", onb="p2db"),
                    note="fixed units onto V2 in phase 2, opens after S1")
     y = unit_array(sheet, "fixed", fixed, "top_fixed", "bottom_fixed", 700, y)

@@ -12,7 +12,8 @@ from xsch import Schematic, symbol_pins  # noqa: E402
 from tresq.synthesis import design, unit_counts  # noqa: E402
 from gen_arrays import BOTTOM_LOAD as BOTTOM_PLATE_FF, WIRE_LOAD as WIRE_FF  # noqa: E402
 
-PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db", "p1r", "p1rb", "p2r", "p2rb", "rst", "rstb"]
+PHASES = ["p1", "p1b", "p2", "p2b", "p1d_run", "p1d_runb", "p1d_rst", "p1d_rstb", "p2d_run", "p2d_runb",
+          "p2d_rst", "p2d_rstb"]
 AMP_OWN = {"inp", "inn", "out", "vdd", "vss"}
 
 
@@ -53,16 +54,16 @@ def main(path):
     # switches
     switch = {"vdd": "vdd", "vss": "vss"}
     table = [
-        ("swb", "xs2",  "s2",  "vcmi", "p2r", "S2 tied to vcmi in the hold phase and in reset"),
-        ("swb", "xd2",  "d2",  "s2",   "p1r", "CB joins S2 while integrating and in reset"),
-        ("swb", "xh2n", "h2",  "n2",   "p2",  "Ch2 holds V2 in phase 2"),
-        ("swb", "xh2r", "h2",  "vcmi", "p1",  "Ch2 samples V2 in phase 1"),
-        ("swb", "xat2", "at",  "vcmi", "p2",  "CA samples V1 against vcmi"),
-        ("swb", "xat1", "at",  "s2",   "p1",  "CA delivers to S2"),
-        ("sw",  "xab2", "ab",  "v1",   "p2d", "CA bottom plate on V1"),
-        ("sw",  "xab1", "ab",  "vcm",  "p1d", "CA bottom plate on vcm"),
-        ("sw",  "xrst", "v2",  "vcm",  "rst", "V2 forced to vcm in reset"),
-        ("swb", "xn2r", "n2",  "vcma", "rst", "inputs shorted in reset, so the amplifier does not fight xrst"),
+        ("swb", "xs2",  "s2",  "vcmi", "p2",       "S2 tied to vcmi in the hold phase"),
+        ("swb", "xd2",  "d2",  "s2",   "p1",       "CB joins S2 while integrating"),
+        ("swb", "xh2n", "h2",  "n2",   "p2",       "Ch2 holds V2 in phase 2"),
+        ("swb", "xh2r", "h2",  "vcmi", "p1",       "Ch2 samples V2 in phase 1"),
+        ("swb", "xat2", "at",  "vcmi", "p2",       "CA samples against vcmi"),
+        ("swb", "xat1", "at",  "s2",   "p1",       "CA delivers to S2"),
+        ("sw",  "xab2", "ab",  "v1",   "p2d_run",  "CA bottom plate on V1"),
+        ("sw",  "xab1", "ab",  "vcm",  "p1d_run",  "CA bottom plate on vcm"),
+        ("sw",  "xab3", "ab",  "vcm",  "p2d_rst",  "reset: CA takes vcm in phase 2"),
+        ("sw",  "xab4", "ab",  "v2",   "p1d_rst",  "reset: and V2 in phase 1, a loss on V2"),
     ]
     for row, (kind, name, a, b, phase, note) in enumerate(table):
         sheet.instance(f"{kind}.sym", name, 0, -600 + 120 * row,

@@ -129,7 +129,52 @@ def ringdown_post():
 
 # ---- trim command bench -------------------------------------------------------------
 
-def deck_text(template, parameters, header, netlist, stop=None):
+NETLIST_DIR = os.path.join(ROOT, "build", "netlist")
+KIT_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                         "spice", "sky130_fd_sc_hd.spice")
+
+
+def defined_cells(path, seen=None):
+    """Subcircuit names defined in a netlist and in the files it includes."""
+    seen = set() if seen is None else seen
+    if not os.path.exists(path):
+        raise BenchError(f"{path}: no such netlist")
+    names = set()
+    seen.add(os.path.abspath(path))
+    for line in open(path):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+        elif len(words) >= 2 and words[0].lower() in (".include", ".inc"):
+            child = os.path.join(os.path.dirname(path), words[1].strip("'\""))
+            if os.path.abspath(child) not in seen:
+                names |= defined_cells(child, seen)
+    return names
+
+
+def outside_cells(netlist, leaves=NETLIST_DIR, kit=KIT_CELLS):
+    """Include lines for the leaves and kit cells that a command bench's netlist lacks.
+
+    A command bench receives only its named cell and that cell's children, so
+    the whole-filter decks take every other leaf from the project's netlists.
+    A leaf that the bench's netlist already defines (an extracted ki_core, say)
+    is left to it.
+    """
+    defined = defined_cells(netlist)
+    lines = []
+    for name in sorted(os.listdir(leaves)) if os.path.isdir(leaves) else []:
+        if name.endswith(".spice") and not name.endswith(".full.spice"):
+            cells = defined_cells(os.path.join(leaves, name))
+            if cells and not cells & defined:
+                lines.append(f".include {os.path.join(leaves, name)}")
+    if not lines:
+        raise BenchError(f"{leaves}: no leaf netlists beside the bench's cell (run make netlist)")
+    if not os.path.exists(kit):
+        raise BenchError(f"{kit}: the kit's standard-cell netlist is missing")
+    return lines + [f".include {kit}"]
+
+
+def deck_text(template, parameters, header, netlist, stop=None, extra=()):
     """A bench deck with the corner's header and cells in front of it."""
     lines = open(os.path.join(ROOT, "benches", template)).read().splitlines()
     title, body = lines[0], "\n".join(lines[1:])
@@ -143,7 +188,8 @@ def deck_text(template, parameters, header, netlist, stop=None):
             raise BenchError(f"{template}: no single tran line to shorten")
         body = re.sub(r"to=\S+u\b", f"to={stop}", body)
     body = body.replace("$ROOT", ROOT)
-    return (f"{title}\n.include {header}\n.include {netlist}\n"
+    cells = "".join(f"{line}\n" for line in extra)
+    return (f"{title}\n.include {header}\n.include {netlist}\n{cells}"
             f".param vdd={os.environ['SIGNOFF_VDD']}\n.temp {os.environ['SIGNOFF_TEMP']}\n{body}\n")
 
 
@@ -152,8 +198,9 @@ def start_deck(name, template, parameters, stop=None):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(deck_text(template, parameters, os.environ["SIGNOFF_HEADER"],
-                               os.environ["SIGNOFF_NETLIST"], stop))
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        handle.write(deck_text(template, parameters, os.environ["SIGNOFF_HEADER"], netlist, stop,
+                               outside_cells(netlist)))
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     log = open(os.path.join(folder, "run.log"), "w")
@@ -208,18 +255,17 @@ def trim_bench():
     untrimmed, gain_v1, _ = analyse_ringdown(folder, log_text, "v1", count=TRIM_SAMPLES)
     code = fit.trim_code(untrimmed.q, synthesis.CODE_MID, table)
 
-    # confirming ring-down at the chosen code, read at vout, beside a tone at
-    # the code-16 fp applied to vin in normal operation
-    confirm = start_deck("confirm", "ringdown.sp", {"code": code, "select": 1}, TRIM_STOP)
-    tone = start_deck("tone", "tone.sp", {"code": code, "tone_hz": f"{untrimmed.fp:.1f}"})
-    log_text = finish_deck("confirm", *confirm)
-    finish_deck("tone", *tone)
+    # confirming ring-down at the chosen code, read at vout, then a tone at
+    # the code-16 fp applied to vin in normal operation; one deck at a time,
+    # because the bench holds one core
+    confirm_folder, log_text = run_deck("confirm", "ringdown.sp", {"code": code, "select": 1}, TRIM_STOP)
+    tone_folder, _ = run_deck("tone", "tone.sp", {"code": code, "tone_hz": f"{untrimmed.fp:.1f}"})
 
-    trimmed, _, _ = analyse_ringdown(confirm[0], log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
+    trimmed, _, _ = analyse_ringdown(confirm_folder, log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
     fp_khz = trimmed.fp / 1e3
     if not FP_LIMITS[0] <= fp_khz <= FP_LIMITS[1]:
         raise BenchError(f"fp at the chosen code {code} is {fp_khz:.3f} kHz, outside 495 to 505 kHz")
-    gain_db = tone_gain(tone[0], untrimmed.fp, trimmed.pole)
+    gain_db = tone_gain(tone_folder, untrimmed.fp, trimmed.pole)
 
     print(f"q_code16 = {untrimmed.q:.4f}")
     print(f"bus_gain_v1 = {gain_v1:.4f}")
