@@ -39,11 +39,11 @@ Ctbus   tbus    0       10p
 .options xtrtol=7
 .control
 save v(tbus) v(xdut.v1) v(vout) v(inject) v(ring) i(vdd)
-tran 5n 22.5u
+tran 5n 24.2u
 meas tran t_inject_rise when v(inject)=0.9 rise=1
 meas tran t_inject_fall when v(inject)=0.9 fall=1
 let inject_ns = (t_inject_fall - t_inject_rise)*1e9
-meas tran idd_avg avg i(vdd) from=t_inject_fall to=22.5u
+meas tran idd_avg avg i(vdd) from=t_inject_fall to=24.2u
 let idd_ma = -idd_avg*1000
 echo "inject_ns = $&inject_ns"
 echo "idd_ma = $&idd_ma"

@@ -2,6 +2,8 @@
 # test_bench.py : ring-down bench measurements
 # -----------------------------------------------------------------------------
 import math
+import os
+import re
 
 import numpy as np
 import pytest
@@ -123,8 +125,39 @@ def test_trim_deck_is_shortened_and_parameterised(monkeypatch):
     text = bench.deck_text("ringdown.sp", {"code": 21, "select": 0}, "head.spice", "cells.spice", "17.5u")
     assert ".param code=21 select=0" in text
     assert "\ntran 5n 17.5u\n" in text
-    assert "to=17.5u" in text and "22.5u" not in text
+    assert "to=17.5u" in text and bench.RING_STOP not in text
     assert ".param vdd=1.62" in text and ".temp -40" in text
     assert "$ROOT" not in text
     with pytest.raises(bench.BenchError):
         bench.deck_text("ringdown.sp", {"no_such_parameter": 1}, "head.spice", "cells.spice")
+
+
+# ---- ring-down length --------------------------------------------------------------------------
+
+def test_ringdown_stop_counts_the_sequence():
+    # 300 ns + (2 sync + 32 reset + 2 settle + 1 inject + 200 samples + 2) periods
+    assert bench.ringdown_stop(200) == pytest.approx(24.2e-6, abs=1e-12)
+    assert bench.ringdown_stop(150) == pytest.approx(19.2e-6, abs=1e-12)
+    assert bench.TRIM_SAMPLES == bench.RING_SAMPLES == 200
+    assert bench.TRIM_STOP == bench.RING_STOP == "24.2u"
+
+
+def test_late_test_edge_still_gives_200_samples():
+    # TEST seen one whole period late, inject falling 3 ns after its p1 edge
+    first_edge = bench.TEST_AT + bench.PERIOD
+    cycles = bench.SYNC_CYCLES + bench.RESET_CYCLES + bench.SETTLE_CYCLES + bench.INJECT_CYCLES
+    t_fall = first_edge + cycles * bench.PERIOD + 3e-9
+    last = bench.ring_instants(t_fall, bench.RING_SAMPLES)[-1]
+    assert last < bench.ringdown_stop(bench.RING_SAMPLES)
+    assert bench.ring_instants(t_fall, 201)[-1] > bench.ringdown_stop(199)
+
+
+def test_sequence_timing_matches_the_deck_and_the_rtl():
+    deck = open(os.path.join(bench.ROOT, "benches", "ringdown.sp")).read()
+    rtl = open(os.path.join(bench.ROOT, "rtl", "seq.sv")).read()
+    assert re.search(r"^tran \S+ (\S+)$", deck, re.MULTILINE).group(1) == bench.RING_STOP
+    assert f"to={bench.RING_STOP}" in deck
+    assert re.search(r"test_at=(\d+)n", deck).group(1) == f"{bench.TEST_AT * 1e9:.0f}"
+    assert int(re.search(r"RESET_CYCLES\s*=\s*(\d+)", rtl).group(1)) == bench.RESET_CYCLES
+    assert int(re.search(r"SETTLE_CYCLES\s*=\s*(\d+)", rtl).group(1)) == bench.SETTLE_CYCLES
+    assert "test_sync <= {test_sync[0], test}" in rtl

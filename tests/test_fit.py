@@ -89,6 +89,15 @@ def test_fit_refuses_a_poor_fit():
         fit.fit_ringdown(noisy)
 
 
+def test_fit_needs_the_whole_ringdown():
+    record = ringdown(500e3, 5.0, count=200)
+    with pytest.raises(fit.RecordError, match="only 199 samples, at least 200 needed"):
+        fit.fit_ringdown(record[:199])
+    result = fit.fit_ringdown(record)
+    assert result.fp == pytest.approx(500e3, rel=5e-4)
+    assert result.q == pytest.approx(5.0, rel=5e-3)
+
+
 # ---- trim code ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("order", [(5.3, 4.7), (4.7, 5.3)])
@@ -135,6 +144,15 @@ def test_truncated_record(tmp_path):
     path = write_record(tmp_path / "short.txt", ringdown(500e3, 5.0, count=120))
     with pytest.raises(fit.RecordError, match="only 120 samples"):
         fit.fit_file(path)
+
+
+def test_record_one_cycle_short(tmp_path):
+    values = ringdown(500e3, 5.0, count=200)
+    path = write_record(tmp_path / "short.txt", values[:199])
+    with pytest.raises(fit.RecordError, match="only 199 samples"):
+        fit.fit_file(path)
+    path = write_record(tmp_path / "whole.txt", values)
+    assert fit.fit_file(path).fp == pytest.approx(500e3, rel=5e-4)
 
 
 def test_garbled_record(tmp_path):

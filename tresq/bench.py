@@ -24,14 +24,21 @@ FS = fit.FS
 PERIOD = 1 / FS
 SAMPLE_PHASE = 95e-9            # end of phase 2, where V1 and V2 are both valid
 RING_SAMPLES = 200
-TRIM_SAMPLES = 150               # trim ring-downs, as short as the fit allows
-TRIM_STOP = "17.5u"              # end of a trim ring-down run
+TRIM_SAMPLES = RING_SAMPLES
 FP_LIMITS = (495.0, 505.0)       # kHz, the specification's fp row
 MIN_BUS_CORRELATION = 0.99         # V1 and V2 ring a quarter period apart (about 0)
 BUS_GAIN_LIMITS = (0.5, 1.1)
 TONE_AMPLITUDE = 0.05            # V peak at vin
 TONE_SETTLE = 6e-6              # power-up ring is fitted, not waited out
 TONE_CYCLES = 140
+
+# ---- sequence timing of ringdown.sp and seq.sv, in clock periods
+TEST_AT = 300e-9                 # TEST rises (test_at)
+SYNC_CYCLES = 2
+RESET_CYCLES = 32
+SETTLE_CYCLES = 2
+INJECT_CYCLES = 1
+STOP_MARGIN_CYCLES = 2
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -72,6 +79,25 @@ def ring_instants(t_inject_fall, count=RING_SAMPLES):
     """End of phase 2 in each period from the one after inject on."""
     first = math.floor(t_inject_fall / PERIOD + 1e-6)
     return (first + np.arange(count)) * PERIOD + SAMPLE_PHASE
+
+
+def ringdown_stop(samples):
+    """End of a ring-down run that holds `samples` periods after inject.
+
+    The first p1 edge that sees TEST can come up to a period after it, and the
+    last sample sits near the end of its period, so the margin covers both.
+    """
+    cycles = (SYNC_CYCLES + RESET_CYCLES + SETTLE_CYCLES + INJECT_CYCLES
+              + samples + STOP_MARGIN_CYCLES)
+    return TEST_AT + cycles * PERIOD
+
+
+def spice_time(seconds):
+    return f"{round(seconds * 1e6, 6):g}u"
+
+
+RING_STOP = spice_time(ringdown_stop(RING_SAMPLES))
+TRIM_STOP = spice_time(ringdown_stop(TRIM_SAMPLES))
 
 
 def sample(time, value, instants):

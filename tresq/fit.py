@@ -18,7 +18,7 @@ from tresq.charge import peak_magnitude, pole_frequency, pole_q
 
 
 FS = 10e6
-MIN_SAMPLES = 150
+MIN_SAMPLES = 200                    # the specification's 200-cycle ring-down
 MAX_RESIDUAL = 1e-2                  # rms misfit over first-sample amplitude
 Q_TARGET = 5.0
 
