@@ -12,13 +12,20 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 .PHONY: netlist rtl build test sim signoff ci clean
 
 # ---- netlists from xschem -------------------------------------------------
-netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES)))
+netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
 
 $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(NETDIR) $(HOME)/.xschem
 	$(XSCHEM) -o $(NETDIR) -N $*.full.spice $<
 	awk '{print} /^\.ends/{exit}' $(NETDIR)/$*.full.spice > $@
 	@grep -q '^\.ends' $@
+
+# ---- loop-break copies for benches/regulators.sp --------------------------------
+$(NETDIR)/levels_probe.spice: $(NETDIR)/levels.spice tresq/probe.py
+	$(PYTHON) -m tresq.probe $< XM7 1 > $@.tmp && mv $@.tmp $@
+
+$(NETDIR)/amp_probe.spice: $(NETDIR)/amp.spice tresq/probe.py
+	$(PYTHON) -m tresq.probe $< XM11 1 > $@.tmp && mv $@.tmp $@
 
 # ---- sequencer for d_cosim ----------------------------------------------------
 rtl: build/rtl/seq.vvp

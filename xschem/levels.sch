@@ -132,6 +132,17 @@ C {lab_pin.sym} -200 1370 0 0 {name=l62 lab=tail}
 C {lab_pin.sym} -200 1430 0 0 {name=l63 lab=vss}
 T {5 pF, keeps vcm noise out of
 vcmi} -260 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1400 0 0 {name=R4 W=1 L=90 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 200 1370 0 0 {name=l90 lab=vgate}
+C {lab_pin.sym} 200 1430 0 0 {name=l91 lab=lead}
+C {lab_pin.sym} 180 1400 0 0 {name=l92 lab=vss}
+T {about 30 kohm, with C7 caps the
+error amplifier gain above 2.7 MHz} 140 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1400 0 0 {name=C7 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 1370 0 0 {name=l93 lab=lead}
+C {lab_pin.sym} 600 1430 0 0 {name=l94 lab=vdd}
+T {2 pF, blocks DC so that
+vcmi keeps its level} 540 1450 0 0 0.2 0.2 {}
 T {output return reference} -400 1790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 1900 0 0 {name=M12 L=2 W=42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1930 0 1 {name=l64 lab=retref}

@@ -18,7 +18,9 @@ The `levels` block derives every bias from the 10 uA into `ibias`. The tail leve
 vcm (R1 of levels), and vcmi is regulated one input-pair Vgs above it by a replica of the pair (M8), so the
 pair and tail keep their drain-source voltages at every corner. `retbias` comes from a chain of quarter-current
 replicas (output load on vcm, shifter, error amplifier), so `ret` settles where M9 carries its design current
-with the output at vcm. vcmi is held by a 10 pF MiM capacitor and a 150 ohm, 40 pF damping branch.
+with the output at vcm. vcmi is held by a 10 pF MiM capacitor and a 150 ohm, 40 pF damping branch, and
+the output of the vcmi error amplifier has a 30 kohm, 2 pF branch to vdd for phase margin, which carries
+no DC current (doc/regulators.md).
 
 The amplifier ports are listed in the following table.
 

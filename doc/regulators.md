@@ -1,0 +1,74 @@
+# Regulator loops and start-up
+
+## 1. Design
+
+Two kinds of feedback loop sit inside the bias network. In `levels`, vcmi is driven by the PMOS pass
+device M7. The replica M8 drops vcmi by one input-pair Vgs onto the node vshift, and the common-gate
+error amplifier M9 (load M10) compares vshift with the tail level and drives the gate of M7. vcmi is
+held by C1 (10 pF) and the R2/C3 damping branch (150 ohm, 40 pF). R4 (30 kohm) in series with C7
+(2 pF) from the error amplifier output to vdd caps that amplifier's gain above about 2.7 MHz, which
+places the crossover where the vcmi node still has phase to spare (doc/notes on the vcmi phase margin).
+The branch carries no DC current, so the levels of section 2 of doc/headroom.md are unchanged.
+
+In each amplifier, the return ret of the output diode load M9 is driven by the pass device M11. The
+shifter M12 brings ret down to the common-gate error amplifier M13, which is referred to retbias and
+loaded by M14, and drives the gate of M11.
+
+Every bias comes from the 10 uA at `ibias`, so start-up is paced by that current charging the gates on
+nbias and pbias. No start-up circuit is used.
+
+## 2. Testbenches
+
+`benches/regulators.sp` measures the loop gain of both loops in an AC analysis. Neither loop reaches a
+port of its cell, so `make netlist` also writes a copy of each cell's netlist (`python3 -m tresq.probe`)
+in which the gate of the pass device (levels M7, amp M11) sits on a net of its own. Each case is built
+twice, with a series voltage source between the error amplifier output and the gate in one copy and a
+shunt current into the gate in the other, and `python3 -m tresq.regulators loop` combines the two by
+Middlebrook's double injection. The operating point is the normal one in both copies. The cases are
+listed in the following table.
+
+| case | loop | load |
+|---|---|---|
+| vcmi_plates | vcmi | both amplifiers on vcma through the tresq low-pass, in their integrating-phase loads, and the phase-2 plates (CA, Ch1, Cs2, 225 units) on vcmi, each behind the main device of a bootstrapped switch held on |
+| vcmi_bare | vcmi | as vcmi_plates with every plate switch open |
+| ret_p1 to ret_p4 | ret of one amplifier | its Cf, Cin and Cload of amplifier 1 integrating, amplifier 1 holding, amplifier 2 integrating and amplifier 2 holding (the phase table of amp_stab.sp), with the other amplifier beside it |
+
+Each amplifier output is held at vcm by a servo that is limited to 50 mV at inn and works only near DC,
+so the amplifier's own loop is closed through its capacitors as in the filter.
+
+`benches/startup.sp` ramps vdd from 0 to its corner value in 1 us, with vcm (50 ohm feed, the IP's
+decoupling) and the 10 uA bias present from the start with 1 ns edges. It holds levels, the vcma
+low-pass, the phase-2 plates and both amplifiers. Each amplifier has its integrating-phase capacitors
+with a resistor across each of equal time constant, and the divider's foot is a bench source chosen so
+that the output rests at vcm. The run lasts 15 us. `python3 -m tresq.regulators startup` takes the mean
+of the last 1 us as each level's final value and prints the latest time at which vcmi, nbias, pbias,
+retbias or either ret is outside 1 % of it.
+
+## 3. Results
+
+The following table gives the figures of both benches on the schematic (transistors with estimated wire
+loads), from `signoff sim signoff/tresq.toml regulators --corner CORNER --samples 0` and
+`signoff sim signoff/tresq.toml startup --corner CORNER --samples 0` after `make netlist rtl`. Each
+margin is the least over its cases, and the worst case is vcmi_plates and ret_p2 at every corner.
+
+| corner | vcmi margin (deg) | vcmi crossover (MHz) | vcmi DC gain | ret margin (deg) | ret crossover (MHz) | ret DC gain | settle_us | last level |
+|---|---:|---:|---:|---:|---:|---:|---:|---|
+| tt | 65.8 | 18.4 | 1168 | 66.2 | 289 | 213 | 4.02 | retbias |
+| ss_cold | 65.3 | 22.0 | 1202 | 60.2 | 283 | 142 | 4.27 | retbias |
+| ss_hot | 70.4 | 14.9 | 739 | 66.3 | 254 | 101 | 4.17 | retbias |
+| ff_hot | 66.2 | 15.9 | 936 | 68.3 | 282 | 226 | 3.80 | retbias |
+
+Without R4 and C7 the vcmi loop had 32.8 degrees at tt, 38.5 at ss_cold, 35.8 at ss_hot and 29.4 at
+ff_hot (vcmi_plates, same bench). retbias, which is fed from pbias, settles last at every corner,
+0.003 to 0.29 us after pbias, and the two ret nodes settle together.
+
+## 4. Limits
+
+The probe copies are always typed from the schematic netlists, so these benches will not see an
+extracted ki_core. The ret loop crosses unity near 250 to 290 MHz, where wire loads that the schematic
+does not carry can cost margin, so it is to be run again on the extracted amplifier. The sampling
+plates are a static phase-2 load, which stands for the switched load only near and below the clock
+rate. The start-up bench runs without a clock, carries no test-bus follower on nbias, and its
+amplifier feedback is a stand-in for the switched capacitors. Neither bench has been run at the
+crossings (ff at 1.62 V and 85 C, sf, fs, and the passive corners against the transistors) or with
+mismatch.
