@@ -1,0 +1,108 @@
+# -----------------------------------------------------------------------------
+# release.py : distance from balance after release
+# -----------------------------------------------------------------------------
+"""Figures of benches/release.sp, one record for each starting rail.
+
+After release the filter rings down on its own poles toward its balance, so
+the balance is fitted as the offset of one damped sinusoid over the whole
+record after release, and the distance is read over the first 30 cycles.
+vcm is judged by its mean over each clock period through reset, against its
+mean over the last periods of the record in normal operation.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from tresq import bench, fit
+
+RAILS = ("low", "high")
+WINDOW_CYCLES = 30
+FIT_CYCLES = 60
+NORMAL_CYCLES = 10
+V1_PHASE = 95e-9                 # end of phase 2, V1 integrated
+V2_PHASE = 45e-9                 # end of phase 1, V2 integrated
+
+
+class ReleaseError(ValueError):
+    """A release record that gives no figure."""
+
+
+def balance(samples):
+    """Offset of the best single damped sinusoid through the samples."""
+    x = np.asarray(samples, dtype=float)
+    if len(x) < FIT_CYCLES:
+        raise ReleaseError(f"only {len(x)} cycles after release, {FIT_CYCLES} needed for the balance")
+    pole = fit.refine_pole(x, None)
+    if pole is None:
+        raise ReleaseError("no pole found in the record after release")
+    basis = fit.damped_basis(pole, len(x))
+    (_, _, offset), *_ = np.linalg.lstsq(basis, x, rcond=None)
+    return float(offset)
+
+
+def cycle_means(time, value, start, stop):
+    """Mean of value over each whole period from start to stop."""
+    first = math.ceil(start / bench.PERIOD - 1e-6)
+    last = math.floor(stop / bench.PERIOD + 1e-6)
+    means = []
+    for cycle in range(first, last):
+        t0, t1 = cycle * bench.PERIOD, (cycle + 1) * bench.PERIOD
+        grid = np.linspace(t0, t1, 201)
+        means.append(float(np.mean(np.interp(grid, time, value))))
+    return np.array(means)
+
+
+def analyse(time, v1, v2, vcm, t_reset, t_release):
+    """Largest distance of V1 and V2 from balance, and largest vcm move, in mV."""
+    if not 0 < t_reset < t_release < time[-1]:
+        raise ReleaseError(f"reset from {t_reset:.4g} to {t_release:.4g} s does not lie in the record")
+    first = math.floor(t_release / bench.PERIOD + 1e-6) + 1
+    available = int((time[-1] - V1_PHASE) / bench.PERIOD) - first
+    if available < FIT_CYCLES:
+        raise ReleaseError(f"the record holds {available} cycles after release, {FIT_CYCLES} needed")
+    cycles = first + np.arange(available)
+    distance = 0.0
+    for value, phase in ((v1, V1_PHASE), (v2, V2_PHASE)):
+        samples = np.interp(cycles * bench.PERIOD + phase, time, value)
+        level = balance(samples)
+        distance = max(distance, float(np.max(np.abs(samples[:WINDOW_CYCLES] - level))))
+
+    normal = cycle_means(time, vcm, time[-1] - NORMAL_CYCLES * bench.PERIOD, time[-1])
+    during = cycle_means(time, vcm, t_reset, t_release)
+    if len(normal) < NORMAL_CYCLES or len(during) == 0:
+        raise ReleaseError("too few whole periods of vcm in reset or in normal operation")
+    move = float(np.max(np.abs(during - np.mean(normal))))
+    return 1e3 * distance, 1e3 * move
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    log_path = os.path.join(folder, "run.log")
+    if not os.path.exists(log_path):
+        raise ReleaseError(f"{log_path}: no run log")
+    log_text = open(log_path).read()
+    distances, moves = [], []
+    for rail in RAILS:
+        if bench.log_value(log_text, f"inject_max_{rail}") > 0.45:
+            raise ReleaseError(f"inject was asserted in the {rail}-rail run")
+        t_reset = bench.log_value(log_text, f"t_reset_{rail}")
+        t_release = bench.log_value(log_text, f"t_release_{rail}")
+        time, values = bench.read_columns(os.path.join(folder, f"release_{rail}.txt"), ["v1", "v2", "vcm"])
+        distance, move = analyse(time, values["v1"], values["v2"], values["vcm"], t_reset, t_release)
+        print(f"release_{rail}_mv = {distance:.3f}")
+        print(f"vcm_move_{rail}_mv = {move:.3f}")
+        distances.append(distance)
+        moves.append(move)
+    print(f"release_mv = {max(distances):.3f}")
+    print(f"vcm_move_mv = {max(moves):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ReleaseError, bench.BenchError, fit.RecordError) as error:
+        print(f"release error: {error}", file=sys.stderr)
+        sys.exit(1)
