@@ -32,11 +32,11 @@ C {lab_pin.sym} 220 140 0 1 {name=l8 lab=tail}
 T {matches M1} 140 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 140 0 0 {name=M3 L=2 W=560 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 110 0 1 {name=l9 lab=tail}
-C {lab_pin.sym} 580 140 0 0 {name=l10 lab=nbias}
+C {lab_pin.sym} 580 140 0 0 {name=l10 lab=tbias}
 C {lab_pin.sym} 620 170 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 140 0 1 {name=l12 lab=vss}
-T {tail, 56 units of the bias
-diode (about 520 uA)} 540 190 0 0 0.2 0.2 {}
+T {tail, 14 units of M17 (560 uA),
+twice the bleed less the load} 540 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 140 0 0 {name=M4 L=1 W=10.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 110 0 1 {name=l13 lab=x1}
 C {lab_pin.sym} 980 140 0 0 {name=l14 lab=x1}
@@ -45,26 +45,51 @@ C {lab_pin.sym} 1020 140 0 1 {name=l16 lab=vss}
 T {diode load and M5 mirror
 input, 1/50 of M5 sets the
 stage-1 gain} 940 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=M6 L=1 W=10.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 110 0 1 {name=l17 lab=x2}
-C {lab_pin.sym} 1380 140 0 0 {name=l18 lab=x2}
-C {lab_pin.sym} 1420 170 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 1420 140 0 1 {name=l20 lab=vss}
-T {matches M4} 1340 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=M6 L=0.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 110 0 1 {name=l17 lab=vdd}
+C {lab_pin.sym} 1380 140 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} 1420 170 0 1 {name=l19 lab=x2}
+C {lab_pin.sym} 1420 140 0 1 {name=l20 lab=x2}
+T {diode from vdd takes the whole
+tail under overdrive, so M2 never
+outruns a bleed, W/L 80 leaves M2
+0.48 V at ss_cold, deep n-well} 1340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 140 0 0 {name=M7 L=2 W=310 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l21 lab=x1}
-C {lab_pin.sym} 1780 140 0 0 {name=l22 lab=pbias}
+C {lab_pin.sym} 1780 140 0 0 {name=l22 lab=pbl}
 C {lab_pin.sym} 1820 110 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1820 140 0 1 {name=l24 lab=vdd}
-T {bleed feeds pair and load, L=2
+T {bleed feeds M1 and M4, L=2
 keeps its gds at 1 percent of
 gm4} 1740 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 520 0 0 {name=M8 L=2 W=310 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 550 0 1 {name=l25 lab=x2}
-C {lab_pin.sym} -220 520 0 0 {name=l26 lab=pbias}
+C {sky130_fd_pr/pfet_01v8.sym} -200 520 0 0 {name=M16 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 550 0 1 {name=l25 lab=tbias}
+C {lab_pin.sym} -220 520 0 0 {name=l26 lab=pbl}
 C {lab_pin.sym} -180 490 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -180 520 0 1 {name=l28 lab=vdd}
-T {matches M7} -260 570 0 0 0.2 0.2 {}
+T {tail reference at the bleed
+density, so the tail tracks the
+bleeds through every pbl kick} -260 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=M17 L=2 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 490 0 1 {name=l66 lab=tbias}
+C {lab_pin.sym} 180 520 0 0 {name=l67 lab=tbias}
+C {lab_pin.sym} 220 550 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 220 520 0 1 {name=l69 lab=vss}
+T {tail diode at 1 uA/um, 40 uA
+settles the tail line in about
+20 ns} 140 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 520 0 0 {name=R2 W=0.5 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 490 0 0 {name=l70 lab=pbias}
+C {lab_pin.sym} 600 550 0 0 {name=l71 lab=pbl}
+C {lab_pin.sym} 580 520 0 0 {name=l72 lab=vss}
+T {about 100 kohm, keeps the M10
+gate kick at a rail exit off the
+shared pbias} 540 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 520 0 0 {name=C2 model=cap_mim_m3_1 W=70.6 L=70.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 490 0 0 {name=l73 lab=pbl}
+C {lab_pin.sym} 1000 550 0 0 {name=l74 lab=vdd}
+T {10 pF to vdd, halves that
+kick on pbl} 940 570 0 0 0.2 0.2 {}
 T {output stage} -400 910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1020 0 0 {name=M5 L=1 W=500 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 990 0 1 {name=l29 lab=out}
@@ -83,7 +108,7 @@ return, sets the stage-2 gain,
 deep n-well} 140 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1020 0 0 {name=M10 L=2 W=900 nf=36 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1050 0 1 {name=l37 lab=out}
-C {lab_pin.sym} 580 1020 0 0 {name=l38 lab=pbias}
+C {lab_pin.sym} 580 1020 0 0 {name=l38 lab=pbl}
 C {lab_pin.sym} 620 990 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 620 1020 0 1 {name=l40 lab=vdd}
 T {bleed, carries 90 percent of
@@ -124,7 +149,7 @@ T {common-gate error amplifier,
 75 uA for a fast loop} 540 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1520 0 0 {name=M14 L=2 W=80 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1550 0 1 {name=l58 lab=gate}
-C {lab_pin.sym} 980 1520 0 0 {name=l59 lab=pbias}
+C {lab_pin.sym} 980 1520 0 0 {name=l59 lab=pbl}
 C {lab_pin.sym} 1020 1490 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 1020 1520 0 1 {name=l61 lab=vdd}
 T {error amplifier load} 940 1570 0 0 0.2 0.2 {}

@@ -5,8 +5,16 @@
 Each amplifier (`amp`) has two NMOS gain stages whose gains are ratios of transconductances. The input pair
 M1/M2 runs at 2 uA/sq, the same density as its diode load M4, so gm1/gm4 is a current ratio. M4 returns to vss
 and is also the input of the mirror into the output device M5 (1/50), which ties the stage-1 output level to
-what M5 needs and the M4 current to the M5 current. The PMOS bleeds M7/M8 feed the pair and the load. The
-first stage gives gm1 / (2 gm4) with the single-ended take-off at the M1 drain.
+what M5 needs and the M4 current to the M5 current. The PMOS bleed M7 feeds M1 and M4. The first stage gives
+gm1 / (2 gm4) with the single-ended take-off at the M1 drain, whatever loads the M2 drain, so M2 draws its
+current from vdd through the NMOS diode M6 (deep n-well, body on its source). No bleed limits that side, so
+M2 can take the whole tail under overdrive, M1 turns off and the full bleed slews the output (section 5).
+
+The tail M3 mirrors the local diode M17 (14 to 1), which the PMOS M16 feeds at the bleed density. M7, M10,
+M14 and M16 share the gate line `pbl`, which R2 (about 100 kohm) and C2 (10 pF) filter from `pbias`. When
+an output leaves the top rail, M10 leaves deep triode and its channel charge kicks `pbl`. All currents on
+`pbl` then move together, so the stage-1 balance holds, and R2 keeps the kick off the shared `pbias` and
+so off vcmi.
 
 The output device M5 is loaded by the diode M9 (deep n-well, body on its source) whose gate and drain return
 to the node `ret`. The bleed M10 carries 90 % of the M5 current, so M9 carries the rest at 8 uA/sq. Each
@@ -52,12 +60,13 @@ magnitudes for PMOS devices. Diode-connected devices keep their margin by constr
 | device | role | Vgs (V) | Vds (V) | Vdsat (V) | margin, out 0.25 V (mV) | margin, out 0.45 V (mV) | margin, out 0.65 V (mV) |
 |---|---|---:|---:|---:|---:|---:|---:|
 | amp M1 | input pair, take-off side | 0.746 | 0.490 | 0.100 | 404 | 389 | 383 |
-| amp M2 | input pair, inn side | 0.744 | 0.515 | 0.099 | 400 | 417 | 423 |
-| amp M3 | tail source | 0.718 | 0.248 | 0.094 | 154 | 153 | 153 |
+| amp M2 | input pair, inn side | 0.736 | 0.575 | 0.094 | 477 | 481 | 483 |
+| amp M3 | tail source | 0.715 | 0.248 | 0.092 | 157 | 155 | 155 |
 | amp M4 | stage-1 diode load, take-off | 0.738 | 0.737 | 0.094 | 649 | 643 | 641 |
-| amp M6 | stage-1 diode load, other side | 0.763 | 0.763 | 0.111 | 647 | 652 | 654 |
+| amp M6 | diode from vdd, inn side | 0.796 | 0.795 | 0.102 | 694 | 693 | 693 |
 | amp M7 | stage-1 bleed, take-off | 1.346 | 0.881 | 0.178 | 687 | 703 | 710 |
-| amp M8 | stage-1 bleed, other side | 1.346 | 0.856 | 0.178 | 691 | 677 | 672 |
+| amp M16 | tail reference feed | 1.346 | 0.904 | 0.179 | 725 | 725 | 725 |
+| amp M17 | tail reference diode | 0.715 | 0.715 | 0.092 | 623 | 623 | 623 |
 | amp M5 | output device | 0.738 | 0.450 | 0.095 | 145 | 355 | 559 |
 | amp M9 | output diode load | 0.859 | 0.858 | 0.170 | 760 | 688 | 607 |
 | amp M10 | output bleed | 1.346 | 1.169 | 0.179 | 1190 | 990 | 790 |
@@ -92,12 +101,13 @@ The following table gives the least margin in mV of each device over the three o
 | device | tt | ss_cold | ss_hot | ff_hot |
 |---|---:|---:|---:|---:|
 | amp M1 | 293 | 383 | 292 | 213 |
-| amp M2 | 366 | 400 | 369 | 323 |
-| amp M3 | 145 | 153 | 92 | 143 |
+| amp M2 | 655 | 477 | 488 | 828 |
+| amp M3 | 145 | 155 | 93 | 142 |
 | amp M4 | 570 | 641 | 541 | 511 |
-| amp M6 | 590 | 647 | 559 | 536 |
+| amp M6 | 623 | 693 | 594 | 564 |
 | amp M7 | 884 | 687 | 693 | 1080 |
-| amp M8 | 822 | 672 | 627 | 987 |
+| amp M16 | 924 | 725 | 736 | 1124 |
+| amp M17 | 547 | 623 | 513 | 484 |
 | amp M5 | 120 | 145 | 100 | 99 |
 | amp M9 | 554 | 607 | 531 | 505 |
 | amp M10 | 940 | 790 | 739 | 1098 |
@@ -142,15 +152,17 @@ table, with the supply current of two amplifiers and levels from `amp_dc`.
 
 | corner | gain (V/V) | PM loop 1 / 2 / 3 / 4 (deg) | GBW loop 1 / 2 / 3 / 4 (MHz) | supply (mA) |
 |---|---:|---|---|---:|
-| tt | 99.2 | 61.6 / 87.0 / 67.2 / 68.2 | 52.0 / 66.1 / 57.6 / 55.7 | 3.44 |
-| ss_cold | 101.8 | 62.7 / 88.7 / 68.8 / 69.2 | 53.8 / 68.3 / 59.7 / 57.6 | 3.30 |
-| ss_hot | 103.6 | 63.5 / 88.0 / 68.8 / 70.0 | 41.7 / 52.7 / 46.2 / 44.4 | 3.42 |
-| ff_hot | 95.0 | 60.5 / 85.6 / 65.8 / 67.2 | 52.2 / 66.5 / 57.7 / 56.0 | 3.52 |
+| tt | 100.7 | 60.3 / 85.8 / 66.5 / 66.6 | 51.5 / 65.3 / 56.7 / 55.5 | 3.41 |
+| ss_cold | 100.7 | 62.3 / 87.7 / 68.7 / 68.6 | 52.4 / 66.1 / 57.6 / 56.3 | 3.26 |
+| ss_hot | 104.4 | 61.3 / 85.6 / 67.4 / 67.4 | 40.7 / 51.1 / 44.6 / 43.8 | 3.39 |
+| ff_hot | 98.4 | 59.4 / 84.3 / 64.8 / 65.1 | 52.0 / 66.7 / 57.6 / 56.4 | 3.50 |
 
-Over 16 mismatch samples at tt the gain lies between 95.0 and 102.8 (sigma 2.2 V/V).
+Over 16 mismatch samples at tt the gain lies between 96.5 and 104.7 (sigma 2.4 V/V). Loop 1 stays below the
+62 degrees that the filter budgets at tt, ss_hot and ff_hot, as it did before the overdrive fix (61.6, 63.5
+and 60.5 degrees then).
 
 The impedance of the output return and of vcmi, from a small-signal current into the node, is given in the
-following table. The return rises above its DC value as the regulator loop runs out of gain, and vcmi peaks
+following table. It was measured before the overdrive fix and has not been run again since. The return rises above its DC value as the regulator loop runs out of gain, and vcmi peaks
 near 30 MHz where the damping branch takes over.
 
 | corner | ret at DC (ohm) | ret at 10 MHz (ohm) | vcmi at DC (ohm) | vcmi peak (ohm) |
@@ -159,3 +171,21 @@ near 30 MHz where the damping branch takes over.
 | ss_cold | 7.0 | 28 | 16.8 | 199 |
 | ss_hot | 12.6 | 43 | 14.6 | 223 |
 | ff_hot | 5.9 | 39 | 12.6 | 239 |
+
+## 5. Recovery from the top rail
+
+The `escape` testbench closes both amplifiers in their integrating loops (amp1 with 29.5 pF feedback, 23.2 pF
+input and 13.9 pF load, amp2 with 36.7, 23.5 and 1.7 pF) on one levels block. It starts each output at vdd with
+inn 0.5 V above vcmi and prints the time from release until the later output stays within 10 mV of its final
+level. With `reset = 1` each loop takes the feedback factor of its integrator in reset (0.76 and 0.90). The
+results are given in the following table, before and after the overdrive fix, from the schematic.
+
+| corner | before, normal loops (ns) | after, normal loops (ns) | after, reset loops (ns) |
+|---|---:|---:|---:|
+| tt | 478 | 43.8 | 36.0 |
+| ss_cold | 331 | 31.5 | 28.1 |
+| ss_hot | 518 | 53.6 | 45.0 |
+| ff_hot | 590 | 50.0 | 42.0 |
+
+The cause of the slow recovery before the fix and the steps of the fix are given in the design note
+"Amplifier output held at the top rail after an overdrive".
