@@ -45,29 +45,13 @@ Ctbus   tbus    0       10p
 .options xtrtol=7
 .control
 save v(xdut.v1) v(vout) v(vcm) v(rst_int) v(inject)
-
-* low rail
-alterparam rail=0
-reset
 tran 5n 11.5u
 meas tran t_reset when v(rst_int)=0.9 rise=1
 meas tran t_release when v(rst_int)=0.9 fall=1
 meas tran inject_max max v(inject)
-echo "t_reset_low = $&t_reset"
-echo "t_release_low = $&t_release"
-echo "inject_max_low = $&inject_max"
-wrdata release_low.txt v(xdut.v1) v(vout) v(vcm)
-
-* high rail
-alterparam rail=1
-reset
-tran 5n 11.5u
-meas tran t_reset when v(rst_int)=0.9 rise=1
-meas tran t_release when v(rst_int)=0.9 fall=1
-meas tran inject_max max v(inject)
-echo "t_reset_high = $&t_reset"
-echo "t_release_high = $&t_release"
-echo "inject_max_high = $&inject_max"
-wrdata release_high.txt v(xdut.v1) v(vout) v(vcm)
+echo "t_reset = $&t_reset"
+echo "t_release = $&t_release"
+echo "inject_max = $&inject_max"
+wrdata release.txt v(xdut.v1) v(vout) v(vcm)
 .endc
 .end

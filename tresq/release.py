@@ -1,7 +1,10 @@
 # -----------------------------------------------------------------------------
 # release.py : distance from balance after release
 # -----------------------------------------------------------------------------
-"""Figures of benches/release.sp, one record for each starting rail.
+"""Figures of the release bench, one run of benches/release.sp for each rail.
+
+`python3 -m tresq.release` is a command bench: d_cosim does not survive an
+ngspice reset, so each rail is its own deck, run one after the other.
 
 After release the filter rings down on its own poles toward its balance, so
 the balance is fitted as the offset of one damped sinusoid over the whole
@@ -70,7 +73,8 @@ def analyse(time, v1, v2, vcm, t_reset, t_release):
         level = balance(samples)
         distance = max(distance, float(np.max(np.abs(samples[:WINDOW_CYCLES] - level))))
 
-    normal = cycle_means(time, vcm, time[-1] - NORMAL_CYCLES * bench.PERIOD, time[-1])
+    end = math.floor(time[-1] / bench.PERIOD + 1e-6) * bench.PERIOD
+    normal = cycle_means(time, vcm, end - NORMAL_CYCLES * bench.PERIOD, end)
     during = cycle_means(time, vcm, t_reset, t_release)
     if len(normal) < NORMAL_CYCLES or len(during) == 0:
         raise ReleaseError("too few whole periods of vcm in reset or in normal operation")
@@ -79,18 +83,14 @@ def analyse(time, v1, v2, vcm, t_reset, t_release):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    log_path = os.path.join(folder, "run.log")
-    if not os.path.exists(log_path):
-        raise ReleaseError(f"{log_path}: no run log")
-    log_text = open(log_path).read()
     distances, moves = [], []
-    for rail in RAILS:
-        if bench.log_value(log_text, f"inject_max_{rail}") > 0.45:
+    for rail, level in zip(RAILS, (0, 1)):
+        folder, log_text = bench.run_deck(f"rail_{rail}", "release.sp", {"rail": level})
+        if bench.log_value(log_text, "inject_max") > 0.45:
             raise ReleaseError(f"inject was asserted in the {rail}-rail run")
-        t_reset = bench.log_value(log_text, f"t_reset_{rail}")
-        t_release = bench.log_value(log_text, f"t_release_{rail}")
-        time, values = bench.read_columns(os.path.join(folder, f"release_{rail}.txt"), ["v1", "v2", "vcm"])
+        t_reset = bench.log_value(log_text, "t_reset")
+        t_release = bench.log_value(log_text, "t_release")
+        time, values = bench.read_columns(os.path.join(folder, "release.txt"), ["v1", "v2", "vcm"])
         distance, move = analyse(time, values["v1"], values["v2"], values["vcm"], t_reset, t_release)
         print(f"release_{rail}_mv = {distance:.3f}")
         print(f"vcm_move_{rail}_mv = {move:.3f}")

@@ -23,3 +23,14 @@ its first swing, and the bus check still failed (tbus against V2: gain 0.82, cor
 therefore also needs the amplifiers' resting level brought to vcm, for example by closing each
 integrator's hold loop (Ch from n to the output) during reset so that the output rests where Ch was
 charged, and the bus follower must stay linear over a ring of that size.
+
+**Fix taken.** No switch drives an amplifier output or vcm any more, and no summing-node switch
+changes its phase. While rst_int is high each integrator is made lossy by its own output: CC's signal
+plate takes V1 in place of V2 in phase 2, and CA's signal plate takes vcm in phase 2 and V2 in phase 1,
+so both amplifiers stay in their normal clocked loops and settle toward vcm with poles of CD/(CD+CC)
+and CB/(CB+CA). CE's top plate is parked on vcmi in phase 2 of reset. The phase-2 switches are gated by
+rst_int directly, which moves just after p1 rises, and the phase-1 switches by a latch that is open
+in phase 2, so no switch changes phase while it is closed. rst_int is held for 32 cycles. In the
+first ring-down at tt with this reset (`signoff sim signoff/tresq.toml ringdown --corner tt`), V1
+and V2 came out of a railed power-up and rested at 0.461 V and 0.474 V before release, and the
+filter rang at about 500 kHz from the packet.
