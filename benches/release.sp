@@ -53,5 +53,6 @@ echo "t_reset = $&t_reset"
 echo "t_release = $&t_release"
 echo "inject_max = $&inject_max"
 wrdata release.txt v(xdut.v1) v(vout) v(vcm)
+rusage
 .endc
 .end

@@ -49,5 +49,6 @@ echo "inject_ns = $&inject_ns"
 echo "idd_ma = $&idd_ma"
 echo "t_inject_fall = $&t_inject_fall"
 wrdata ringdown.txt v(tbus) v(xdut.v1) v(vout)
+rusage
 .endc
 .end

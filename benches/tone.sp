@@ -42,5 +42,6 @@ Ctbus   tbus    0       10p
 save v(vin) v(vout)
 tran 5n 20.5u
 wrdata tone.txt v(vin) v(vout)
+rusage
 .endc
 .end

@@ -18,14 +18,14 @@ def generator():
 
 
 def test_arrays_file_is_current():
-    counts = synthesis.unit_counts(synthesis.design()[1])
+    counts = synthesis.unit_counts(synthesis.built())
     text = (ROOT / "spice" / "arrays.spice").read_text()
     assert text == generator().render(counts)
 
 
 def test_arrays_hold_one_unit_per_instance():
     text = (ROOT / "spice" / "arrays.spice").read_text()
-    counts = synthesis.unit_counts(synthesis.design()[1])
+    counts = synthesis.unit_counts(synthesis.built())
     blocks = re.findall(r"\.subckt (\S+) top bottom vss\n(.*?)\.ends", text, re.S)
     names = {name: capacitor for name, capacitor, _ in generator().ARRAYS}
     assert sorted(name for name, _ in blocks) == sorted(names)

@@ -188,3 +188,14 @@ def test_sequence_timing_matches_the_deck_and_the_rtl():
     assert int(re.search(r"RESET_CYCLES\s*=\s*(\d+)", rtl).group(1)) == bench.RESET_CYCLES
     assert int(re.search(r"SETTLE_CYCLES\s*=\s*(\d+)", rtl).group(1)) == bench.SETTLE_CYCLES
     assert "test_sync <= {test_sync[0], test}" in rtl
+
+
+def test_command_decks_inline_files_that_name_the_root(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    text = bench.deck_text("ringdown.sp", {"code": 16}, "head.spice", "cells.spice")
+    assert f'sim_args=["{bench.ROOT}/build/rtl/seq.vvp"]' in text
+    assert f".include {bench.ROOT}/spice/tresq.spice" in text
+    assert ".include $ROOT" not in text and "$ROOT" not in text
+    with pytest.raises(bench.BenchError):
+        bench.inline_project_file("benches/include/no_such_file.spice")

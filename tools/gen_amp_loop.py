@@ -129,6 +129,7 @@ save v(a1) v(v1) v(a2) v(vout) i(vp1amm) i(vp2amm)
 tran 0.5n {stop * 1e9:.0f}n {PREAMBLE * 1e9:.0f}n
 wrdata loop.txt v(a1) v(v1) v(a2) v(vout) i(vp1amm) i(vp2amm)
 echo "loop_windows = {len(WINDOWS)}"
+rusage
 .endc
 .end
 """

@@ -73,7 +73,7 @@ def render(counts):
 
 
 def main():
-    _, prewarped, _ = synthesis.design()
+    prewarped = synthesis.built()
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     OUTPUT.write_text(render(synthesis.unit_counts(prewarped)))
     print(f"wrote {OUTPUT.relative_to(ROOT)}")

@@ -13,7 +13,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from xsch import Schematic  # noqa: E402
-from tresq.synthesis import ce_fixed_units, design  # noqa: E402
+from tresq.synthesis import built, ce_fixed_units  # noqa: E402
 from gen_arrays import BOTTOM_LOAD, WIRE_LOAD  # noqa: E402
 
 BITS = 5
@@ -80,7 +80,7 @@ def unit_array(sheet, label, count, top, bottom, x, y, columns=30):
 
 
 def main(path):
-    fixed = ce_fixed_units(design()[1])
+    fixed = ce_fixed_units(built())
     sheet = Schematic("ce_trim.sch : CE of the Nagaraj integrator, fixed and binary units")
     ports = [("iopin", "v2"), ("iopin", "s1"), ("iopin", "vcmi")] + [("ipin", f"trim{bit}") for bit in range(BITS)]
     ports += [("ipin", name) for name in PHASES]

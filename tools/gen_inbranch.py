@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from xsch import Schematic  # noqa: E402
-from tresq.synthesis import design, unit_counts  # noqa: E402
+from tresq.synthesis import built, unit_counts  # noqa: E402
 from gen_arrays import BOTTOM_LOAD, WIRE_LOAD  # noqa: E402
 from gen_ce_trim import SUPPLIES, gated_pair, inverter  # noqa: E402
 
@@ -17,7 +17,7 @@ PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
 
 
 def main(path):
-    units = unit_counts(design()[1])["CJ"]
+    units = unit_counts(built())["CJ"]
     sheet = Schematic("inbranch.sch : CJ fed from vin, vcm or vss")
     ports = [("iopin", "vin"), ("iopin", "vcm"), ("iopin", "vcmi"), ("iopin", "s2"),
              ("ipin", "in_en"), ("ipin", "inject")] + [("ipin", name) for name in PHASES]

@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from xsch import Schematic, symbol_pins  # noqa: E402
-from tresq.synthesis import design, unit_counts  # noqa: E402
+from tresq.synthesis import built, unit_counts  # noqa: E402
 from gen_arrays import BOTTOM_LOAD as BOTTOM_PLATE_FF, WIRE_LOAD as WIRE_FF  # noqa: E402
 
 PHASES = ["p1", "p1b", "p2", "p2b", "p1d_run", "p1d_runb", "p1d_rst", "p1d_rstb", "p2d_run", "p2d_runb",
@@ -31,7 +31,7 @@ def parasitic(sheet, name, net, farads, x, y):
 
 
 def main(path):
-    units = unit_counts(design()[1])
+    units = unit_counts(built())
     amp_bias = [pin for pin in symbol_pins("amp.sym") if pin not in AMP_OWN]
 
     sheet = Schematic("ki_core.sch : Ki integrator with its amplifier, switches and CB/CC array")

@@ -200,6 +200,22 @@ def outside_cells(netlist, leaves=NETLIST_DIR, kit=KIT_CELLS):
     return lines + [f".include {kit}"]
 
 
+def inline_project_file(path):
+    """Text of a project file for a command deck, with $ROOT resolved.
+
+    A project file that names $ROOT itself (the sequencer's d_cosim model)
+    must be inlined, because ngspice reads an included file's $ROOT in lower
+    case and finds nothing.
+    """
+    full = os.path.join(ROOT, path)
+    if not os.path.exists(full):
+        raise BenchError(f"{full}: included file missing")
+    text = open(full).read()
+    if "$ROOT" not in text:
+        return f".include {full}"
+    return text.replace("$ROOT", ROOT)
+
+
 def deck_text(template, parameters, header, netlist, stop=None, extra=()):
     """A bench deck with the corner's header and cells in front of it."""
     lines = open(os.path.join(ROOT, "benches", template)).read().splitlines()
@@ -213,6 +229,7 @@ def deck_text(template, parameters, header, netlist, stop=None, extra=()):
         if count != 1:
             raise BenchError(f"{template}: no single tran line to shorten")
         body = re.sub(r"to=\S+u\b", f"to={stop}", body)
+    body = re.sub(r"(?m)^\.include \$ROOT/(\S+)$", lambda match: inline_project_file(match.group(1)), body)
     body = body.replace("$ROOT", ROOT)
     cells = "".join(f"{line}\n" for line in extra)
     return (f"{title}\n.include {header}\n.include {netlist}\n{cells}"
@@ -274,7 +291,7 @@ def tone_gain(folder, frequency, pole):
 
 
 def trim_bench():
-    table = synthesis.trim_table(synthesis.design()[1])
+    table = synthesis.trim_table(synthesis.built())
 
     # ring-down at mid code, V1 on the bus
     folder, log_text = run_deck("code16", "ringdown.sp", {"code": synthesis.CODE_MID, "select": 0}, TRIM_STOP)

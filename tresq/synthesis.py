@@ -32,7 +32,14 @@ UNIT = CAP_DENSITY * (UNIT_SIDE + UNIT_EDGE) ** 2       # pF, about 71.52 fF
 CE_TRIM_BITS = 5
 CODES = range(2 ** CE_TRIM_BITS)
 CODE_MID = 16
-GOC_UNITS = 31                       # Cs1, Ch1, Cs2, Ch2
+GOC_UNITS = 31                       # Cs1, Ch1, Cs2
+HOLD_KI_UNITS = 168                  # Ch2, phase-2 feedback factor about 0.8
+
+# Transistor ring-down at tt of the prewarped set, built without the
+# correction below (schematic, 2026-12-24 session runs, see doc/notes on
+# settling): the errors that finite gain alone does not give.
+MEASURED_FP = 496.8e3
+MEASURED_Q = 6.0
 
 UnitRow = namedtuple("UnitRow", "name target units value error")
 TrimRow = namedtuple("TrimRow", "code units ce_change fp q gain_db")
@@ -86,8 +93,8 @@ def corrected_ce(ce, q_error, sensitivity=-1.0):
 
 # ---- own prewarp on the GOC netlist -------------------------------------------------
 
-def with_goc(caps, cs=GOC_UNITS * UNIT, ch=GOC_UNITS * UNIT):
-    return {**caps, "Cs1": cs, "Ch1": ch, "Cs2": cs, "Ch2": ch}
+def with_goc(caps, cs=GOC_UNITS * UNIT, ch=GOC_UNITS * UNIT, ch2=HOLD_KI_UNITS * UNIT):
+    return {**caps, "Cs1": cs, "Ch1": ch, "Cs2": cs, "Ch2": ch2}
 
 
 def goc_pole(caps, a1=A0, a2=A0):
@@ -136,8 +143,9 @@ def ce_fixed_units(caps):
 def unit_counts(caps, code=CODE_MID):
     counts = {name: int(round(caps[name] / UNIT)) for name in ("CA", "CB", "CC", "CD", "CJ")}
     counts["CE"] = ce_fixed_units(caps) + code
-    for name in ("Cs1", "Ch1", "Cs2", "Ch2"):
+    for name in ("Cs1", "Ch1", "Cs2"):
         counts[name] = GOC_UNITS
+    counts["Ch2"] = HOLD_KI_UNITS
     return counts
 
 
@@ -164,6 +172,49 @@ def trim_table(caps, a0=A0):
         rows.append(TrimRow(code, units, units / (fixed + CODE_MID) - 1,
                             result.fp, result.q, biquad.decibels(result.gain)))
     return rows
+
+
+# ---- correction from the transistor filter ------------------------------------------
+
+def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q, a0=A0):
+    """Set to build, so that the transistor filter lands where the model does.
+
+    The relative errors of the transistor ring-down against the model of the
+    same rounded set are taken as fixed. CB and CD are scaled together for
+    fp, and CA and CC are traded at a fixed product for Q, which keeps CE and
+    so the trim span on CE. CJ follows the peak gain.
+    """
+    model = biquad.figures(biquad.goc(rounded_set(caps), a0, a0))
+    target = np.log([model.fp * FP / measured_fp, model.q * Q / measured_q])
+
+    def trial(point):
+        scale, trade = np.exp(point)
+        return {**caps, "CB": caps["CB"] * scale, "CD": caps["CD"] * scale,
+                "CA": caps["CA"] * trade, "CC": caps["CC"] / trade}
+
+    def residual(point):
+        return np.log(goc_pole(trial(point), a0, a0)) - target
+
+    x, step = np.zeros(2), 1e-6
+    for _ in range(20):
+        error = residual(x)
+        if np.max(np.abs(error)) < 1e-12:
+            break
+        jacobian = np.column_stack([(residual(x + step * e) - error) / step for e in np.eye(2)])
+        x = x - np.linalg.solve(jacobian, error)
+    else:
+        raise RuntimeError("transistor correction did not converge")
+
+    corrected = trial(x)
+    gain = biquad.figures(biquad.goc(corrected, a0, a0)).gain
+    original = biquad.figures(biquad.goc(caps, a0, a0)).gain
+    corrected["CJ"] = caps["CJ"] * original / gain
+    return corrected
+
+
+def built():
+    """The set that the unit arrays are typed from."""
+    return transistor_correction(design()[1])
 
 
 # ---- design flow ---------------------------------------------------------------------
