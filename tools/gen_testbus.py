@@ -37,8 +37,9 @@ def main(path):
                   note="2 pF coupling, 28 units" if unit == 0 else None)
 
     # gate hold at vdd through RESET and SETTLE
-    sheet.mos("pfet", "M1", 300, -100, "gate", "ring", "vdd", "vdd", 2, 0.15,
-              "gate held at vdd until ring, so the follower drain keeps 0.7 V or more")
+    sheet.mos("pfet", "M1", 300, -100, "gate", "ring", "vdd", "vdd", 0.42, 1,
+              "gate held at vdd until ring, so the sink keeps 0.7 V or more. Narrow and long because the "
+              "ring lifts the gate up to 60 mV above vdd, where M1 conducts and drifts the gate")
 
     # follower and its sink
     sheet.mos("nfet", "M2", 300, 100, "vdd", "gate", "tbus", "tbus", 20, 0.5,
