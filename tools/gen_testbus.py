@@ -43,11 +43,11 @@ def main(path):
 
     # follower and its sink
     sheet.mos("nfet", "M2", 300, 100, "vdd", "gate", "tbus", "tbus", 20, 0.5,
-              "follower, body on source (deep n-well) for a flat gain, 0.2 mA", fingers=4)
+              "follower, body on source (deep n-well) for a flat gain, 60 to 65 uA", fingers=4)
     sheet.mos("nfet", "M3", 300, 300, "tbus", "bus_en", "sink", "vss", 10, 0.15,
-              "enable, off in normal operation")
+              "enable, off in normal operation. Runs saturated as a cascode of the sink")
     sheet.mos("nfet", "M4", 300, 500, "sink", "nbias", "vss", "vss", 40, 1,
-              "sink, 20 times the 10 uA reference (2/1)", fingers=4)
+              "sink, about 6 times the 10 uA reference (L = 1 against 2)", fingers=4)
     sheet.write(path, "tools/gen_testbus.py")
 
 

@@ -191,3 +191,8 @@ results are given in the following table, before and after the overdrive fix, fr
 
 The cause of the slow recovery before the fix and the steps of the fix are given in the design note
 "Amplifier output held at the top rail after an overdrive".
+
+## 6. Other leaves
+
+The operating points and margins of testbus, inbranch, ce_trim and clkgen are given in the document
+"Headroom of the small leaves" (doc/headroom-leaves.md).
