@@ -37,16 +37,17 @@ def main(path):
                   note="2 pF coupling, 28 units" if unit == 0 else None)
 
     # gate hold at vdd through RESET and SETTLE
-    sheet.mos("pfet", "M1", 300, -100, "gate", "ring", "vdd", "vdd", 2, 0.15,
-              "gate held at vdd until ring, so the follower drain keeps 0.7 V or more")
+    sheet.mos("pfet", "M1", 300, -100, "gate", "ring", "vdd", "vdd", 0.42, 1,
+              "gate held at vdd until ring, so the sink keeps 0.7 V or more. Narrow and long because the "
+              "ring lifts the gate up to 60 mV above vdd, where M1 conducts and drifts the gate")
 
     # follower and its sink
     sheet.mos("nfet", "M2", 300, 100, "vdd", "gate", "tbus", "tbus", 20, 0.5,
-              "follower, body on source (deep n-well) for a flat gain, 0.2 mA", fingers=4)
+              "follower, body on source (deep n-well) for a flat gain, 60 to 65 uA", fingers=4)
     sheet.mos("nfet", "M3", 300, 300, "tbus", "bus_en", "sink", "vss", 10, 0.15,
-              "enable, off in normal operation")
+              "enable, off in normal operation. Runs saturated as a cascode of the sink")
     sheet.mos("nfet", "M4", 300, 500, "sink", "nbias", "vss", "vss", 40, 1,
-              "sink, 20 times the 10 uA reference (2/1)", fingers=4)
+              "sink, about 6 times the 10 uA reference (L = 1 against 2)", fingers=4)
     sheet.write(path, "tools/gen_testbus.py")
 
 
