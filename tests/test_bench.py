@@ -57,6 +57,8 @@ def test_silent_bus_fails():
 def test_ring_instants_start_in_the_period_after_inject():
     instants = bench.ring_instants(1.7023e-6, count=3)
     assert instants == pytest.approx([1.795e-6, 1.895e-6, 1.995e-6])
+    instants = bench.ring_instants(1.7023e-6, count=2, phase=bench.SAMPLE_PHASE["v2"])
+    assert instants == pytest.approx([1.745e-6, 1.845e-6])
 
 
 def test_short_record_fails():

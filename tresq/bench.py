@@ -22,7 +22,11 @@ from tresq import fit, synthesis
 
 FS = fit.FS
 PERIOD = 1 / FS
-SAMPLE_PHASE = 95e-9            # end of phase 2, where V1 and V2 are both valid
+# Each output is read at the end of the phase in which its own integrator
+# settles: V1 at the end of phase 2, V2 at the end of phase 1. V2 also holds
+# through phase 2, but there it carries the kick of CC's load, which adds
+# noise near fp to the fit and nothing else.
+SAMPLE_PHASE = {"v1": 95e-9, "v2": 45e-9}
 RING_SAMPLES = 200
 TRIM_SAMPLES = RING_SAMPLES
 FP_LIMITS = (495.0, 505.0)       # kHz, the specification's fp row
@@ -75,10 +79,10 @@ def read_columns(path, names):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def ring_instants(t_inject_fall, count=RING_SAMPLES):
+def ring_instants(t_inject_fall, count=RING_SAMPLES, phase=SAMPLE_PHASE["v1"]):
     """End of phase 2 in each period from the one after inject on."""
     first = math.floor(t_inject_fall / PERIOD + 1e-6)
-    return (first + np.arange(count)) * PERIOD + SAMPLE_PHASE
+    return (first + np.arange(count)) * PERIOD + phase
 
 
 def ringdown_stop(samples):
@@ -130,7 +134,7 @@ def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMP
         raise BenchError(f"inject lasted {inject_ns:.1f} ns, not one period")
     t_fall = log_value(log_text, "t_inject_fall")
     time, values = read_columns(os.path.join(folder, "ringdown.txt"), ["tbus", "v1", "v2"])
-    instants = ring_instants(t_fall, count)
+    instants = ring_instants(t_fall, count, SAMPLE_PHASE[selected])
     record = {name: sample(time, value, instants) for name, value in values.items()}
 
     gain, correlation = bus_tracking(record["tbus"], record[selected])
@@ -276,7 +280,7 @@ def tone_gain(folder, frequency, pole):
     """
     time, values = read_columns(os.path.join(folder, "tone.txt"), ["vin", "vout"])
     first = math.ceil(TONE_SETTLE / PERIOD)
-    instants = (first + np.arange(TONE_CYCLES)) * PERIOD + SAMPLE_PHASE
+    instants = (first + np.arange(TONE_CYCLES)) * PERIOD + SAMPLE_PHASE["v2"]
     phase = 2 * math.pi * frequency * instants
     decay = complex(pole) ** np.arange(TONE_CYCLES)
     amplitude = {}
