@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim signoff ci clean
+.PHONY: netlist rtl build test sim crossings signoff ci clean
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -43,6 +43,22 @@ test:
 # ---- one bench at one corner -----------------------------------------------
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# ---- block benches at the crossing corners ------------------------------------
+# One corner at a time on one core. signoff sim exits 1 on a missed row too, so
+# the summary decides: a row with no figure fails the target, a miss is listed.
+CROSSINGS        := ff_low_hot sf_cold fs_cold ss_passive_low ff_passive_high
+CROSSING_BENCHES := amp_dc escape regulators startup sw_ron clkgen
+
+crossings: build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim flow/crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 1 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo "$$corner: signoff sim exit $$?, log build/crossings/$$corner.log"; \
+	done
+	$(PYTHON) flow/crossings/summary.py build/crossings $(CROSSINGS) > build/crossings/summary.md
+	@cat build/crossings/summary.md
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: build
