@@ -78,18 +78,18 @@ C {lab_pin.sym} 220 520 0 1 {name=l69 lab=vss}
 T {tail diode at 1 uA/um, 40 uA
 settles the tail line in about
 20 ns} 140 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 520 0 0 {name=R2 W=0.5 L=150 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 520 0 0 {name=R2 W=0.5 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 490 0 0 {name=l70 lab=pbias}
 C {lab_pin.sym} 600 550 0 0 {name=l71 lab=pbl}
 C {lab_pin.sym} 580 520 0 0 {name=l72 lab=vss}
-T {about 100 kohm, keeps the M10
+T {about 20 kohm, keeps the M10
 gate kick at a rail exit off the
-shared pbias} 540 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 520 0 0 {name=C2 model=cap_mim_m3_1 W=70.6 L=70.6 MF=1 spiceprefix=X}
+shared pbias, 0.3 us at start-up} 540 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 520 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 490 0 0 {name=l73 lab=pbl}
 C {lab_pin.sym} 1000 550 0 0 {name=l74 lab=vdd}
-T {10 pF to vdd, halves that
-kick on pbl} 940 570 0 0 0.2 0.2 {}
+T {1.8 pF to vdd, trims that kick;
+10 pF held start-up past 5 us} 940 570 0 0 0.2 0.2 {}
 T {output stage} -400 910 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 1020 0 0 {name=M5 L=1 W=500 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 990 0 1 {name=l29 lab=out}

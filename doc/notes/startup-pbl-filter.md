@@ -37,3 +37,9 @@ not a fix, because R2 is what keeps the M10 kick off `pbias` during an escape fr
 possible and neither has been tried: a start-up path that ties `pbl` to `pbias` while the supply ramps
 and releases it afterwards, or a smaller R2 C2 product. Either must be checked again with the escape
 testbench, whose recovery depends on the same line.
+
+**Fix taken.** R2 is now about 20 kohm (L = 30 um) and C2 1.8 pF (30 um square), which puts the pbl
+line's time constant near 0.3 us and takes the 20 pF of the two C2s off pbias. Start-up then settled
+in 3.59 us at tt, 3.83 us at ss_cold, 3.85 us at ss_hot and 3.32 us at ff_hot, and the escape bench
+recovered in 43.1, 33.8, 67.8 and 46.6 ns at the same corners, with amp_dc at tt at 100.74 V/V
+(`signoff sim signoff/tresq.toml startup|escape|amp_dc --corner X --samples 0`, schematic).
