@@ -136,3 +136,91 @@ a check in the bench that it names.
        unless tbus follows the selected output in amplitude and sign (gain 0.5 to 1.1, correlation of
        the sampled rings 0.99 or more).
      - ringdown, trim
+
+3. Review of the first whole-filter landing
+===========================================
+
+The first landing was reviewed again with its ring-down waveforms, its timing and its netlists. The
+table gives the eleven cases, the fix taken and the run that covers each. Figures are from the
+schematic unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Reset switches held V1 and V2 at vcm against amplifiers that rail at zero input, pulled the
+       50 ohm vcm feed to 0.1 V and released both outputs from the 1.8 V rail.
+     - blocks every filter row
+     - No switch drives an amplifier output or vcm. In reset CC takes V1 and CA takes V2 with its
+       phases exchanged, so each integrator is lossy through its own output while both amplifiers stay
+       in their clocked loops. CE is parked on vcmi and CJ holds vcm.
+     - release bench (rows release_balance, release_vcm); ringdown
+   * - R14
+     - CI took 60.5 min and a ring-down 8.7 CPU-min on the SPARSE solver.
+     - costs CI time
+     - KLU in the configuration, the decks of a command bench run one after another, and each long
+       deck prints ngspice's own analysis time. A 24.2 us ring-down took 508 s of analysis at tt,
+       over the 6 CPU-min aim (three attempts are recorded in doc/notes/ci-ringdown-time.md).
+     - README CI table
+   * - R15
+     - The fit accepted 150 samples.
+     - costs the fit's guard
+     - The fit refuses fewer than 200 samples and the trim ring-downs are 200 cycles.
+     - tests/test_fit.py (199 samples fail)
+   * - R16
+     - The vcmi and output-return regulators had no stability or start-up check.
+     - blocks a check of the specification
+     - Loop-gain bench of both regulators and a supply-ramp bench. The vcmi loop had 29 to 39 degrees
+       and got an R-C branch on its error amplifier. The start-up later exceeded 5 us when the
+       amplifier's bleed gate filter was added, and that filter was made faster.
+     - regulators and startup benches (rows regulator_pm_vcmi, regulator_pm_ret, startup_settle)
+   * - R17
+     - The trim decks received only ki_core and its children.
+     - blocks q_trimmed and gain_trimmed
+     - The trim decks include every other leaf from the project's netlists and the kit's cells, and
+       leave ki_core to the bench's netlist. Files that name the project root are inlined, because
+       ngspice lowers the case of $ROOT in an included file.
+     - trim bench; tests/test_bench.py
+   * - R18
+     - An overdriven pair turned its diode load off, collapsed the tail and held the outputs at the
+       rail for 430 to 600 ns.
+     - blocks release and start-up
+     - The inn-side load of stage 1 is a diode from vdd that nothing limits, the tail has its own
+       mirror, and the bleed gates share a filtered line.
+     - escape bench (row escape_recovery)
+   * - R19
+     - Peak gain from the ring-down residue assumes a start at balance.
+     - blocks gain_trimmed
+     - Peak gain comes from a tone at the fitted fp in the trim bench.
+     - trim bench (gain_db)
+   * - R20
+     - Eight reset cycles were too few and a 4-bit counter truncated larger counts.
+     - blocks the release figure
+     - rst_int is held for 32 cycles and the counter is sized from the counts; the sequencer bench
+       checks copies at 24, 32 and 33 cycles.
+     - seq_bench
+   * - R21
+     - The lossy reset rests each output where its own summing node balances, so the release is
+       judged from there, with inject suppressed.
+     - blocks the release figure as written
+     - The release bench drops TEST before inject, starts from either rail and judges the first 30
+       cycles against the balance fitted after release, and vcm by its one-cycle mean.
+     - release bench
+   * - R22
+     - The built reset closed both summing-node switches of each integrator.
+     - blocks every filter row
+     - Summing-node switches keep their plain phases; only signal plates are steered in reset. The
+       phase-2 switches take rst_int directly and the phase-1 switches take it through a latch open in
+       phase 2, so no switch changes phase while it is closed.
+     - release bench; ringdown
+   * - R23
+     - In reset the feedback factors rise and amp_loop did not cover it.
+     - costs phase margin
+     - amp_loop measures both amplifiers in both phases in the reset configuration too.
+     - amp_loop

@@ -43,7 +43,8 @@ xcma2  vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- reset gating ------------------------------------------------------------------
 * Reset keeps every summing-node switch on its plain phase and only steers
-* signal plates: CC takes V1, CA takes V2 with its phases exchanged, and CE's
+* signal plates. CC takes V1 in place of V2, so V1 decays to vcm, and CA takes
+* V2 in place of vcm, so V2 follows V1 and CA draws no current from vcm. CE's
 * top plate is parked on vcmi. rst_int moves just after p1 rises, so it gates
 * the phase-2 switches directly; the phase-1 switches take it through a latch
 * open in phase 2, so no switch changes its phase while it is closed.
@@ -72,8 +73,7 @@ xnag   a1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias 
 +      p1 p1b p1d p1db p2 p2b p2d p2db p2_run p2_runb p2_rst p2_rstb
 +      p2d_run p2d_runb p2d_rst p2d_rstb vdd vss nagaraj
 xki    v1 cct ccb nbias pbias retbias vcm vcmi vcma
-+      p1 p1b p2 p2b p1d_run p1d_runb p1d_rst p1d_rstb p2d_run p2d_runb p2d_rst p2d_rstb
-+      a2 v2 s2 vdd vss ki_core
++      p1 p1b p2 p2b p2d p2db p1d_run p1d_runb p1d_rst p1d_rstb a2 v2 s2 vdd vss ki_core
 xin    vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
 
 * ---- test bus (V2 is the output pin itself) ------------------------------------------

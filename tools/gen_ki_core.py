@@ -12,8 +12,7 @@ from xsch import Schematic, symbol_pins  # noqa: E402
 from tresq.synthesis import built, unit_counts  # noqa: E402
 from gen_arrays import BOTTOM_LOAD as BOTTOM_PLATE_FF, WIRE_LOAD as WIRE_FF  # noqa: E402
 
-PHASES = ["p1", "p1b", "p2", "p2b", "p1d_run", "p1d_runb", "p1d_rst", "p1d_rstb", "p2d_run", "p2d_runb",
-          "p2d_rst", "p2d_rstb"]
+PHASES = ["p1", "p1b", "p2", "p2b", "p2d", "p2db", "p1d_run", "p1d_runb", "p1d_rst", "p1d_rstb"]
 AMP_OWN = {"inp", "inn", "out", "vdd", "vss"}
 
 
@@ -60,10 +59,9 @@ def main(path):
         ("swb", "xh2r", "h2",  "vcmi", "p1",       "Ch2 samples V2 in phase 1"),
         ("swb", "xat2", "at",  "vcmi", "p2",       "CA samples against vcmi"),
         ("swb", "xat1", "at",  "s2",   "p1",       "CA delivers to S2"),
-        ("sw",  "xab2", "ab",  "v1",   "p2d_run",  "CA bottom plate on V1"),
+        ("sw",  "xab2", "ab",  "v1",   "p2d",      "CA bottom plate on V1"),
         ("sw",  "xab1", "ab",  "vcm",  "p1d_run",  "CA bottom plate on vcm"),
-        ("sw",  "xab3", "ab",  "vcm",  "p2d_rst",  "reset: CA takes vcm in phase 2"),
-        ("sw",  "xab4", "ab",  "v2",   "p1d_rst",  "reset: and V2 in phase 1, a loss on V2"),
+        ("sw",  "xab4", "ab",  "v2",   "p1d_rst",  "reset: V2 in place of vcm, V2 follows V1"),
     ]
     for row, (kind, name, a, b, phase, note) in enumerate(table):
         sheet.instance(f"{kind}.sym", name, 0, -600 + 120 * row,
