@@ -7,39 +7,54 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
-from tresq.loop import ITONE, TONES, WINDOWS, PREAMBLE, PERIOD, RESUME_CYCLES, HOLD, TONE_LEAD  # noqa: E402
+from tresq.loop import AMPLIFIERS, CONFIGURATIONS, SWEEP  # noqa: E402
 
-VTONE = 1e-3
+PERIOD = 100e-9
+RESET_CYCLES = 20
+NORMAL_CYCLES = 10
+HOLD = 150e-9
+
+# ---- nets without a DC path in some held phase -------------------------------
+# Bootstrapped switches: the gate of a closed one floats on its boost
+# capacitor, so it is kept at the level the clocked run left it at.
+BOOTSTRAPPED = [
+    "xdut.xnag.xs1", "xdut.xnag.xd1", "xdut.xnag.xh1n", "xdut.xnag.xh1r",
+    "xdut.xnag.xccs", "xdut.xnag.xccr",
+    "xdut.xnag.xce.xfixed_top", "xdut.xnag.xce.xfixed_park",
+    "xdut.xki.xs2", "xdut.xki.xd2", "xdut.xki.xh2n", "xdut.xki.xh2r",
+    "xdut.xki.xat2", "xdut.xki.xat1",
+    "xdut.xin.xtop_sample", "xdut.xin.xtop_deliver",
+    "xnext.xtop_sample", "xnext.xtop_deliver",
+]
+PLATES = [
+    "xdut.xnag.d1", "xdut.xnag.s1", "xdut.xnag.h1",
+    "xdut.xnag.xce.top_fixed", "xdut.xnag.xce.bottom_fixed",
+    "xdut.xki.d2", "xdut.xki.h2", "xdut.xki.at", "xdut.xki.ab",
+    "xdut.s2", "xdut.cct", "xdut.ccb",
+    "xdut.xin.top", "xdut.xin.bottom",
+    "xnext.top", "xnext.bottom",
+    "xdut.xbus.mux",
+]
+KEPT = [f"{switch}.gate" for switch in BOOTSTRAPPED] + PLATES
+SAVED = " ".join(["v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)"]
+                 + [f"v({node})" for node in KEPT])
+PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
 
 
-def clock_points():
-    """Clock through reset, then per window: resume for a few periods and hold."""
-    points = [(0.0, 0.0)]
-
-    def cycles(start, count):
-        for cycle in range(count):
-            begin = start + cycle * PERIOD
-            points.extend([(begin + 1e-9, "vdd"), (begin + 50e-9, "vdd"), (begin + 51e-9, 0.0),
-                           (begin + 100e-9, 0.0)])
-
-    cycles(0.0, int(round(PREAMBLE / PERIOD)))
-    for window in WINDOWS:
-        start = window["start"] - RESUME_CYCLES * PERIOD
-        cycles(start, RESUME_CYCLES)
-        level = "vdd" if window["held"] else 0.0
-        points.append((window["start"] + 1e-9, level))
-        points.append((window["start"] + HOLD, level))
-    return points
-
-
-def pwl(points):
-    text = []
-    for time, level in points:
-        value = "{vdd}" if level == "vdd" else f"{level:g}"
-        text.append(f"{time * 1e9:.3f}n {value}")
+def clock_pwl():
+    """Clock for the reset and normal cycles, then one rising edge and a held level."""
+    points = [(0.0, "0")]
+    cycles = RESET_CYCLES + NORMAL_CYCLES
+    for cycle in range(cycles):
+        begin = cycle * PERIOD
+        points += [(begin + 1e-9, "{vdd}"), (begin + 50e-9, "{vdd}"), (begin + 51e-9, "0"),
+                   (begin + 100e-9, "0")]
+    last = cycles * PERIOD
+    points += [(last + 1e-9, "{vdd}"), (last + 50e-9, "{vdd}"), (last + 51e-9, "{held*vdd}")]
+    text = [f"{time * 1e9:.0f}n {level}" for time, level in points]
     lines, line = [], "+"
     for item in text:
-        if len(line) + len(item) > 100:
+        if len(line) + len(item) > 96:
             lines.append(line)
             line = "+"
         line += " " + item
@@ -47,46 +62,63 @@ def pwl(points):
     return "\n".join(lines)
 
 
-def tone_expression(kind, amplifier_one):
-    """Sum of the tones, switched on in the windows that inject into this loop."""
-    terms = []
-    for window in WINDOWS:
-        if window["amp1"] != amplifier_one or window["kind"] != kind:
-            continue
-        start = window["start"] + TONE_LEAD
-        stop = window["start"] + HOLD
-        tones = " + ".join(f"sin({2 * 3.141592653589793 * f:.12g}*(time-{start:.12g}))" for f in TONES)
-        terms.append(f"(time > {start:.12g} && time < {stop:.12g} ? ({tones}) : 0)")
-    amplitude = VTONE if kind == "v" else ITONE
-    return f"{amplitude:g}*(" + " + ".join(terms) + ")"
+def keepers():
+    lines = []
+    for index, node in enumerate(KEPT):
+        lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} 1G")
+        lines.append(f"Vk{index:<3d} k{index:<3d} 0 dc 0")
+    return "\n".join(lines)
 
 
-def probe(name, amp, net, amplifier_one):
-    return "\n".join([
-        f"B{name}v {amp} {name}m V = {{{tone_expression('v', amplifier_one)}}}",
-        f"V{name}amm {name}m {net} 0",
-        f"B{name}i 0 {net} I = {{{tone_expression('i', amplifier_one)}}}",
-    ])
+def control_block(name, held, reset):
+    stop = (RESET_CYCLES + NORMAL_CYCLES) * PERIOD + 51e-9 + HOLD
+    lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset",
+             f"save {SAVED}",
+             f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
+             "let last = length(time) - 1"]
+    for index, node in enumerate(KEPT):
+        lines.append(f"let level = v({node})[last]")
+        lines.append(f"alter vk{index} dc = $&level")
+    lines += ["op",
+              f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)",
+              "destroy all"]
+    (start, stop_hz, points) = SWEEP
+    for amp in AMPLIFIERS:
+        number = amp[-1]
+        lines += [f"alter vinj{number} acmag = 1",
+                  f"ac dec {points} {start:g} {stop_hz:g}",
+                  f"wrdata loop_{name}_{amp}_v.txt v(a{number}) v(v{number})",
+                  f"alter vinj{number} acmag = 0",
+                  f"alter iinj{number} acmag = 1",
+                  f"ac dec {points} {start:g} {stop_hz:g}",
+                  f"wrdata loop_{name}_{amp}_i.txt i(vamm{number})",
+                  f"alter iinj{number} acmag = 0",
+                  "destroy all"]
+    return "\n".join(lines)
 
 
 def main(path):
-    stop = WINDOWS[-1]["start"] + HOLD
+    blocks = "\n\n".join(control_block(name, held, reset) for name, (held, reset) in CONFIGURATIONS.items())
+    rst_edge = RESET_CYCLES * PERIOD + 10e-9
+    phases = " ".join(phase if phase == "p1" else f"xdut.{phase}" for phase in PHASES)
     text = f"""TRESQ amplifier loop gain in each held clock phase
 * ---------------------------------------------------------------------------
 * amp_loop.sp : loop gain of both amplifiers with their integrator loads
 * ---------------------------------------------------------------------------
-* Generated by tools/gen_amp_loop.py. Do not edit by hand.
+* Typed by tools/gen_amp_loop.py; run the script again rather than edit.
 *
-* Reset sets both integrators while the clock runs, so every bootstrapped
-* switch is charged. Then, for each window, the clock runs a few periods and
-* stops in one phase, and one amplifier's loop is broken at its output port
-* and driven with eight tones, by voltage in one window and by current in the
-* next (Middlebrook's double injection). The post script takes the tones out
-* by least squares.
+* For each configuration the whole core is clocked through reset and normal
+* cycles, and the clock is then held in one phase. Every net that has no DC
+* path in that phase is kept at the level the clocked run left it at, and each
+* amplifier's input is servoed so its output sits at vcm. The .ac analyses that
+* follow break each loop at the amplifier's output port with a series voltage
+* and a shunt current (Middlebrook's double injection).
 .include $ROOT/spice/arrays.spice
 .include $ROOT/spice/nagaraj.spice
 .include $ROOT/spice/tresq.spice
-.include $ROOT/benches/include/bench_top.spice
+
+.param held  = 1
+.param reset = 0
 
 * ---- supplies and references ------------------------------------------------
 Vdd     vdd     0       {{vdd}}
@@ -94,41 +126,65 @@ Vcm     vcm_src 0       0.45
 Rcm     vcm_src vcm     50
 Ibias   vdd     ibias   10u
 Ribias  vdd     ibias   1meg
+Rin     vcm_src vin     500
 
-* ---- clock: reset, then resumed before each held window --------------------
-Vclk    clk_src 0       pwl(
-{pwl(clock_points())} )
+* ---- clock and control pins -------------------------------------------------
+* The clocked run follows each waveform; the .op and .ac take the dc level,
+* which is the held phase (clk high holds phase 1) and the reset setting.
+Vclk    clk_src 0       dc {{held*vdd}} pwl(
+{clock_pwl()} )
 Rclk    clk_src clk     50
+Vrst    rst_int 0       dc {{reset*vdd}} pwl(0 {{vdd}} {rst_edge * 1e9:.0f}n {{vdd}} {rst_edge * 1e9 + 1:.0f}n {{reset*vdd}})
 Vt0     trim0   0       0
 Vt1     trim1   0       0
 Vt2     trim2   0       0
 Vt3     trim3   0       0
 Vt4     trim4   0       {{vdd}}
-Rin     vcm_src vin     500
-
-* ---- filter with both loops open at their probes ---------------------------
-* The sequencer does not act in this bench: control pins come from sources.
-Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin vout tbus
-+    in_en inject rst_int bus_en bus_sel ring p1 a1 v1 a2 tresq_core
 Vin_en  in_en   0       {{vdd}}
 Vinject inject  0       0
-Vrst    rst_int 0       pwl(0 {{vdd}} {PREAMBLE * 0.75 * 1e9:.0f}n {{vdd}} {PREAMBLE * 0.75 * 1e9 + 1:.0f}n 0)
 Vbus_en bus_en  0       0
 Vbussel bus_sel 0       0
 Vring   ring    0       0
-Xload vdd 0 vout vcm next_stage
+
+* ---- filter with both loops open at their probes ---------------------------
+Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
++    in_en inject rst_int bus_en bus_sel ring p1 a1 v1 a2 tresq_core
 Ctbus   tbus    0       10p
 
-* ---- probes: series tones, ammeter, shunt tones -------------------------------
-{probe("p1", "a1", "v1", True)}
-{probe("p2", "a2", "vout", False)}
+* ---- next section's input branch on v2 -------------------------------------
+* It takes the core's own phases, so its CJ loads v2 in the held phase as the
+* next section would.
+Vnext   next_src 0      0.93
+Rnext   next_src next_vcmi 50
+Rnsum   next_src next_s2   50
+Xnext   v2 vcm next_vcmi next_s2 in_en inject {phases} vdd 0 inbranch
 
-.options xtrtol=7
+* ---- probes: series voltage, ammeter, shunt current ------------------------
+Vinj1   a1      m1      dc 0 ac 0
+Vamm1   m1      v1      0
+Iinj1   0       v1      dc 0 ac 0
+Vinj2   a2      m2      dc 0 ac 0
+Vamm2   m2      v2      0
+Iinj2   0       v2      dc 0 ac 0
+
+* ---- DC servo of each amplifier input ---------------------------------------
+* The summing node has no DC path in a held phase. A 1 GH choke sets each
+* amplifier input so its output sits at vcm, and is open at the loop's
+* frequencies.
+Bsrv1   srv1    0       V = v(xdut.vcma) + 0.1 * tanh(1000 * (v(a1) - v(vcm)) / 0.1)
+Lsrv1   srv1    xdut.xnag.n1    1G
+Bsrv2   srv2    0       V = v(xdut.vcma) + 0.1 * tanh(1000 * (v(a2) - v(vcm)) / 0.1)
+Lsrv2   srv2    xdut.xki.n2     1G
+
+* ---- keepers of floating nets --------------------------------------------------
+* 1 Gohm to a source that is set, before the .op, to the level the clocked run
+* left on the net. Through a closed switch it draws well under 1 nA.
+{keepers()}
+
 .control
-save v(a1) v(v1) v(a2) v(vout) i(vp1amm) i(vp2amm)
-tran 0.5n {stop * 1e9:.0f}n {PREAMBLE * 1e9:.0f}n
-wrdata loop.txt v(a1) v(v1) v(a2) v(vout) i(vp1amm) i(vp2amm)
-echo "loop_windows = {len(WINDOWS)}"
+{blocks}
+
+echo "loop_configurations = {len(CONFIGURATIONS)}"
 rusage
 .endc
 .end
