@@ -61,6 +61,12 @@ Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
 +    in_en inject rst_int bus_en bus_sel ring p1 a1 v1 a2 tresq_core
 Ctbus   tbus    0       10p
 
+* ---- reset latch ----------------------------------------------------------------
+* The latch that carries rst_int to the phase-1 switches is opaque in a held
+* phase 1, so the .op could settle it either way. The nodeset starts it in the
+* state the configuration needs, and the post checks that it stayed there.
+.nodeset v(xdut.rst_late) = {reset*vdd}
+
 * ---- next section's input branch on v2 -------------------------------------
 * It takes the core's own phases, so its CJ loads v2 in the held phase as the
 * next section would.
@@ -165,7 +171,7 @@ Vk34  k34  0 dc 0
 alterparam held = 1
 alterparam reset = 0
 reset
-save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
+save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
 tran 0.5n 3201n 3181n
 let last = length(time) - 1
 let level = v(xdut.xnag.xs1.gate)[last]
@@ -239,7 +245,7 @@ alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
 op
-wrdata loop_p1_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)
+wrdata loop_p1_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all
 alter vinj1 acmag = 1
 ac dec 20 100000 1e+09
@@ -264,7 +270,7 @@ destroy all
 alterparam held = 0
 alterparam reset = 0
 reset
-save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
+save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
 tran 0.5n 3201n 3181n
 let last = length(time) - 1
 let level = v(xdut.xnag.xs1.gate)[last]
@@ -338,7 +344,7 @@ alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
 op
-wrdata loop_p2_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)
+wrdata loop_p2_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all
 alter vinj1 acmag = 1
 ac dec 20 100000 1e+09
@@ -363,7 +369,7 @@ destroy all
 alterparam held = 1
 alterparam reset = 1
 reset
-save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
+save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
 tran 0.5n 3201n 3181n
 let last = length(time) - 1
 let level = v(xdut.xnag.xs1.gate)[last]
@@ -437,7 +443,7 @@ alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
 op
-wrdata loop_p1_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)
+wrdata loop_p1_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all
 alter vinj1 acmag = 1
 ac dec 20 100000 1e+09
@@ -462,7 +468,7 @@ destroy all
 alterparam held = 0
 alterparam reset = 1
 reset
-save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
+save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
 tran 0.5n 3201n 3181n
 let last = length(time) - 1
 let level = v(xdut.xnag.xs1.gate)[last]
@@ -536,7 +542,7 @@ alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
 op
-wrdata loop_p2_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)
+wrdata loop_p2_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all
 alter vinj1 acmag = 1
 ac dec 20 100000 1e+09

@@ -30,7 +30,7 @@ def injections(gain, output_impedance=200.0, load_impedance=None):
     return gain * (1 + ratio) + ratio, gain * (1 + 1 / ratio) + 1 / ratio
 
 
-def write_case(folder, configuration, amplifier, gain, level=0.45, other_level=0.45):
+def write_case(folder, configuration, amplifier, gain, level=0.45, other_level=0.45, latch=None):
     """Records as ngspice's wrdata types them, for a loop of known gain."""
     tv, ti = injections(gain)
     net = np.full_like(tv, 1e-2)
@@ -43,8 +43,11 @@ def write_case(folder, configuration, amplifier, gain, level=0.45, other_level=0
         for f, i in zip(FREQUENCY, amp_current):
             handle.write(f" {f:.10e} {i.real:.10e} {i.imag:.10e}\n")
     levels = (level, other_level) if amplifier == "amp1" else (other_level, level)
+    held, reset = loop.CONFIGURATIONS[configuration]
+    if latch is None:
+        latch = 1.8 * reset
     values = [levels[0], levels[0], levels[0], levels[1], levels[0], 0.45, levels[0], 0.93,
-              levels[0], 1.8, levels[0], 0.0]
+              levels[0], 1.8 * held, levels[0], 1.8 * (1 - held), levels[0], latch]
     (folder / f"loop_{configuration}_op.txt").write_text(" ".join(f"{v:.10e}" for v in values) + "\n")
 
 
@@ -122,4 +125,11 @@ def test_railed_amplifier_fails(tmp_path):
     write_bench(tmp_path, {})
     write_case(tmp_path, "p2", "amp1", two_pole(FREQUENCY), other_level=1.75)
     with pytest.raises(loop.LoopError, match="railed"):
+        loop.main(str(tmp_path))
+
+
+def test_reset_latch_in_the_wrong_state_fails(tmp_path):
+    write_bench(tmp_path, {})
+    write_case(tmp_path, "p1_reset", "amp2", two_pole(FREQUENCY), latch=0.0)
+    with pytest.raises(loop.LoopError, match="rst_late"):
         loop.main(str(tmp_path))

@@ -36,7 +36,7 @@ PLATES = [
     "xdut.xbus.mux",
 ]
 KEPT = [f"{switch}.gate" for switch in BOOTSTRAPPED] + PLATES
-SAVED = " ".join(["v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)"]
+SAVED = " ".join(["v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)"]
                  + [f"v({node})" for node in KEPT])
 PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
 
@@ -80,7 +80,7 @@ def control_block(name, held, reset):
         lines.append(f"let level = v({node})[last]")
         lines.append(f"alter vk{index} dc = $&level")
     lines += ["op",
-              f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2)",
+              f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)",
               "destroy all"]
     (start, stop_hz, points) = SWEEP
     for amp in AMPLIFIERS:
@@ -150,6 +150,12 @@ Vring   ring    0       0
 Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin v2 tbus
 +    in_en inject rst_int bus_en bus_sel ring p1 a1 v1 a2 tresq_core
 Ctbus   tbus    0       10p
+
+* ---- reset latch ----------------------------------------------------------------
+* The latch that carries rst_int to the phase-1 switches is opaque in a held
+* phase 1, so the .op could settle it either way. The nodeset starts it in the
+* state the configuration needs, and the post checks that it stayed there.
+.nodeset v(xdut.rst_late) = {{reset*vdd}}
 
 * ---- next section's input branch on v2 -------------------------------------
 * It takes the core's own phases, so its CJ loads v2 in the held phase as the

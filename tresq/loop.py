@@ -71,9 +71,9 @@ def read_sweep(folder, configuration, amplifier):
 
 
 def read_levels(folder, configuration):
-    """Output levels of both amplifiers at the operating point of one configuration."""
-    table = read_table(os.path.join(folder, f"loop_{configuration}_op.txt"), 12)
-    return {"amp1": table[0, 1], "amp2": table[0, 3]}
+    """Operating point of one configuration: both outputs, p1 and the reset latch."""
+    table = read_table(os.path.join(folder, f"loop_{configuration}_op.txt"), 14)
+    return {"amp1": table[0, 1], "amp2": table[0, 3], "p1": table[0, 9], "rst_late": table[0, 13]}
 
 
 # ---- loop gain and margin -----------------------------------------------------
@@ -102,6 +102,14 @@ def phase_margin(frequency, gain):
     return 180 + crossing, crossover
 
 
+def check_state(configuration, levels, vdd=1.8):
+    """The held phase and the reset latch must be what the configuration asks for."""
+    held, reset = CONFIGURATIONS[configuration]
+    for signal, wanted in (("p1", held), ("rst_late", reset)):
+        if (levels[signal] > vdd / 2) != bool(wanted):
+            raise LoopError(f"{configuration}: {signal} is {levels[signal]:.2f} V at the operating point")
+
+
 def check_level(name, level):
     if abs(level - VCM) > SWING:
         raise LoopError(f"{name} sits at {level:.3f} V, outside vcm +-{SWING} V: railed, no valid margin")
@@ -113,6 +121,7 @@ def main(folder):
     margins = {}
     for configuration in CONFIGURATIONS:
         levels = read_levels(folder, configuration)
+        check_state(configuration, levels)
         for amplifier in AMPLIFIERS:
             name = f"{amplifier}_{configuration}"
             print(f"out_{name}_v = {levels[amplifier]:.4f}")
