@@ -63,9 +63,13 @@ Ctbus   tbus    0       10p
 
 * ---- reset latch ----------------------------------------------------------------
 * The latch that carries rst_int to the phase-1 switches is opaque in a held
-* phase 1, so the .op could settle it either way. The nodeset starts it in the
-* state the configuration needs, and the post checks that it stayed there.
-.nodeset v(xdut.rst_late) = {reset*vdd}
+* phase 1, and a plain .op settles it at 0 even in reset. Before the .op its
+* storage node is tied through 1 kohm to the state it holds in that
+* configuration, which draws no current once the latch agrees. The post checks
+* rst_late.
+.param rlatch = 1T
+Rlatch  xdut.xrl.a_560_47# latch_level {rlatch}
+Vlatch  latch_level 0 dc {reset*vdd}
 
 * ---- next section's input branch on v2 -------------------------------------
 * It takes the core's own phases, so its CJ loads v2 in the held phase as the
@@ -167,6 +171,106 @@ Rk34  xdut.xbus.mux                    k34  1G
 Vk34  k34  0 dc 0
 
 .control
+* ---- p1_reset
+alterparam held = 1
+alterparam reset = 1
+reset
+save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
+tran 0.5n 3201n 3181n
+let last = length(time) - 1
+let level = v(xdut.xnag.xs1.gate)[last]
+alter vk0 dc = $&level
+let level = v(xdut.xnag.xd1.gate)[last]
+alter vk1 dc = $&level
+let level = v(xdut.xnag.xh1n.gate)[last]
+alter vk2 dc = $&level
+let level = v(xdut.xnag.xh1r.gate)[last]
+alter vk3 dc = $&level
+let level = v(xdut.xnag.xccs.gate)[last]
+alter vk4 dc = $&level
+let level = v(xdut.xnag.xccr.gate)[last]
+alter vk5 dc = $&level
+let level = v(xdut.xnag.xce.xfixed_top.gate)[last]
+alter vk6 dc = $&level
+let level = v(xdut.xnag.xce.xfixed_park.gate)[last]
+alter vk7 dc = $&level
+let level = v(xdut.xki.xs2.gate)[last]
+alter vk8 dc = $&level
+let level = v(xdut.xki.xd2.gate)[last]
+alter vk9 dc = $&level
+let level = v(xdut.xki.xh2n.gate)[last]
+alter vk10 dc = $&level
+let level = v(xdut.xki.xh2r.gate)[last]
+alter vk11 dc = $&level
+let level = v(xdut.xki.xat2.gate)[last]
+alter vk12 dc = $&level
+let level = v(xdut.xki.xat1.gate)[last]
+alter vk13 dc = $&level
+let level = v(xdut.xin.xtop_sample.gate)[last]
+alter vk14 dc = $&level
+let level = v(xdut.xin.xtop_deliver.gate)[last]
+alter vk15 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk16 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk17 dc = $&level
+let level = v(xdut.xnag.d1)[last]
+alter vk18 dc = $&level
+let level = v(xdut.xnag.s1)[last]
+alter vk19 dc = $&level
+let level = v(xdut.xnag.h1)[last]
+alter vk20 dc = $&level
+let level = v(xdut.xnag.xce.top_fixed)[last]
+alter vk21 dc = $&level
+let level = v(xdut.xnag.xce.bottom_fixed)[last]
+alter vk22 dc = $&level
+let level = v(xdut.xki.d2)[last]
+alter vk23 dc = $&level
+let level = v(xdut.xki.h2)[last]
+alter vk24 dc = $&level
+let level = v(xdut.xki.at)[last]
+alter vk25 dc = $&level
+let level = v(xdut.xki.ab)[last]
+alter vk26 dc = $&level
+let level = v(xdut.s2)[last]
+alter vk27 dc = $&level
+let level = v(xdut.cct)[last]
+alter vk28 dc = $&level
+let level = v(xdut.ccb)[last]
+alter vk29 dc = $&level
+let level = v(xdut.xin.top)[last]
+alter vk30 dc = $&level
+let level = v(xdut.xin.bottom)[last]
+alter vk31 dc = $&level
+let level = v(xnext.top)[last]
+alter vk32 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk33 dc = $&level
+let level = v(xdut.xbus.mux)[last]
+alter vk34 dc = $&level
+alter rlatch = 1k
+op
+wrdata loop_p1_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
+destroy all
+alter vinj1 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_reset_amp1_v.txt v(a1) v(v1)
+alter vinj1 acmag = 0
+alter iinj1 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_reset_amp1_i.txt i(vamm1)
+alter iinj1 acmag = 0
+destroy all
+alter vinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_reset_amp2_v.txt v(a2) v(v2)
+alter vinj2 acmag = 0
+alter iinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_reset_amp2_i.txt i(vamm2)
+alter iinj2 acmag = 0
+destroy all
+
 * ---- p1
 alterparam held = 1
 alterparam reset = 0
@@ -244,6 +348,7 @@ let level = v(xnext.bottom)[last]
 alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
+alter rlatch = 1k
 op
 wrdata loop_p1_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all
@@ -343,6 +448,7 @@ let level = v(xnext.bottom)[last]
 alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
+alter rlatch = 1k
 op
 wrdata loop_p2_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all
@@ -362,105 +468,6 @@ alter vinj2 acmag = 0
 alter iinj2 acmag = 1
 ac dec 20 100000 1e+09
 wrdata loop_p2_amp2_i.txt i(vamm2)
-alter iinj2 acmag = 0
-destroy all
-
-* ---- p1_reset
-alterparam held = 1
-alterparam reset = 1
-reset
-save v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late) v(xdut.xnag.xs1.gate) v(xdut.xnag.xd1.gate) v(xdut.xnag.xh1n.gate) v(xdut.xnag.xh1r.gate) v(xdut.xnag.xccs.gate) v(xdut.xnag.xccr.gate) v(xdut.xnag.xce.xfixed_top.gate) v(xdut.xnag.xce.xfixed_park.gate) v(xdut.xki.xs2.gate) v(xdut.xki.xd2.gate) v(xdut.xki.xh2n.gate) v(xdut.xki.xh2r.gate) v(xdut.xki.xat2.gate) v(xdut.xki.xat1.gate) v(xdut.xin.xtop_sample.gate) v(xdut.xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xdut.xnag.d1) v(xdut.xnag.s1) v(xdut.xnag.h1) v(xdut.xnag.xce.top_fixed) v(xdut.xnag.xce.bottom_fixed) v(xdut.xki.d2) v(xdut.xki.h2) v(xdut.xki.at) v(xdut.xki.ab) v(xdut.s2) v(xdut.cct) v(xdut.ccb) v(xdut.xin.top) v(xdut.xin.bottom) v(xnext.top) v(xnext.bottom) v(xdut.xbus.mux)
-tran 0.5n 3201n 3181n
-let last = length(time) - 1
-let level = v(xdut.xnag.xs1.gate)[last]
-alter vk0 dc = $&level
-let level = v(xdut.xnag.xd1.gate)[last]
-alter vk1 dc = $&level
-let level = v(xdut.xnag.xh1n.gate)[last]
-alter vk2 dc = $&level
-let level = v(xdut.xnag.xh1r.gate)[last]
-alter vk3 dc = $&level
-let level = v(xdut.xnag.xccs.gate)[last]
-alter vk4 dc = $&level
-let level = v(xdut.xnag.xccr.gate)[last]
-alter vk5 dc = $&level
-let level = v(xdut.xnag.xce.xfixed_top.gate)[last]
-alter vk6 dc = $&level
-let level = v(xdut.xnag.xce.xfixed_park.gate)[last]
-alter vk7 dc = $&level
-let level = v(xdut.xki.xs2.gate)[last]
-alter vk8 dc = $&level
-let level = v(xdut.xki.xd2.gate)[last]
-alter vk9 dc = $&level
-let level = v(xdut.xki.xh2n.gate)[last]
-alter vk10 dc = $&level
-let level = v(xdut.xki.xh2r.gate)[last]
-alter vk11 dc = $&level
-let level = v(xdut.xki.xat2.gate)[last]
-alter vk12 dc = $&level
-let level = v(xdut.xki.xat1.gate)[last]
-alter vk13 dc = $&level
-let level = v(xdut.xin.xtop_sample.gate)[last]
-alter vk14 dc = $&level
-let level = v(xdut.xin.xtop_deliver.gate)[last]
-alter vk15 dc = $&level
-let level = v(xnext.xtop_sample.gate)[last]
-alter vk16 dc = $&level
-let level = v(xnext.xtop_deliver.gate)[last]
-alter vk17 dc = $&level
-let level = v(xdut.xnag.d1)[last]
-alter vk18 dc = $&level
-let level = v(xdut.xnag.s1)[last]
-alter vk19 dc = $&level
-let level = v(xdut.xnag.h1)[last]
-alter vk20 dc = $&level
-let level = v(xdut.xnag.xce.top_fixed)[last]
-alter vk21 dc = $&level
-let level = v(xdut.xnag.xce.bottom_fixed)[last]
-alter vk22 dc = $&level
-let level = v(xdut.xki.d2)[last]
-alter vk23 dc = $&level
-let level = v(xdut.xki.h2)[last]
-alter vk24 dc = $&level
-let level = v(xdut.xki.at)[last]
-alter vk25 dc = $&level
-let level = v(xdut.xki.ab)[last]
-alter vk26 dc = $&level
-let level = v(xdut.s2)[last]
-alter vk27 dc = $&level
-let level = v(xdut.cct)[last]
-alter vk28 dc = $&level
-let level = v(xdut.ccb)[last]
-alter vk29 dc = $&level
-let level = v(xdut.xin.top)[last]
-alter vk30 dc = $&level
-let level = v(xdut.xin.bottom)[last]
-alter vk31 dc = $&level
-let level = v(xnext.top)[last]
-alter vk32 dc = $&level
-let level = v(xnext.bottom)[last]
-alter vk33 dc = $&level
-let level = v(xdut.xbus.mux)[last]
-alter vk34 dc = $&level
-op
-wrdata loop_p1_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
-destroy all
-alter vinj1 acmag = 1
-ac dec 20 100000 1e+09
-wrdata loop_p1_reset_amp1_v.txt v(a1) v(v1)
-alter vinj1 acmag = 0
-alter iinj1 acmag = 1
-ac dec 20 100000 1e+09
-wrdata loop_p1_reset_amp1_i.txt i(vamm1)
-alter iinj1 acmag = 0
-destroy all
-alter vinj2 acmag = 1
-ac dec 20 100000 1e+09
-wrdata loop_p1_reset_amp2_v.txt v(a2) v(v2)
-alter vinj2 acmag = 0
-alter iinj2 acmag = 1
-ac dec 20 100000 1e+09
-wrdata loop_p1_reset_amp2_i.txt i(vamm2)
 alter iinj2 acmag = 0
 destroy all
 
@@ -541,6 +548,7 @@ let level = v(xnext.bottom)[last]
 alter vk33 dc = $&level
 let level = v(xdut.xbus.mux)[last]
 alter vk34 dc = $&level
+alter rlatch = 1k
 op
 wrdata loop_p2_reset_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)
 destroy all

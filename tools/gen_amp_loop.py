@@ -79,7 +79,7 @@ def control_block(name, held, reset):
     for index, node in enumerate(KEPT):
         lines.append(f"let level = v({node})[last]")
         lines.append(f"alter vk{index} dc = $&level")
-    lines += ["op",
+    lines += ["alter rlatch = 1k", "op",
               f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)",
               "destroy all"]
     (start, stop_hz, points) = SWEEP
@@ -153,9 +153,13 @@ Ctbus   tbus    0       10p
 
 * ---- reset latch ----------------------------------------------------------------
 * The latch that carries rst_int to the phase-1 switches is opaque in a held
-* phase 1, so the .op could settle it either way. The nodeset starts it in the
-* state the configuration needs, and the post checks that it stayed there.
-.nodeset v(xdut.rst_late) = {{reset*vdd}}
+* phase 1, and a plain .op settles it at 0 even in reset. Before the .op its
+* storage node is tied through 1 kohm to the state it holds in that
+* configuration, which draws no current once the latch agrees. The post checks
+* rst_late.
+.param rlatch = 1T
+Rlatch  xdut.xrl.a_560_47# latch_level {{rlatch}}
+Vlatch  latch_level 0 dc {{reset*vdd}}
 
 * ---- next section's input branch on v2 -------------------------------------
 * It takes the core's own phases, so its CJ loads v2 in the held phase as the

@@ -18,9 +18,9 @@ import numpy as np
 
 AMPLIFIERS = ("amp1", "amp2")
 CONFIGURATIONS = {                   # name: (clock held high, rst_int high)
+    "p1_reset": (1, 1),
     "p1":       (1, 0),
     "p2":       (0, 0),
-    "p1_reset": (1, 1),
     "p2_reset": (0, 1),
 }
 SWEEP = (100e3, 1e9, 20)             # start, stop (Hz), points a decade
