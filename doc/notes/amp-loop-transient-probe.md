@@ -17,3 +17,12 @@ it would pull every floating plate and boost node to ground.
 The keepers and servos name nets inside ki_core (n2, d2, h2, at, ab and each bootstrapped gate), so
 these nets must carry labels in the layout before the extracted ki_core can stand in for the
 schematic.
+
+The latch that carries rst_int to the phase-1 switches (xrl in tresq_core) is opaque while phase 1 is
+held, and the .op settled it at 0 in the reset configuration, so the first reset run at phase 1 was
+identical to normal operation. A .nodeset did not hold through gmin stepping. Its storage node is now
+tied through 1 kohm to the state that the configuration needs, and the post refuses a run whose
+rst_late or p1 is not in the configured state.
+
+With `[spice] options = "klu"` every .op converged, after dynamic gmin stepping failed and true gmin
+stepping completed. KLU gives no trouble in .ac, and only .noise is affected.
