@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings signoff ci clean
+.PHONY: netlist rtl build test sim crossings tone signoff ci clean
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -59,6 +59,11 @@ crossings: build
 	done
 	$(PYTHON) flow/crossings/summary.py build/crossings $(CROSSINGS) > build/crossings/summary.md
 	@cat build/crossings/summary.md
+
+# ---- tone at the specified fp ------------------------------------------------------
+# One whole-filter run of about 20 us at one corner, recorded in the datasheet.
+tone: build
+	signoff sim flow/tone/tone.toml tone --corner $(CORNER) --samples 0 --out build/tone/$(CORNER)
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: build

@@ -201,3 +201,19 @@ def test_command_decks_inline_files_that_name_the_root(monkeypatch):
     assert ".include $ROOT" not in text and "$ROOT" not in text
     with pytest.raises(bench.BenchError):
         bench.inline_project_file("benches/include/no_such_file.spice")
+
+
+def test_design_pole_gives_back_its_frequency_and_q():
+    from tresq.charge import pole_frequency, pole_q
+    for fp, q in ((500e3, 5.0), (250e3, 16.0)):
+        pole = bench.design_pole(fp, q)
+        assert pole_frequency(pole, bench.FS) == pytest.approx(fp, rel=1e-9)
+        assert pole_q(pole) == pytest.approx(q, rel=1e-9)
+        assert pole.imag > 0 and abs(pole) < 1
+
+
+def test_design_pole_refuses_no_resonance():
+    with pytest.raises(ValueError):
+        bench.design_pole(500e3, 0.4)
+    with pytest.raises(ValueError):
+        bench.design_pole(-1.0, 5.0)

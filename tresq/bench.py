@@ -322,10 +322,28 @@ def trim_bench():
     print(f"gain_db = {gain_db:.4f}")
 
 
+def design_pole(fp, q, fs=FS):
+    """The z-plane pole of a resonator with pole frequency fp and pole Q."""
+    if fp <= 0 or q <= 0.5:
+        raise ValueError(f"no resonant pole for fp {fp} Hz and Q {q}")
+    magnitude = 2 * math.pi * fp / fs
+    radius = math.exp(-magnitude / (2 * q))
+    angle = math.sqrt(magnitude ** 2 - (magnitude / (2 * q)) ** 2)
+    return radius * complex(math.cos(angle), math.sin(angle))
+
+
+def tone_bench():
+    """Peak gain at code 16 from a tone at the specified fp, read at vout."""
+    folder, _ = run_deck("tone", "tone.sp", {"code": synthesis.CODE_MID, "tone_hz": f"{synthesis.FP:.1f}"})
+    gain_db = tone_gain(folder, synthesis.FP, design_pole(synthesis.FP, synthesis.Q))
+    print(f"tone_khz = {synthesis.FP / 1e3:.4f}")
+    print(f"gain_db = {gain_db:.4f}")
+
+
 def main(arguments):
-    commands = {"ringdown": ringdown_post, "trim": trim_bench}
+    commands = {"ringdown": ringdown_post, "trim": trim_bench, "tone": tone_bench}
     if len(arguments) != 1 or arguments[0] not in commands:
-        print("usage: python3 -m tresq.bench ringdown|trim", file=sys.stderr)
+        print("usage: python3 -m tresq.bench ringdown|trim|tone", file=sys.stderr)
         return 2
     try:
         commands[arguments[0]]()
