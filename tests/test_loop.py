@@ -30,7 +30,7 @@ def injections(gain, output_impedance=200.0, load_impedance=None):
     return gain * (1 + ratio) + ratio, gain * (1 + 1 / ratio) + 1 / ratio
 
 
-def write_case(folder, configuration, amplifier, gain, level=0.45, other_level=0.45, latch=None):
+def write_case(folder, configuration, amplifier, gain, level=0.45, other_level=0.45, latch=None, gate=0.05, plate=0.001):
     """Records as ngspice's wrdata types them, for a loop of known gain."""
     tv, ti = injections(gain)
     net = np.full_like(tv, 1e-2)
@@ -47,7 +47,7 @@ def write_case(folder, configuration, amplifier, gain, level=0.45, other_level=0
     if latch is None:
         latch = 1.8 * reset
     values = [levels[0], levels[0], levels[0], levels[1], levels[0], 0.45, levels[0], 0.93,
-              levels[0], 1.8 * held, levels[0], 1.8 * (1 - held), levels[0], latch]
+              levels[0], 1.8 * held, levels[0], 1.8 * (1 - held), levels[0], latch, levels[0], gate, levels[0], plate]
     (folder / f"loop_{configuration}_op.txt").write_text(" ".join(f"{v:.10e}" for v in values) + "\n")
 
 
@@ -133,3 +133,18 @@ def test_reset_latch_in_the_wrong_state_fails(tmp_path):
     write_case(tmp_path, "p1_reset", "amp2", two_pole(FREQUENCY), latch=0.0)
     with pytest.raises(loop.LoopError, match="rst_late"):
         loop.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("moved, match", [({"plate": 0.65}, "floating plate moved 650"),
+                                          ({"gate": 0.3}, "floating gate moved 300")])
+def test_floating_net_pulled_by_leakage_fails(tmp_path, moved, match):
+    write_bench(tmp_path, {})
+    write_case(tmp_path, "p1", "amp2", two_pole(FREQUENCY), **moved)
+    with pytest.raises(loop.LoopError, match=match):
+        loop.main(str(tmp_path))
+
+
+def test_gate_droop_within_its_limit_passes(tmp_path):
+    write_bench(tmp_path, {})
+    write_case(tmp_path, "p1", "amp2", two_pole(FREQUENCY), gate=0.15, plate=0.015)
+    loop.main(str(tmp_path))

@@ -36,6 +36,15 @@ PLATES = [
     "xdut.xbus.mux",
 ]
 KEPT = [f"{switch}.gate" for switch in BOOTSTRAPPED] + PLATES
+
+# At ff and 85 C the leakage of the sampled net through s2, d2, at and the
+# input branch is about 35 nA, which moved it by 0.65 V through 1 Gohm keepers
+# and all but opened the Ki switches. 100 kohm on a plate leaves about 1 mV and
+# lets every .op converge by gmin stepping at ff_hot, where 1 Mohm fell back to a
+# transient op once. A gate keeps 1 Mohm, so its 0.3 pF boost capacitor tracks
+# its switch above 0.5 MHz.
+KEEPERS = {"gate": "1meg", "plate": "100k"}
+PROBE_SHIFT = 0.05
 SAVED = " ".join(["v(a1) v(v1) v(a2) v(v2) i(vamm1) i(vamm2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)"]
                  + [f"v({node})" for node in KEPT])
 PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
@@ -65,22 +74,41 @@ def clock_pwl():
 def keepers():
     lines = []
     for index, node in enumerate(KEPT):
-        lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} 1G")
+        lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} 1T")
         lines.append(f"Vk{index:<3d} k{index:<3d} 0 dc 0")
     return "\n".join(lines)
 
 
 def control_block(name, held, reset):
     stop = (RESET_CYCLES + NORMAL_CYCLES) * PERIOD + 51e-9 + HOLD
-    lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset",
-             f"save {SAVED}",
+    lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset"]
+    lines += [f"alter rk{index} = 1T" for index in range(len(KEPT))]
+    lines += [f"save {SAVED}",
              f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
              "let last = length(time) - 1"]
     for index, node in enumerate(KEPT):
         lines.append(f"let level = v({node})[last]")
         lines.append(f"alter vk{index} dc = $&level")
-    lines += ["alter rlatch = 1k", "op",
-              f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)",
+        lines.append(f"alter rk{index} = {KEEPERS['gate' if index < len(BOOTSTRAPPED) else 'plate']}")
+        lines.append(f"set kept{index} = $&level")
+    # A net whose keeper is its only DC path follows a shift of its keeper
+    # source; only such floating nets are judged on how far they moved.
+    lines += ["alter rlatch = 1k", "op"]
+    for index, node in enumerate(KEPT):
+        lines += [f"let moved = v({node}) - $kept{index}", f"set moved{index} = $&moved",
+                  f"let shifted = $kept{index} + {PROBE_SHIFT}", f"alter vk{index} dc = $&shifted"]
+    lines += ["op", "let keep_gate = 0", "let keep_plate = 0"]
+    for index, node in enumerate(KEPT):
+        worst = "keep_gate" if index < len(BOOTSTRAPPED) else "keep_plate"
+        lines += [f"let follow = (v({node}) - $kept{index} - $moved{index}) / {PROBE_SHIFT}",
+                  f"let keep_error = abs($moved{index})",
+                  "if follow > 0.5",
+                  f"if keep_error > {worst}", f"let {worst} = keep_error", "end",
+                  "if keep_error > 5m", f"echo \"floating net {node} moved $&keep_error V\"", "end",
+                  "end",
+                  f"alter vk{index} dc = $kept{index}"]
+    lines += [f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)"
+              " keep_gate keep_plate",
               "destroy all"]
     (start, stop_hz, points) = SWEEP
     for amp in AMPLIFIERS:
@@ -187,8 +215,12 @@ Bsrv2   srv2    0       V = v(xdut.vcma) + 0.1 * tanh(1000 * (v(a2) - v(vcm)) / 
 Lsrv2   srv2    xdut.xki.n2     1G
 
 * ---- keepers of floating nets --------------------------------------------------
-* 1 Gohm to a source that is set, before the .op, to the level the clocked run
-* left on the net. Through a closed switch it draws well under 1 nA.
+* {KEEPERS["gate"]} (gates) or {KEEPERS["plate"]} (plates) to a source that is set,
+* before the .op, to the level the clocked run left on the net. Each keeper is
+* 1 Tohm through the clocked run, where it would drain a boosted gate. A second
+* .op with every source 50 mV higher tells the nets that float (they follow)
+* from those that a closed switch drives, and the post refuses a run in which
+* leakage moved a floating net by more than its limit.
 {keepers()}
 
 .control

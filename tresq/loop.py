@@ -26,6 +26,9 @@ CONFIGURATIONS = {                   # name: (clock held high, rst_int high)
 SWEEP = (100e3, 1e9, 20)             # start, stop (Hz), points a decade
 VCM = 0.45
 SWING = 0.2                          # output window about vcm, headroom rule
+# Largest move of a floating net at the .op (V). A bootstrapped gate that has
+# drooped 0.2 V raises its switch's on-resistance by about 15 %.
+KEEP_LIMITS = {"gate": 0.2, "plate": 0.02}
 
 
 class LoopError(ValueError):
@@ -72,8 +75,9 @@ def read_sweep(folder, configuration, amplifier):
 
 def read_levels(folder, configuration):
     """Operating point of one configuration: both outputs, p1 and the reset latch."""
-    table = read_table(os.path.join(folder, f"loop_{configuration}_op.txt"), 14)
-    return {"amp1": table[0, 1], "amp2": table[0, 3], "p1": table[0, 9], "rst_late": table[0, 13]}
+    table = read_table(os.path.join(folder, f"loop_{configuration}_op.txt"), 18)
+    return {"amp1": table[0, 1], "amp2": table[0, 3], "p1": table[0, 9], "rst_late": table[0, 13],
+            "gate": table[0, 15], "plate": table[0, 17]}
 
 
 # ---- loop gain and margin -----------------------------------------------------
@@ -110,6 +114,14 @@ def check_state(configuration, levels, vdd=1.8):
             raise LoopError(f"{configuration}: {signal} is {levels[signal]:.2f} V at the operating point")
 
 
+def check_keepers(configuration, levels):
+    """Leakage must not have pulled a kept net away from its clocked level."""
+    for kind, limit in KEEP_LIMITS.items():
+        if not 0 <= levels[kind] <= limit:
+            raise LoopError(f"{configuration}: a floating {kind} moved {1e3 * levels[kind]:.1f} mV at the "
+                            f"operating point (limit {1e3 * limit:.0f} mV), so the switches are not as clocked")
+
+
 def check_level(name, level):
     if abs(level - VCM) > SWING:
         raise LoopError(f"{name} sits at {level:.3f} V, outside vcm +-{SWING} V: railed, no valid margin")
@@ -122,6 +134,9 @@ def main(folder):
     for configuration in CONFIGURATIONS:
         levels = read_levels(folder, configuration)
         check_state(configuration, levels)
+        check_keepers(configuration, levels)
+        print(f"gate_moved_{configuration}_mv = {1e3 * levels['gate']:.2f}")
+        print(f"plate_moved_{configuration}_mv = {1e3 * levels['plate']:.2f}")
         for amplifier in AMPLIFIERS:
             name = f"{amplifier}_{configuration}"
             print(f"out_{name}_v = {levels[amplifier]:.4f}")
