@@ -55,10 +55,11 @@ Von     on      0       {vdd}
 Esum    sum_src 0       vcma 0 1
 
 * ---- input staircases -----------------------------------------------------------
-* Held at vcm through reset and two more cycles, then two 14-cycle patterns
-* of +50, 0 and -50 mV (sum zero). V2 steps early in phase 1, where the Ki
-* integrator moves it in the filter. V1 steps early in phase 2 for the same
-* reason, and CA samples it at the end of that phase.
+* Held at vcm through reset and two more cycles, then two 14-cycle
+* patterns of +50, 0 and -50 mV (sum zero), which swing V1 by about +-50 mV
+* as the ring-down does, and V2 by about +-60 mV. V2 steps early in
+* phase 1, where the Ki integrator moves it in the filter. V1 steps early in
+* phase 2 for the same reason, and CA samples it at the end of that phase.
 .param step  = 0.05
 .param first = {22*period}
 Vnag_v2 nag_v2_src 0 pwl(0 0.45
@@ -122,7 +123,9 @@ xki_nx  ki_v2 vcm sum_src ki_next_s2 on 0 p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 
 xki_bus ki_v1 ki_v2 on on on nbias ki_tbus vdd 0 testbus
 Cki_bus ki_tbus 0 10p
 
-.options xtrtol=7
+* reltol 1e-4 against the configuration's 2e-3: at 2e-3 the step of each
+* period carried 3 to 4 mV of solver error, a fifth of the step itself.
+.options xtrtol=7 reltol=1e-4
 .control
 save v(nag_v1) v(nag_v2) v(ki_v1) v(ki_v2) v(vcm) v(p1) v(p2d)
 tran 1n 5.05u

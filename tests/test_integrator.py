@@ -12,6 +12,7 @@ PERIOD = 100e-9
 VCM = 0.45
 STEP = 0.05
 PATTERN = [1, 1, 1, 0, -1, -1, -1, -1, -1, -1, 0, 1, 1, 1] * 2
+OMEGA = 2 * math.pi * 500e3 / 10e6
 COUNTS = integrator.unit_counts()
 IDEAL = integrator.ideal_gains(COUNTS)
 
@@ -131,6 +132,22 @@ def test_model_at_infinite_gain_is_the_unit_ratio():
     assert ki.gains == pytest.approx(IDEAL["ki"], rel=1e-9)
     assert nagaraj.pole == pytest.approx(1.0, abs=1e-9)
     assert hold.gain == pytest.approx(0.0, abs=1e-9)
+
+
+def test_errors_at_fp_of_a_gain_error_and_a_leak(tmp_path, capsys):
+    # a gain 2 % high gives m = 1 / 1.02 - 1; a pole at 0.99 gives m = -(1 - p) / 2
+    # and theta = (1 - p) / (2 tan(omega / 2)), here on the Ki integrator
+    text = run(tmp_path, capsys, nagaraj=(1.0, 1.02, 1.02, 0.0), ki=(0.99, 1.0, 0.0))
+    assert printed(text, "nagaraj_m_pct") == pytest.approx(100 * (1 / 1.02 - 1), abs=0.1)
+    assert printed(text, "nagaraj_theta_mrad") == pytest.approx(0.0, abs=1.0)
+    assert printed(text, "ki_m_pct") == pytest.approx(-0.5, abs=0.1)
+    assert printed(text, "ki_theta_mrad") == pytest.approx(10.0 / (2 * math.tan(OMEGA / 2)), abs=1.0)
+
+
+def test_pole_shift_is_measured_against_the_model(tmp_path, capsys):
+    text = run(tmp_path, capsys, nagaraj=(1.0, 1 / 1.03, 1 / 1.03, 0.0), ki=(1.0, 1 / 1.01, 0.0))
+    model = printed(text, "nagaraj_model_m_pct") + printed(text, "ki_model_m_pct")
+    assert printed(text, "fp_shift_pct") == pytest.approx(-(3.0 + 1.0 - model) / 2, abs=0.1)
 
 
 def test_short_record_fails(tmp_path):

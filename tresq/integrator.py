@@ -10,6 +10,11 @@ V2[n] = p V2[n-1] + ka V1[n-1] + c, and its hold as the move of V2 from there
 to the end of phase 2, where CC, CE and the next section sample it.  Gains are
 judged against the unit ratios of the built set, and the charge model of the
 same integrator at A0 = 100 is fitted on the same input for reference.
+
+The same fits with one more term, the previous period's output step, give
+each integrator's response at fp, and from it the gain error m and phase
+error theta of H = H_ideal / (1 + m - j theta), as biquad.integrator_error
+defines them.  The pole moves by -(m1 + m2) / 2.
 """
 
 from collections import namedtuple
@@ -23,11 +28,12 @@ from tresq import bench, biquad, synthesis
 
 COLUMNS = ["nag_v1", "nag_v2", "ki_v1", "ki_v2", "vcm", "p1", "p2d"]
 MIN_CYCLES = 20                  # fitted periods after the first step
-STEP_LEVEL = 0.02                # V from vcm, the input counts as stepped
+STEP_LEVEL = 0.02                # V from one period to the next, the input steps
 MIN_CLOCK = 0.5                  # V, high level of p1 and p2d
 MAX_CONDITION = 1e6              # of the scaled regressors
+FP = synthesis.FP
 
-Fit = namedtuple("Fit", "pole gains drift rms")
+Fit = namedtuple("Fit", "pole gains drift rms memory")
 Hold = namedtuple("Hold", "gain step shift")
 
 
@@ -69,11 +75,12 @@ def period_ends(time, signals):
     return first, second
 
 
-def first_step(values, reference):
-    moved = np.nonzero(np.abs(values - reference) > STEP_LEVEL)[0]
+def first_step(values):
+    """First period whose input differs from the one before by a step."""
+    moved = np.nonzero(np.abs(np.diff(values)) > STEP_LEVEL)[0]
     if moved.size == 0:
         raise IntegratorError("the input never steps")
-    return int(moved[0])
+    return int(moved[0]) + 1
 
 
 # ---- fits -----------------------------------------------------------------------
@@ -91,19 +98,26 @@ def least_squares(target, columns, label):
     return solution, float(np.sqrt(np.mean(residual ** 2)))
 
 
-def fit_nagaraj(output, source):
+def fit_nagaraj(output, source, memory=False):
     """Inputs referred to vcm; output[n] and source[n] at the end of phase 2."""
-    solution, rms = least_squares(output[1:], [output[:-1], source[1:], source[1:] - source[:-1]],
-                                  "Nagaraj integrator")
-    pole, through_cc, through_ce, drift = solution
-    return Fit(pole, (through_cc, through_ce), drift, rms)
+    first = 2 if memory else 1
+    columns = [output[first - 1:-1], source[first:], source[first:] - source[first - 1:-1]]
+    if memory:
+        columns.append(output[1:-1] - output[:-2])
+    solution, rms = least_squares(output[first:], columns, "Nagaraj integrator")
+    pole, through_cc, through_ce = solution[:3]
+    return Fit(pole, (through_cc, through_ce), solution[-1], rms, solution[3] if memory else 0.0)
 
 
-def fit_ki(state, source):
+def fit_ki(state, source, memory=False):
     """state[n] at the end of phase 1, source[n] at the end of phase 2."""
-    solution, rms = least_squares(state[1:], [state[:-1], source[:-1]], "Ki integrator")
-    pole, through_ca, drift = solution
-    return Fit(pole, (through_ca,), drift, rms)
+    first = 2 if memory else 1
+    columns = [state[first - 1:-1], source[first - 1:-1]]
+    if memory:
+        columns.append(state[1:-1] - state[:-2])
+    solution, rms = least_squares(state[first:], columns, "Ki integrator")
+    pole, through_ca = solution[:2]
+    return Fit(pole, (through_ca,), solution[-1], rms, solution[2] if memory else 0.0)
 
 
 def fit_hold(held, state):
@@ -120,6 +134,35 @@ def hold_kick(held, output, source):
     return solution[0]
 
 
+# ---- response at fp -----------------------------------------------------------------
+
+def recursion(fit, z):
+    """1 / (1 - p z^-1 - g (z^-1 - z^-2)) of a fit with memory g."""
+    return 1 / (1 - fit.pole / z - fit.memory * (1 / z - 1 / z ** 2))
+
+
+def errors_at_fp(actual, ideal):
+    """Gain error m and phase error theta from H_ideal / H = 1 + m - j theta."""
+    ratio = ideal / actual - 1
+    return float(ratio.real), float(-ratio.imag)
+
+
+def nagaraj_errors(fit, ideal, frequency=FP):
+    z = np.exp(2j * math.pi * frequency / biquad.FS)
+    through_cc, through_ce = fit.gains
+    actual = (through_cc + through_ce * (1 - 1 / z)) * recursion(fit, z)
+    wanted = (ideal[0] + ideal[1] * (1 - 1 / z)) / (1 - 1 / z)
+    return errors_at_fp(actual, wanted)
+
+
+def ki_errors(fit, hold, ideal, frequency=FP):
+    """Errors of V2 read at the end of phase 2, hold included."""
+    z = np.exp(2j * math.pi * frequency / biquad.FS)
+    held = 1 + hold.gain + hold.step * (1 - 1 / z)
+    actual = fit.gains[0] / z * recursion(fit, z) * held
+    return errors_at_fp(actual, ideal[0] / z / (1 - 1 / z))
+
+
 # ---- ideal and model -------------------------------------------------------------
 
 def unit_counts():
@@ -129,6 +172,13 @@ def unit_counts():
 def ideal_gains(counts):
     return {"nagaraj": (-counts["CC"] / counts["CD"], -counts["CE"] / counts["CD"]),
             "ki": (counts["CA"] / counts["CB"],)}
+
+
+def model_errors(counts, gain=synthesis.A0):
+    """Gain and phase errors of the charge model at fp, each output where it is sampled."""
+    caps = {name: float(units) for name, units in counts.items()}
+    return (biquad.integrator_error(biquad.nagaraj_alone, caps, gain, "v1", 1),
+            biquad.integrator_error(biquad.ki_alone, caps, gain, "v2", 1))
 
 
 def model_figures(counts, nagaraj_source, ki_source, gain=synthesis.A0):
@@ -146,32 +196,43 @@ def model_figures(counts, nagaraj_source, ki_source, gain=synthesis.A0):
 
 # ---- record to figures ----------------------------------------------------------
 
+def mean_level(time, value, start):
+    """Time average from `start` on, the reference of the fitted periods."""
+    window = time >= start
+    if np.count_nonzero(window) < 2:
+        raise IntegratorError("no record after the first step")
+    return float(np.trapezoid(value[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
 def measure(record):
     time, signals = record
     phase1_end, phase2_end = period_ends(time, signals)
-    vcm = float(np.mean(signals["vcm"]))
 
-    def at(name, instants):
-        return np.interp(instants, time, signals[name]) - vcm
+    def at(name, instants, reference):
+        return np.interp(instants, time, signals[name]) - reference
+
+    # vcm moves through reset, so each fit takes its mean from its own start
 
     # Nagaraj: from the period before its first step
-    source = at("nag_v2", phase2_end)
-    start = max(first_step(source, 0.0) - 1, 0)
-    source = source[start:]
-    output = at("nag_v1", phase2_end)[start:]
-    held = at("nag_v1", phase1_end)[start:]
+    start = first_step(at("nag_v2", phase2_end, 0.0)) - 1
+    reference = mean_level(time, signals["vcm"], phase1_end[start])
+    source = at("nag_v2", phase2_end, reference)[start:]
+    output = at("nag_v1", phase2_end, reference)[start:]
+    held = at("nag_v1", phase1_end, reference)[start:]
     nagaraj = fit_nagaraj(output, source)
+    nagaraj_memory = fit_nagaraj(output, source, memory=True)
     kick = hold_kick(held, output, source)
 
     # Ki: from the period whose state first holds a stepped input
-    ki_source = at("ki_v1", phase2_end)
-    start = first_step(ki_source, 0.0)
-    ki_source = ki_source[start:]
-    state = at("ki_v2", phase1_end)[start:]
-    ki_held = at("ki_v2", phase2_end)[start:]
+    start = first_step(at("ki_v1", phase2_end, 0.0))
+    reference = mean_level(time, signals["vcm"], phase1_end[start])
+    ki_source = at("ki_v1", phase2_end, reference)[start:]
+    state = at("ki_v2", phase1_end, reference)[start:]
+    ki_held = at("ki_v2", phase2_end, reference)[start:]
     ki = fit_ki(state, ki_source)
+    ki_memory = fit_ki(state, ki_source, memory=True)
     hold = fit_hold(ki_held, state)
-    return nagaraj, kick, ki, hold, source, ki_source
+    return nagaraj, nagaraj_memory, kick, ki, ki_memory, hold, source, ki_source
 
 
 def percent_error(value, ideal):
@@ -179,9 +240,12 @@ def percent_error(value, ideal):
 
 
 def figures(record, counts):
-    nagaraj, kick, ki, hold, source, ki_source = measure(record)
+    nagaraj, nagaraj_memory, kick, ki, ki_memory, hold, source, ki_source = measure(record)
     ideal = ideal_gains(counts)
     model_nagaraj, model_ki, model_hold = model_figures(counts, source, ki_source)
+    nagaraj_m, nagaraj_theta = nagaraj_errors(nagaraj_memory, ideal["nagaraj"])
+    ki_m, ki_theta = ki_errors(ki_memory, hold, ideal["ki"])
+    (model_nagaraj_m, model_nagaraj_theta), (model_ki_m, model_ki_theta) = model_errors(counts)
 
     rows = [
         ("nagaraj_k_error_pct", percent_error(nagaraj.gains[0], ideal["nagaraj"][0])),
@@ -201,6 +265,17 @@ def figures(record, counts):
         ("ki_model_k_error_pct", percent_error(model_ki.gains[0], ideal["ki"][0])),
         ("ki_model_leak_pct", 100 * (1 - model_ki.pole)),
         ("ki_model_hold_error_pct", 100 * model_hold.gain),
+        ("nagaraj_m_pct", 100 * nagaraj_m),
+        ("nagaraj_theta_mrad", 1e3 * nagaraj_theta),
+        ("nagaraj_memory_pct", 100 * nagaraj_memory.memory),
+        ("ki_m_pct", 100 * ki_m),
+        ("ki_theta_mrad", 1e3 * ki_theta),
+        ("ki_memory_pct", 100 * ki_memory.memory),
+        ("nagaraj_model_m_pct", 100 * model_nagaraj_m),
+        ("nagaraj_model_theta_mrad", 1e3 * model_nagaraj_theta),
+        ("ki_model_m_pct", 100 * model_ki_m),
+        ("ki_model_theta_mrad", 1e3 * model_ki_theta),
+        ("fp_shift_pct", -50 * (nagaraj_m + ki_m - model_nagaraj_m - model_ki_m)),
     ]
     for name, value in rows:
         if not math.isfinite(value):
