@@ -42,7 +42,7 @@ def waveform(time, points):
 
 
 def write_record(path, nagaraj=(1.0, 1.0, 1.0, 0.0), ki=(1.0, 1.0, 0.0), hold=(0.0, 0.0, 0.0),
-                 kick=0.0, pattern=PATTERN, noise=50e-6):
+                 kick=0.0, pattern=PATTERN, noise=50e-6, reset_dip=0.0):
     """Dense record as the deck writes it; gains are given as factors on the ideal."""
     nagaraj_source = levels(pattern=pattern)
     ki_source = levels(pattern=pattern)
@@ -72,7 +72,7 @@ def write_record(path, nagaraj=(1.0, 1.0, 1.0, 0.0), ki=(1.0, 1.0, 0.0), hold=(0
     rng = np.random.default_rng(1)
     for name in columns:
         columns[name] += rng.normal(0.0, noise, len(time))
-    columns["vcm"] = np.full_like(time, VCM)
+    columns["vcm"] = VCM - np.where(time < 3 * PERIOD, reset_dip, 0.0)
     columns["p1"] = np.where((phase > 2e-9) & (phase < 49e-9), 1.8, 0.0)
     columns["p2d"] = np.where((phase > 52e-9) | (phase < 0.5e-9), 1.8, 0.0)
     np.savetxt(path, np.column_stack([value for name in integrator.COLUMNS
@@ -123,6 +123,12 @@ def test_hold_figures(tmp_path, capsys):
     assert printed(text, "ki_hold_step_pct") == pytest.approx(5.0, abs=0.5)
     assert printed(text, "nagaraj_hold_kick_pct") == pytest.approx(8.0, abs=0.3)
     assert printed(text, "ki_k_error_pct") == pytest.approx(0.0, abs=0.1)
+
+
+def test_vcm_moving_through_reset_is_left_out(tmp_path, capsys):
+    text = run(tmp_path, capsys, nagaraj=(1.0, 1.02, 1.0, 0.0), reset_dip=0.03)
+    assert printed(text, "nagaraj_k_error_pct") == pytest.approx(2.0, abs=0.1)
+    assert printed(text, "nagaraj_offset_mv") == pytest.approx(0.0, abs=0.1)
 
 
 def test_model_at_infinite_gain_is_the_unit_ratio():
