@@ -33,6 +33,12 @@ bench is V1 reaching the Ki amplifier through vcma. In the filter that path is c
 ring, so it acts as extra coupling between the integrators and moves fp and Q, and it changes with the
 corner because the vcmi regulator and the amplifiers' input capacitance do.
 
+As built, the bench's predicted pole shift (fp_shift_pct -4.0 % at tt, -13.1 % at ss_cold, -7.5 % at
+ss_hot and -2.3 % at ff_hot) does not match the ring-down, which sits near 500 kHz at tt and 518, 494.7
+and 489.7 kHz at the other corners. In the bench each amplifier takes the other integrator's
+uncorrelated staircase through the shared levels, where the filter takes its own correlated ring, so
+the bench shows the path and how it grows at the slow corners but not the filter's fp.
+
 **Fix (proposed, not built).** Keep the plates' charge off the amplifiers' input level: feed inp from
 its own reference (a second replica output of levels, or a buffer from vcmi) that no switched plate
 touches, and decouple vcmi on chip as vcm is. The integrator bench then shows whether the vcma or
