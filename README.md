@@ -102,7 +102,7 @@ below.
 | ringdown | 4 corners and 8 mismatch samples | about 30 | 22.5 us of the whole filter |
 | amp_loop | 4 corners | about 20 | 8.7 us with 0.5 ns steps |
 | trim | 4 corners | under 1 | stops at once (see above); about 60 once it runs |
-| integrator | 4 corners | 5 to 8 | 5 us of both integrators alone at reltol 1e-4 |
+| integrator | 4 corners | 5 to 8 | 5 us of both integrators alone at reltol 1e-4, CPU from each run's log |
 | amp_dc | 4 corners and 16 samples | under 1 | |
 | seq_flow | 1 | 2 | OpenROAD on 2 to 8 cores |
 | seq_bench, faults | 1 each | under 1 | |
