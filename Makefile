@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings signoff ci clean
+.PHONY: netlist rtl build test sim crossings signoff ci clean layout lvs-netlist
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -76,3 +76,22 @@ ci: build
 
 clean:
 	rm -rf build
+
+# ---- ki_core layout ------------------------------------------------------------
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ki_core.gds $(NETDIR)/ki_core_lvs.spice
+
+build/layout/ki_core.gds: layout/ki_core.tcl $(NETDIR)/ki_core.spice $(NETDIR)/amp.spice $(NETDIR)/sw.spice $(NETDIR)/swb.spice
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/ki_core.tcl < /dev/null > ki_core.log 2>&1 || { tail -20 ki_core.log; exit 1; }
+	@grep -q '^ki_core:' build/layout/ki_core.log || { tail -20 build/layout/ki_core.log; exit 1; }
+
+# LVS reference: the xschem netlist without its estimated wire loads (Cp*),
+# which stand for wiring that the layout draws, followed by the leaf cells.
+lvs-netlist: $(NETDIR)/ki_core_lvs.spice
+
+$(NETDIR)/ki_core_lvs.spice: $(NETDIR)/ki_core.spice $(NETDIR)/amp.spice $(NETDIR)/sw.spice $(NETDIR)/swb.spice
+	grep -v '^Cp[0-9]' $< > $@.tmp
+	cat $(NETDIR)/amp.spice $(NETDIR)/sw.spice $(NETDIR)/swb.spice >> $@.tmp
+	mv $@.tmp $@
