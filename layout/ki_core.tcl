@@ -1,14 +1,17 @@
 # ---------------------------------------------------------------------------
 # ki_core.tcl : Ki integrator core layout
 # ---------------------------------------------------------------------------
+# Horizontal wires are metal3 and vertical wires metal4 throughout. Devices
+# sit in two rows facing one channel, row A below it and row B above it, and
+# the unit array sits above row B with its trunks down the left side.
 set netdir  ../netlist
 set outfile ki_core.gds
 
 # ---- netlist reading ---------------------------------------------------------
 proc read_subckts {path} {
     global subckt
-    set text [read [set fh [open $path]]]
-    close $fh
+    set text [read [set handle [open $path]]]
+    close $handle
     regsub -all {\n\+} $text { } text
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -26,40 +29,34 @@ proc param {words key} {
     foreach word $words {
         if {[regexp -nocase "^${key}=(\\S+)" $word -> value]} { return $value }
     }
-    return {}
+    return 1
 }
 
 foreach cell {amp sw swb ki_core} { read_subckts $netdir/$cell.spice }
 
-# Leaf devices of ki_core, flattened, and the unit counts of each array.
+# Leaf devices of ki_core, flattened, and the unit count of each array.
 set devices {}
 array set units {}
 foreach words $subckt(ki_core,body) {
     set name [lindex $words 0]
     if {[string match -nocase c* $name]} continue
-    set model [lindex $words end]
-    if {[regexp {=} $model]} {
-        foreach word $words { if {[string match sky130_* $word]} { set model $word } }
-    }
-    if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+    if {[lsearch $words sky130_fd_pr__cap_mim_m3_1] > 0} {
         set pair [lrange $words 1 2]
         if {![info exists units($pair)]} { set units($pair) 0 }
         incr units($pair)
         continue
     }
-    set cell [lindex $words [llength $subckt($model,ports)]+1]
+    set cell [lindex $words end]
     set map {}
-    foreach port $subckt($cell,ports) net [lrange $words 1 [llength $subckt($cell,ports)]] {
-        lappend map $port $net
-    }
+    foreach port $subckt($cell,ports) net [lrange $words 1 end-1] { lappend map $port $net }
     foreach leaf $subckt($cell,body) {
         set nets {}
-        set leafmodel {}
+        set model {}
         foreach word [lrange $leaf 1 end] {
-            if {[string match sky130_* $word]} { set leafmodel $word; break }
+            if {[string match sky130_* $word]} { set model $word; break }
             if {[dict exists $map $word]} { lappend nets [dict get $map $word] } else { lappend nets $name/$word }
         }
-        lappend devices [list $name/[lindex $leaf 0] $leafmodel $nets \
+        lappend devices [list $name/[lindex $leaf 0] $model $nets \
             [param $leaf W] [param $leaf L] [param $leaf nf]]
     }
 }
@@ -71,357 +68,390 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc square {layer x y size} {
+proc pad {layer x y size} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
 }
 
-proc snapgrid {value} { return [expr {round($value * 200.0) / 200.0}] }
+proc ongrid {value} { return [expr {round($value * 200.0) / 200.0}] }
 
-# Place a generated device with its origin at (x, y).  The generators draw
-# devices centred on the cell origin, except the MiM end contact, so the
-# instance is moved by the offset between its box and the wanted origin.
-proc place {gencell name x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::$gencell $name {*}$args
-    select cell $name
-    set bbox [box values]
-    return $bbox
+# Drop columns lie on a 1.4 um grid, row B's offset by half a pitch from row
+# A's, so a drop from one row never meets a drop from the other.
+set pitch 1.4
+proc column {x row} {
+    set offset [expr {$row eq "a" ? 0.0 : $::pitch / 2.0}]
+    return [expr {$offset + ceil(($x - $offset) / $::pitch - 1e-6) * $::pitch}]
 }
 
-proc place_at {name dx dy} {
-    select cell $name
-    move e ${dx}um
-    move n ${dy}um
+# Generated device with its centre moved to (x, y).
+set serial 0
+proc generate {kind params} {
+    set name d[incr ::serial]
+    box 0 0 0 0
+    if {[llength [info commands sky130::${kind}_draw]] && [dict exists $params draw]} {
+        cellname create $name
+        pushstack $name
+        sky130::${kind}_draw [dict merge [sky130::${kind}_defaults] [dict remove $params draw]]
+        popstack
+        box 0 0 0 0
+        getcell $name
+        select clear
+        set name ${name}_0
+        select cell $name
+    } else {
+        magic::gencell sky130::$kind $name {*}$params
+        select cell $name
+    }
+    set bbox [box values]
+    select clear
+    return [list $name [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] \
+        [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}] \
+        [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 400.0}] \
+        [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 400.0}]]
+}
+
+proc shift {inst dx dy} {
+    select cell $inst
+    if {$dx != 0} { move e [ongrid $dx]um }
+    if {$dy != 0} { move n [ongrid $dy]um }
     select clear
 }
 
-# ---- terminal drops --------------------------------------------------------
-# Every terminal leaves its device as a vertical metal3 drop that ends on the
-# metal4 track of its net in the channel between the device rows.
-set drops {}
-proc drop {net x y} { lappend ::drops [list $net $x $y $::inrowb] }
+# ---- device terminals ------------------------------------------------------------
+# A terminal is a net, the metal1 points of its via1s, the level of its metal2
+# line and its drop column. The line runs from the points to the column, where
+# via2, a short metal3 jog towards the channel and via3 lift it onto metal4.
+# Terminals are listed nearest the channel first and take columns outward
+# from the device, so no line passes under another terminal's vias.
+proc terminal {net points level} { return [list m1 $net $points $level] }
+proc plate {net x y jog} { return [list m4 $net $x $y $jog] }
 
-proc jog {layer net px py x} {
-    switch $layer {
-        m1 {
-            square via1 $px $py 0.3
-            rect m2 $px [expr {$py-0.15}] $x [expr {$py+0.15}]
-            square via2 $x $py 0.4
-        }
-        m2 {
-            rect m2 $px [expr {$py-0.15}] $x [expr {$py+0.15}]
-            square via2 $x $py 0.4
-        }
-        m4 {
-            rect m4 $px [expr {$py-0.2}] $x [expr {$py+0.2}]
-            square via3 $x $py 0.4
-        }
-    }
-    drop $net $x $py
-}
-
-# ---- MOS devices -------------------------------------------------------------
-proc mos {dev x0 y0} {
+proc mos_shape {dev bw} {
     lassign $dev name model nets w l nf
-    lassign $nets d g s b
     set kind [expr {[string match *pfet* $model] ? "pfet" : "nfet"}]
     set wf [expr {$w / double($nf)}]
-    set dx [expr {$l + 0.29}]
-    set gx [expr {$nf * $dx + 0.98}]
-    set gy [expr {$wf + 1.57}]
-    set isolated [expr {$kind eq "nfet" && $b ne "vss"}]
-    set margin [expr {$isolated ? 6.0 : 1.0}]
+    set fp [expr {($bw - 1.67) / $nf}]
+    set hx [expr {$nf * $fp / 2.0 + 0.655}]
+    set hy [expr {$wf / 2.0 + ($kind eq "pfet" ? 0.915 : 0.87)}]
+    set gy [expr {$wf / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}]
+    return [list $kind $wf $fp $hx $hy $gy]
+}
 
-    # slot: device and six drops
-    set ndrops 6
-    set width [expr {max($gx + 0.6, $ndrops * 1.0 + 0.4) + 2 * $margin}]
-    set cx [snapgrid [expr {$x0 + $width / 2.0}]]
-    set cy [snapgrid [expr {$y0 + $margin + $gy / 2.0 + 0.4}]]
-
-    set inst [string map {/ _} $name]
-    place sky130_fd_pr__${kind}_01v8 $inst 0 0 w $wf l $l nf $nf guard 1 viagt 100
-    set bbox [box values]
-    set ox [expr {($cx) - ([lindex $bbox 0] + [lindex $bbox 2]) / 400.0}]
-    set oy [expr {($cy) - ([lindex $bbox 1] + [lindex $bbox 3]) / 400.0}]
-    place_at $inst [snapgrid $ox] [snapgrid $oy]
-
-    set intc [expr {$nf > 1 && $l < 0.26}]
-    set xl [expr {$x0 + $margin + 0.7}]
-    set k 0
-    foreach net {d s g b gb t} { set dropx($net) [expr {$xl + $k * 1.0}]; incr k }
-
-    # source and drain buses
-    set yd [expr {$cy + $wf / 4.0}]
-    set ys [expr {$cy - $wf / 4.0}]
-    set first(d) {}; set first(s) {}
+proc mos_terminals {dev bw dnw} {
+    lassign $dev name model nets w l nf
+    lassign $nets d g s b
+    lassign [mos_shape $dev $bw] kind wf fp hx hy gy
+    set yd [expr {$wf / 4.0}]
+    set drains {}
+    set sources {}
     for {set j 0} {$j <= $nf} {incr j} {
-        set xj [expr {$cx + ($j - $nf / 2.0) * $dx}]
-        set side [expr {$j % 2 ? "s" : "d"}]
-        set yj [expr {$side eq "d" ? $yd : $ys}]
-        square via1 $xj $yj 0.3
-        if {$first($side) eq {}} { set first($side) $xj }
-        set last($side) $xj
+        set x [expr {($j - $nf / 2.0) * $fp}]
+        if {$j % 2} { lappend sources $x } else { lappend drains $x }
     }
-    foreach side {d s} yb [list $yd $ys] {
-        rect m2 [expr {min($first($side), $dropx($side))}] [expr {$yb-0.15}] \
-            [expr {max($last($side), $dropx($side))}] [expr {$yb+0.15}]
-        square via2 $dropx($side) $yb 0.4
-        drop [set $side] $dropx($side) $yb
-    }
-
-    # gate straps
-    set x1 [expr {$cx - ($nf / 2.0 - 0.5) * $dx - 0.12}]
-    set x2 [expr {$cx + ($nf / 2.0 - 0.5) * $dx + 0.12}]
-    set ygt [expr {$cy + $wf / 2.0 + 0.275}]
-    rect m1 $x1 [expr {$ygt-0.115}] $x2 [expr {$ygt+0.115}]
-    jog m1 $g $x1 $ygt $dropx(g)
-    if {$intc} {
-        set ygb [expr {$cy - $wf / 2.0 - 0.275}]
-        rect m1 $x1 [expr {$ygb-0.115}] $x2 [expr {$ygb+0.115}]
-        jog m1 $g $x1 $ygb $dropx(gb)
-    }
-
-    # body from the top of the guard ring
-    set yb [expr {$cy + $gy / 2.0}]
-    jog m1 $b [expr {$cx + $gx / 2.0 - 0.4}] $yb $dropx(b)
-
-    # isolated p-well in deep n-well, ring tied to vdd
-    if {$isolated} {
-        set hx [expr {$gx / 2.0 + 2.2}]
-        set hy [expr {$gy / 2.0 + 2.2}]
-        rect dnwell [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]
-        set o 0.4; set i 1.03
-        rect nwell [expr {$cx-$hx-$o}] [expr {$cy+$hy-$i}] [expr {$cx+$hx+$o}] [expr {$cy+$hy+$o}]
-        rect nwell [expr {$cx-$hx-$o}] [expr {$cy-$hy-$o}] [expr {$cx+$hx+$o}] [expr {$cy-$hy+$i}]
-        rect nwell [expr {$cx-$hx-$o}] [expr {$cy-$hy-$o}] [expr {$cx-$hx+$i}] [expr {$cy+$hy+$o}]
-        rect nwell [expr {$cx+$hx-$i}] [expr {$cy-$hy-$o}] [expr {$cx+$hx+$o}] [expr {$cy+$hy+$o}]
-        set yt [expr {$cy + $hy - 0.3}]
-        rect nsd [expr {$cx-$hx+0.3}] [expr {$yt-0.25}] [expr {$cx+$hx-0.3}] [expr {$yt+0.25}]
-        rect nsc [expr {$cx-$hx+0.5}] [expr {$yt-0.085}] [expr {$cx+$hx-0.5}] [expr {$yt+0.085}]
-        rect li [expr {$cx-$hx+0.4}] [expr {$yt-0.085}] [expr {$cx+$hx-0.4}] [expr {$yt+0.085}]
-        rect mcon [expr {$cx-$hx+0.5}] [expr {$yt-0.085}] [expr {$cx+$hx-0.5}] [expr {$yt+0.085}]
-        rect m1 [expr {$cx-$hx+0.45}] [expr {$yt-0.15}] [expr {$cx+$hx-0.45}] [expr {$yt+0.15}]
-        jog m1 vdd [expr {$cx-$hx+1.0}] $yt $dropx(t)
-    }
-    set ::top [expr {$cy + $gy / 2.0 + ($isolated ? 3.0 : 0.6)}]
-    return [expr {$x0 + $width}]
+    set gate [expr {(0.5 - $nf / 2.0) * $fp}]
+    set list {}
+    if {$dnw} { lappend list [terminal vdd [list [expr {-$hx - 0.8}]] [expr {$hy + 1.95}]] }
+    lappend list [terminal $b [list [expr {-$hx + 0.32}]] [expr {$hy - 0.085}]]
+    lappend list [terminal $g [list $gate] $gy]
+    lappend list [terminal $d $drains $yd]
+    lappend list [terminal $s $sources [expr {-$yd}]]
+    if {$nf > 1} { lappend list [terminal $g [list $gate] [expr {-$gy}]] }
+    return $list
 }
 
-# ---- resistors and capacitors of the leaves ------------------------------------
-proc res {dev x0 y0} {
+proc mos_metal {dev bw dnw cx cy} {
+    lassign $dev name model nets w l nf
+    lassign [mos_shape $dev $bw] kind wf fp hx hy gy
+    set x1 [expr {$cx + (0.5 - $nf / 2.0) * $fp - 0.16}]
+    set x2 [expr {$cx + ($nf / 2.0 - 0.5) * $fp + 0.16}]
+    foreach y [list [expr {$cy + $gy}] [expr {$cy - $gy}]] {
+        rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+        if {$nf == 1} break
+    }
+    if {$dnw} {
+        # isolated p-well: deep n-well with an n-well ring tied to vdd
+        set ex [expr {$hx + 2.0}]
+        set ey [expr {$hy + 2.0}]
+        rect dnwell [expr {$cx-$ex}] [expr {$cy-$ey}] [expr {$cx+$ex}] [expr {$cy+$ey}]
+        set o 0.4
+        set i 1.03
+        rect nwell [expr {$cx-$ex-$o}] [expr {$cy+$ey-$i}] [expr {$cx+$ex+$o}] [expr {$cy+$ey+$o}]
+        rect nwell [expr {$cx-$ex-$o}] [expr {$cy-$ey-$o}] [expr {$cx+$ex+$o}] [expr {$cy-$ey+$i}]
+        rect nwell [expr {$cx-$ex-$o}] [expr {$cy-$ey-$o}] [expr {$cx-$ex+$i}] [expr {$cy+$ey+$o}]
+        rect nwell [expr {$cx+$ex-$i}] [expr {$cy-$ey-$o}] [expr {$cx+$ex+$o}] [expr {$cy+$ey+$o}]
+        set yt [expr {$cy + $ey - 0.05}]
+        set x1 [expr {$cx - $ex - 0.2}]
+        set x2 [expr {$cx + $ex + 0.2}]
+        rect nsd $x1 [expr {$yt-0.25}] $x2 [expr {$yt+0.25}]
+        rect nsc [expr {$x1+0.2}] [expr {$yt-0.085}] [expr {$x2-0.2}] [expr {$yt+0.085}]
+        rect li [expr {$x1+0.1}] [expr {$yt-0.085}] [expr {$x2-0.1}] [expr {$yt+0.085}]
+        rect mcon [expr {$x1+0.2}] [expr {$yt-0.085}] [expr {$x2-0.2}] [expr {$yt+0.085}]
+        rect m1 [expr {$x1+0.15}] [expr {$yt-0.145}] [expr {$x2-0.15}] [expr {$yt+0.145}]
+    }
+}
+
+proc res_terminals {dev} {
     lassign $dev name model nets w l
-    lassign $nets a b body
-    set inst [string map {/ _} $name]
-    place sky130_fd_pr__res_high_po_0p35 $inst 0 0 w $w l $l guard 1 viagt 100
-    set bbox [box values]
-    set bw [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
-    set bh [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
-    set cx [snapgrid [expr {$x0 + 1.0 + 3.0}]]
-    set cy [snapgrid [expr {$y0 + 1.0 + $bh / 2.0}]]
-    place_at $inst [snapgrid [expr {$cx - ([lindex $bbox 0] + [lindex $bbox 2]) / 400.0}]] \
-        [snapgrid [expr {$cy - ([lindex $bbox 1] + [lindex $bbox 3]) / 400.0}]]
-    set yend [expr {$l / 2.0 + 1.0}]
-    jog m1 $a $cx [expr {$cy + $yend}] [expr {$cx - 2.5}]
-    jog m1 $b $cx [expr {$cy - $yend}] [expr {$cx + 2.5}]
-    jog m1 $body [expr {$cx - $bw / 2.0 + 0.4}] [expr {$cy + $bh / 2.0 - 0.27}] [expr {$cx - 3.5}]
-    set ::top [expr {$cy + $bh / 2.0 + 0.5}]
-    return [expr {$x0 + 8.0 + $bw}]
+    lassign $nets a b
+    set y [expr {$l / 2.0 + 1.0}]
+    return [list [terminal $a {0} $y] [terminal $b {0} [expr {-$y}]]]
 }
 
-proc cap {dev x0 y0} {
+proc cap_terminals {dev} {
     lassign $dev name model nets w l
     lassign $nets top bottom
-    set inst [string map {/ _} $name]
-    place sky130_fd_pr__cap_mim_m3_1 $inst 0 0 w $w l $l
-    set bbox [box values]
-    set cx [snapgrid [expr {$x0 + 1.0 + $w / 2.0 + 0.2}]]
-    set cy [snapgrid [expr {$y0 + 1.0 + $l / 2.0 + 0.2}]]
-    place_at $inst [snapgrid [expr {$cx - $w / 2.0 - 0.2 - [lindex $bbox 0] / 200.0}]] \
-        [snapgrid [expr {$cy - ([lindex $bbox 1] + [lindex $bbox 3]) / 400.0}]]
-    set yp [expr {$cy + $::side * ($l / 2.0 + 1.0)}]
-    set ::top [expr {$cy + $l / 2.0 + 1.5}]
-    rect m4 [expr {$cx-0.3}] $cy [expr {$cx+0.3}] $yp
-    square via3 $cx $yp 0.4
-    drop $top $cx $yp
-    set xb [expr {$cx - $w / 2.0 + 0.5}]
-    drop $bottom $xb $cy
-    return [expr {$x0 + $w + 4.0}]
+    set strip [expr {$w / 2.0 + 0.67}]
+    return [list [plate $top [expr {-$w / 2.0}] 0 0] \
+        [plate $bottom $strip [expr {$l / 2.0 - 0.5}] 1]]
 }
 
-# ---- device rows -----------------------------------------------------------------
-# Row A sits below the channel and row B above it, and every drop runs into
-# the channel from its own side.  Row B is its own cell, placed once the
-# channel height is known.
+# ---- placement -------------------------------------------------------------------
 cellname rename (UNNAMED) ki_core
-load rowb
 load ki_core
 snap internal
 
-set ::inrowb 0
 set groups {}
 foreach dev $devices {
     set group [lindex [split [lindex $dev 0] /] 0]
     if {[lsearch $groups $group] < 0} { lappend groups $group }
     lappend members($group) $dev
 }
+
+# Every device is generated at the origin, then moved along its row. Row B
+# is moved up once the channel height is known.
+set placed {}
 set rowx(a) 0.0
 set rowx(b) 0.0
-set rowtop 0.0
-set rowbtop 0.0
 foreach group $groups {
-    set row [expr {$rowx(a) <= $rowx(b) ? "a" : "b"}]
-    set ::side [expr {$row eq "a" ? 1 : -1}]
-    set ::inrowb [expr {$row eq "b"}]
-    load [expr {$::inrowb ? "rowb" : "ki_core"}]
-    set y0 0.0
+    set row [expr {$group eq "xamp" || $rowx(a) + 1 < $rowx(b) ? "a" : "b"}]
+    set side [expr {$row eq "a" ? 1 : -1}]
     foreach dev $members($group) {
-        set model [lindex $dev 1]
-        set ::top 0.0
-        if {[string match *fet* $model]}     { set rowx($row) [mos $dev $rowx($row) $y0] } \
-        elseif {[string match *res* $model]} { set rowx($row) [res $dev $rowx($row) $y0] } \
-        else                                 { set rowx($row) [cap $dev $rowx($row) $y0] }
-        if {$row eq "a"} { set rowtop [expr {max($rowtop, $::top)}] } \
-        else             { set rowbtop [expr {max($rowbtop, $::top)}] }
+        lassign $dev name model nets w l nf
+        set dnw 0
+        if {[string match *fet* $model]} {
+            set dnw [expr {[string match *nfet* $model] && [lindex $nets 3] ne "vss"}]
+            set kind $model
+            lassign [generate $kind [list w [expr {$w / double($nf)}] l $l nf $nf guard 1 viagt 100]] inst bw bh ox oy
+            set terms [mos_terminals $dev $bw $dnw]
+            set ext [expr {$dnw ? [lindex [mos_shape $dev $bw] 3] + 2.4 : $bw / 2.0}]
+            set exty [expr {$dnw ? [lindex [mos_shape $dev $bw] 4] + 2.4 : $bh / 2.0}]
+            set margin [expr {$dnw ? 5.0 : 1.0}]
+        } elseif {[string match *res* $model]} {
+            lassign [generate sky130_fd_pr__res_high_po_0p35 [list w $w l $l draw 1]] inst bw bh ox oy
+            set terms [res_terminals $dev]
+            set ext [expr {$bw / 2.0}]
+            set exty [expr {$bh / 2.0}]
+            set margin 1.0
+        } else {
+            lassign [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l draw 1]] inst bw bh ox oy
+            set terms [cap_terminals $dev]
+            set ext [expr {$bw / 2.0}]
+            set exty [expr {$bh / 2.0}]
+            set margin 2.0
+        }
+        # columns right of the device, nearest the channel first
+        if {$row eq "b"} { set terms [lreverse $terms] }
+        set cx [ongrid [expr {$rowx($row) + $margin + $ext}]]
+        set x [expr {$cx + $ext + 0.5}]
+        set columns {}
+        foreach term $terms {
+            if {[lindex $term 0] eq "m4" && ![lindex $term 4]} {
+                set column [column [expr {$cx + [lindex $term 2]}] $row]
+            } else {
+                set column [column $x $row]
+                set x [expr {$column + $pitch}]
+            }
+            lappend columns $column
+        }
+        set right [expr {max($cx + $ext, $x - $pitch + 0.5) + $margin}]
+        shift $inst [expr {$cx - $ox}] [expr {-$oy}]
+        lappend placed [list $row $inst $dev $dnw $bw $cx $exty $terms $columns $side]
+        set rowx($row) $right
     }
 }
-set rowright [expr {max($rowx(a), $rowx(b))}]
-load rowb
-select top cell
-set rowbbox [box values]
-load ki_core
 
 # ---- channel ---------------------------------------------------------------------
 # Summing nodes run next to row A, which holds the amplifier, and the clocks
-# next to row B, with the supplies and the other nets between them.  Nets
-# whose spans do not meet share a track.
+# and boosted gates next to row B, with the supplies between them. Nets whose
+# spans do not meet share a track.
 set clocks  {p1 p1b p2 p2b p2d p2db p1d_run p1d_runb p1d_rst p1d_rstb}
-set summing {n2 s2 d2 at h2 cct}
-set arraynets [lsort [array names units]]
-set arraynets [lsort -unique [concat {*}$arraynets vss]]
+set summing {n2 s2 d2 at h2}
+set supplies {vss vdd}
+set arraynets {}
+foreach pair [lsort [array names units]] { lappend arraynets {*}$pair }
+set arraynets [lsort -unique [concat $arraynets vss]]
 
-set nets {}
-foreach d $drops { lappend nets [lindex $d 0] }
-set nets [lsort -unique [concat $nets $arraynets]]
-set xt -4.0
-foreach n $arraynets { set trunkx($n) $xt; set xt [expr {$xt - 3.4}] }
-foreach n $nets { set lo($n) 1e9; set hi($n) -1e9 }
-foreach d $drops {
-    lassign $d n x
-    set lo($n) [expr {min($lo($n), $x)}]
-    set hi($n) [expr {max($hi($n), $x)}]
-}
-foreach n $arraynets {
-    set lo($n) [expr {min($lo($n), $trunkx($n))}]
-    set hi($n) [expr {max($hi($n), $trunkx($n))}]
-}
+set trunkx {}
+set x -3.0
+foreach net $arraynets { dict set trunkx $net $x; set x [expr {$x - 1.6}] }
 
-set middle {vdd vss}
-foreach n $nets {
-    if {[lsearch $clocks $n] < 0 && [lsearch $summing $n] < 0 && [lsearch $middle $n] < 0} { lappend middle $n }
-}
-set tracks {}
-foreach group [list $summing $middle $clocks] {
-    set first [llength $tracks]
-    set ordered {}
-    foreach n $group { if {[lsearch $nets $n] >= 0} { lappend ordered [list $n $lo($n)] } }
-    if {$group ne $middle} { set ordered [lsort -real -index 1 $ordered] }
-    foreach item $ordered {
-        set n [lindex $item 0]
-        set wide [expr {[lsearch $arraynets $n] >= 0}]
-        set found -1
-        for {set t $first} {$t < [llength $tracks]} {incr t} {
-            lassign [lindex $tracks $t] end twide
-            if {$end + 3.0 < $lo($n) && [lsearch {vdd vss} $n] < 0} { set found $t; break }
-        }
-        if {$found < 0} {
-            lappend tracks [list $hi($n) $wide]
-            set found [expr {[llength $tracks] - 1}]
-        } else {
-            lset tracks $found [list $hi($n) [expr {$wide || [lindex $tracks $found 1]}]]
-        }
-        set trackof($n) $found
+set spans {}
+foreach item $placed {
+    lassign $item row inst dev dnw bw cx exty terms columns
+    foreach term $terms column $columns {
+        set net [lindex $term 1]
+        if {![dict exists $spans $net]} { dict set spans $net [list $column $column] }
+        lassign [dict get $spans $net] lo hi
+        dict set spans $net [list [expr {min($lo, $column)}] [expr {max($hi, $column)}]]
     }
 }
-set y [expr {$rowtop + 3.0}]
-set t 0
-foreach track $tracks {
-    set half [expr {[lindex $track 1] ? 0.8 : 0.3}]
-    set y [expr {$y + $half}]
-    set tracky($t) $y
-    set trackhalf($t) $half
-    set y [expr {$y + $half + 0.4}]
-    incr t
+foreach net $arraynets {
+    set hi [dict get $trunkx $net]
+    if {[dict exists $spans $net]} { set hi [lindex [dict get $spans $net] 1] }
+    dict set spans $net [list [dict get $trunkx $net] $hi]
 }
-set chantop $y
 
-# row B above the channel
-box values 0 [expr {round(($chantop + 3.0) * 200)}] 0 [expr {round(($chantop + 3.0) * 200)}]
-getcell rowb
-select cell rowb_0
-set placed [box values]
-select clear
-set shiftx [expr {([lindex $placed 0] - [lindex $rowbbox 0]) / 200.0}]
-set shifty [expr {([lindex $placed 1] - [lindex $rowbbox 1]) / 200.0}]
-set rowbtop [expr {$rowbtop + $shifty}]
-set moved {}
-foreach d $drops {
-    lassign $d n x yd inb
-    if {$inb} { set x [expr {$x + $shiftx}]; set yd [expr {$yd + $shifty}] }
-    lappend moved [list $n $x $yd]
+proc classify {net} {
+    if {[lsearch $::summing $net] >= 0} { return 0 }
+    if {[lsearch $::supplies $net] >= 0} { return 2 }
+    if {[lsearch $::clocks $net] >= 0 || [string match */* $net]} { return 3 }
+    return 1
 }
-set drops $moved
+set order {}
+foreach net [dict keys $spans] {
+    lappend order [list $net [classify $net] [lindex [dict get $spans $net] 0]]
+}
+set order [lsort -real -index 2 $order]
+set order [lsort -integer -index 1 $order]
+
+set tracks {}
+set lastclass -1
+foreach item $order {
+    lassign $item net class
+    lassign [dict get $spans $net] lo hi
+    if {$class != $lastclass} { set first [llength $tracks]; set lastclass $class }
+    set found -1
+    for {set t $first} {$t < [llength $tracks]} {incr t} {
+        if {[lindex $tracks $t] + 1.5 < $lo && $class != 2} { set found $t; break }
+    }
+    if {$found < 0} { lappend tracks $hi; set found [expr {[llength $tracks] - 1}] } \
+    else            { lset tracks $found $hi }
+    dict set trackof $net $found
+}
+
+set topa 0.0
+foreach item $placed {
+    lassign $item row inst dev dnw bw cx exty terms
+    if {$row ne "a"} continue
+    set topa [expr {max($topa, $exty)}]
+    foreach term $terms { set topa [expr {max($topa, [lindex $term 3] + 0.9)}] }
+}
+set trackpitch 0.9
+set chanbottom [expr {$topa + 1.5}]
+proc tracky {t} { return [expr {$::chanbottom + $t * $::trackpitch}] }
+set chantop [expr {[tracky [llength $tracks]] + 1.0}]
+
+# row B hangs from the channel
+set bottomb 0.0
+foreach item $placed {
+    lassign $item row inst dev dnw bw cx exty terms
+    if {$row ne "b"} continue
+    set bottomb [expr {min($bottomb, -$exty)}]
+    foreach term $terms { set bottomb [expr {min($bottomb, -[lindex $term 3] - 0.9)}] }
+}
+set rowb [expr {$chantop + 1.0 - $bottomb}]
+set topb $rowb
+foreach item $placed {
+    lassign $item row inst dev dnw bw cx exty
+    if {$row ne "b"} continue
+    shift $inst 0 $rowb
+    set topb [expr {max($topb, $rowb + $exty)}]
+}
+
+# ---- device wiring ---------------------------------------------------------------
+foreach item $placed {
+    lassign $item row inst dev dnw bw cx exty terms columns side
+    set cy [expr {$row eq "a" ? 0.0 : $rowb}]
+    set model [lindex $dev 1]
+    if {[string match *fet* $model]} { mos_metal $dev $bw $dnw $cx $cy }
+    foreach term $terms column $columns {
+        set net [lindex $term 1]
+        set ty [tracky [dict get $trackof $net]]
+        if {[lindex $term 0] eq "m1"} {
+            lassign $term kind net points level
+            set y [expr {$cy + $level}]
+            set x1 $column
+            set x2 $column
+            foreach point $points {
+                set x [expr {$cx + $point}]
+                pad via1 $x $y 0.26
+                set x1 [expr {min($x1, $x)}]
+                set x2 [expr {max($x2, $x)}]
+            }
+            rect m2 [expr {$x1-0.2}] [expr {$y-0.13}] [expr {$x2+0.2}] [expr {$y+0.13}]
+            pad via2 $column $y 0.4
+            set yv [expr {$y + $side * 0.55}]
+            rect m3 [expr {$column-0.2}] $y [expr {$column+0.2}] $yv
+            pad via3 $column $yv 0.4
+        } else {
+            lassign $term kind net offset level jog
+            set w [lindex $dev 3]
+            set yv [expr {$cy + $side * $level}]
+            if {$jog} {
+                rect m4 [expr {$cx + $offset - 0.24}] [expr {$yv-0.2}] [expr {$column+0.15}] [expr {$yv+0.2}]
+            }
+        }
+        rect m4 [expr {$column-0.15}] $yv [expr {$column+0.15}] $ty
+        pad via3 $column $ty 0.4
+    }
+}
 
 # ---- unit array ------------------------------------------------------------------
 # Slots are paired through the array centre, nearest pairs first, and each
-# pair goes to the array whose share is furthest behind, so every array has
-# its centroid at the centre.  A pair split between two arrays carries the odd
-# unit of each.
+# pair goes to the array furthest behind its share, so every array has its
+# centroid at the centre. The odd units take the centre slot and the nearest
+# pair. Unused slots and a ring around the array are dummies, both plates on vss.
 set arrays {}
 foreach pair [lsort [array names units]] { lappend arrays $pair $units($pair) }
 set total 0
 foreach {pair count} $arrays { incr total $count }
-set cols [expr {int(ceil(sqrt($total * 2.5)))}]
-if {$cols % 2 == 0} { incr cols }
+set unitw 5.83
+set unitpitch 9.0
+set cols [expr {int(ceil(max($rowx(a), $rowx(b)) / $unitpitch)) - 2}]
+if {$cols % 2 == 0} { incr cols -1 }
 set rows [expr {int(ceil(double($total) / $cols))}]
-if {$rows % 2 == 1} { incr rows }
+if {$rows % 2 == 0} { incr rows }
 
 set slots {}
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $cols} {incr c} {
         set dx [expr {$c - ($cols - 1) / 2.0}]
-        set dy [expr {($r - ($rows - 1) / 2.0) * 2.5}]
+        set dy [expr {($r - ($rows - 1) / 2.0) * 2.0}]
         lappend slots [list [expr {$dx*$dx + $dy*$dy}] $r $c]
     }
 }
+set centre [list [expr {($rows - 1) / 2}] [expr {($cols - 1) / 2}]]
 set pairs {}
 foreach slot [lsort -real -index 0 $slots] {
-    lassign $slot d r c
-    if {$r * $cols + $c >= ($rows * $cols) / 2} continue
+    lassign $slot distance r c
+    if {$r * $cols + $c >= ($rows * $cols - 1) / 2} continue
     lappend pairs [list $r $c [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}]]
 }
 
 array set left {}
-foreach {pair count} $arrays { set left($pair) $count }
 set singles {}
-foreach {pair count} $arrays { if {$count % 2} { lappend singles $pair } }
-set placed 0
+foreach {pair count} $arrays {
+    set left($pair) $count
+    if {$count % 2} { lappend singles $pair }
+}
+set dummy {vss vss}
+set slotnet([join $centre ,]) [lindex $singles 0]
+incr left([lindex $singles 0]) -1
+set singles [lrange $singles 1 end]
 foreach p $pairs {
-    if {[llength $singles] >= 2} {
-        set one [lindex $singles 0]; set two [lindex $singles 1]
+    if {[llength $singles]} {
+        set one [lindex $singles 0]
+        set two [expr {[llength $singles] > 1 ? [lindex $singles 1] : $dummy}]
         set singles [lrange $singles 2 end]
-    } elseif {[llength $singles] == 1} {
-        set one [lindex $singles 0]; set two {vss vss}
-        set singles {}
     } else {
-        set best {}; set lag -1e9
+        set one $dummy
+        set lag 2.0
         foreach {pair count} $arrays {
             if {$left($pair) < 2} continue
-            set behind [expr {double($count - $left($pair)) / $count}]
-            if {$best eq {} || $behind < $lag} { set best $pair; set lag $behind }
+            set done [expr {double($count - $left($pair)) / $count}]
+            if {$done < $lag} { set one $pair; set lag $done }
         }
-        if {$best eq {}} { set best {vss vss} }
-        set one $best; set two $best
+        set two $one
     }
     foreach pair [list $one $two] { if {[info exists left($pair)]} { incr left($pair) -1 } }
     set slotnet([lindex $p 0],[lindex $p 1]) $one
@@ -431,108 +461,99 @@ foreach p $pairs {
 # dummy ring
 set rows [expr {$rows + 2}]
 set cols [expr {$cols + 2}]
-for {set r [expr {$rows-1}]} {$r >= 1} {incr r -1} {
-    for {set c [expr {$cols-1}]} {$c >= 1} {incr c -1} {
-        if {[info exists slotnet([expr {$r-1}],[expr {$c-1}])]} {
-            set slotnet($r,$c) $slotnet([expr {$r-1}],[expr {$c-1}])
+for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+    for {set c [expr {$cols - 1}]} {$c >= 0} {incr c -1} {
+        if {$r == 0 || $c == 0 || $r == $rows - 1 || $c == $cols - 1} {
+            set grid($r,$c) $dummy
         } else {
-            unset -nocomplain slotnet($r,$c)
+            set grid($r,$c) $slotnet([expr {$r-1}],[expr {$c-1}])
         }
     }
 }
-for {set r 0} {$r < $rows} {incr r} {
-    for {set c 0} {$c < $cols} {incr c} {
-        if {$r == 0 || $c == 0 || $r == $rows-1 || $c == $cols-1} { set slotnet($r,$c) {vss vss} }
-    }
-}
 
-# unit cell: MiM unit with metal5 landings on both plates
-set unitw 5.83
+# Each unit row has a channel below it with one metal3 track for each net of
+# the row. Tracks keep 1.34 um from every MiM top plate (capm.11).
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit0 w $unitw l $unitw
-set ux0 [expr {-$unitw / 2.0 - 0.2}]
-set uy0 $ux0
-set plate_bottom [expr {$unitw / 2.0 + 0.2 + 1.2 + 0.16}]
+select cell unit0
+set ubox [box values]
+set uox [expr {([lindex $ubox 0] + [lindex $ubox 2]) / 400.0}]
+set uoy [expr {([lindex $ubox 1] + [lindex $ubox 3]) / 400.0}]
+select clear
+set plateclear [expr {$unitw / 2.0 + 1.34 + 0.2}]
+set topstub [expr {-$unitw / 2.0 + 1.2}]
+set bottomstub [expr {$unitw / 2.0 + 0.67}]
 
-set pitchx 8.6
-set trackpitch 1.9
 set arrayx 0.0
-set y [expr {$rowbtop + 12.0}]
-set trunks {}
+set y [expr {$topb + 3.0}]
+set rowtracks {}
 for {set r 0} {$r < $rows} {incr r} {
     set rownets {}
     for {set c 0} {$c < $cols} {incr c} {
-        foreach n $slotnet($r,$c) { if {[lsearch $rownets $n] < 0} { lappend rownets $n } }
+        foreach net $grid($r,$c) { if {[lsearch $rownets $net] < 0} { lappend rownets $net } }
     }
     set rownets [lsort $rownets]
-    set ntracks [llength $rownets]
-    set chtop [expr {$y + 1.0}]
-    set cy [expr {$chtop + 0.3 + 0.8 + ($ntracks - 1) * $trackpitch + 0.8 + 4.0}]
-    for {set c 0} {$c < $cols} {incr c} {
-        set cx [expr {$arrayx + $c * $pitchx}]
-        select cell unit0
-        copy to [snapgrid [expr {$cx + $ux0}]]um [snapgrid [expr {$cy + $uy0}]]um
-        lassign $slotnet($r,$c) top bottom
-        foreach n [list $top $bottom] px [list $cx [expr {$cx + $plate_bottom}]] {
-            set k [lsearch $rownets $n]
-            set ty [expr {$chtop + 0.3 + 0.8 + $k * $trackpitch}]
-            if {$n eq $bottom} { rect m4 [expr {$px-0.8}] [expr {$cy-0.8}] [expr {$px+0.8}] [expr {$cy+0.8}] }
-            square via4 $px $cy 1.6
-            rect m5 [expr {$px-0.8}] $ty [expr {$px+0.8}] $cy
-            square via4 $px $ty 1.6
-        }
-    }
+    set cy [expr {$y + ([llength $rownets] - 1) * $trackpitch + $plateclear}]
     set k 0
-    foreach n $rownets {
-        lappend trunks $n [expr {$chtop + 0.3 + 0.8 + $k * $trackpitch}]
+    foreach net $rownets {
+        set rowy($net) [expr {$y + $k * $trackpitch}]
+        lappend rowtracks $net $rowy($net)
         incr k
     }
-    set y [expr {$cy + 4.0}]
+    for {set c 0} {$c < $cols} {incr c} {
+        set cx [expr {$arrayx + $c * $unitpitch + $bottomstub}]
+        select cell unit0
+        copy to [ongrid [expr {$cx - $uox + [lindex $ubox 0] / 200.0}]]um \
+            [ongrid [expr {$cy - $uoy + [lindex $ubox 1] / 200.0}]]um
+        select clear
+        lassign $grid($r,$c) top bottom
+        foreach net [list $top $bottom] x [list [expr {$cx + $topstub}] [expr {$cx + $bottomstub}]] {
+            rect m4 [expr {$x-0.2}] $rowy($net) [expr {$x+0.2}] $cy
+            pad via3 $x $rowy($net) 0.4
+        }
+    }
+    set y [expr {$cy + $plateclear}]
 }
+set arrayright [expr {$arrayx + ($cols - 1) * $unitpitch + 2 * $bottomstub + 0.5}]
+set arraytop $y
+select cell unit0
+delete
 
 # ---- tracks and trunks -----------------------------------------------------------
-foreach d $drops {
-    lassign $d n x yd
-    set ty $tracky($trackof($n))
-    rect m3 [expr {$x-0.15}] $yd [expr {$x+0.15}] $ty
-    square via3 $x $ty 0.4
+foreach {net y} $rowtracks {
+    set x [dict get $trunkx $net]
+    rect m3 [expr {$x-0.3}] [expr {$y-0.2}] $arrayright [expr {$y+0.2}]
+    rect m4 [expr {$x-0.3}] [expr {$y-0.2}] [expr {$x+0.3}] [expr {$y+0.2}]
+    pad via3 $x $y 0.4
 }
-
-set arrayright [expr {$arrayx + ($cols - 1) * $pitchx + $plate_bottom + 0.8}]
-foreach n $arraynets {
-    set xt $trunkx($n)
-    set ty0 $tracky($trackof($n))
-    set top $ty0
-    foreach {m ty} $trunks {
-        if {$m ne $n} continue
-        set top [expr {max($top, $ty)}]
-        rect m4 [expr {$xt-0.8}] [expr {$ty-0.8}] $arrayright [expr {$ty+0.8}]
-        square via4 $xt $ty 1.6
-    }
-    rect m5 [expr {$xt-0.8}] $ty0 [expr {$xt+0.8}] $top
-    square via4 $xt $ty0 1.6
+foreach net $arraynets {
+    set x [dict get $trunkx $net]
+    set top [tracky [dict get $trackof $net]]
+    foreach {name y} $rowtracks { if {$name eq $net} { set top [expr {max($top, $y)}] } }
+    rect m4 [expr {$x-0.3}] [tracky [dict get $trackof $net]] [expr {$x+0.3}] $top
+    pad via3 $x [tracky [dict get $trackof $net]] 0.4
 }
 
 set ports $subckt(ki_core,ports)
-foreach n $nets {
-    set t $trackof($n)
-    set h $trackhalf($t)
-    set x1 [expr {$lo($n) - 1.0}]
-    set x2 [expr {$hi($n) + 1.0}]
-    rect m4 $x1 [expr {$tracky($t)-$h}] $x2 [expr {$tracky($t)+$h}]
-    if {[lsearch $ports $n] >= 0 || [lsearch $summing $n] >= 0 || [lsearch {h2 ab} $n] >= 0} {
-        box values [expr {round($x1 * 200)}] [expr {round(($tracky($t)-$h) * 200)}] \
-            [expr {round(($x1 + 0.6) * 200)}] [expr {round(($tracky($t)+$h) * 200)}]
-        label $n c m4
-        if {[lsearch $ports $n] >= 0} { port make }
+set probes {n2 d2 h2 at ab}
+dict for {net span} $spans {
+    lassign $span lo hi
+    set y [tracky [dict get $trackof $net]]
+    rect m3 [expr {$lo - 0.5}] [expr {$y-0.2}] [expr {$hi + 0.5}] [expr {$y+0.2}]
+    if {[lsearch $ports $net] >= 0 || [lsearch $probes $net] >= 0 || [string match */gate $net]} {
+        box values [expr {round(($lo - 0.5) * 200)}] [expr {round(($y-0.2) * 200)}] \
+            [expr {round(($lo - 0.1) * 200)}] [expr {round(($y+0.2) * 200)}]
+        label $net c metal3
+        if {[lsearch $ports $net] >= 0} { port make }
     }
 }
 
 # ---- output ------------------------------------------------------------------
-select cell unit0
-delete
 select top cell
-file mkdir [file dirname $outfile]
+set bbox [box values]
+set width  [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}]
+set height [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]
 gds write $outfile
-puts "ki_core: [expr {[llength $devices]}] devices, $total units in $rows x $cols slots"
+puts [format "ki_core: %d devices, %d units in %d x %d slots, %.1f x %.1f um" \
+    [llength $devices] $total $rows $cols $width $height]
 quit -noprompt
