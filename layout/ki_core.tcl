@@ -123,7 +123,7 @@ proc shift {inst dx dy} {
 # via2, a short metal3 jog towards the channel and via3 lift it onto metal4.
 # Terminals are listed nearest the channel first and take columns outward
 # from the device, so no line passes under another terminal's vias.
-proc terminal {net points level} { return [list m1 $net $points $level] }
+proc terminal {net points level {along h}} { return [list m1 $net $points $level $along] }
 proc plate {net x y jog} { return [list m4 $net $x $y $jog] }
 
 proc mos_shape {dev bw} {
@@ -153,8 +153,8 @@ proc mos_terminals {dev bw dnw} {
     if {$dnw} { lappend list [terminal vdd [list [expr {-$hx - 0.8}]] [expr {$hy + 1.95}]] }
     lappend list [terminal $b [list [expr {-$hx + 0.32}]] [expr {$hy - 0.085}]]
     lappend list [terminal $g [list $gate] $gy]
-    lappend list [terminal $d $drains $yd]
-    lappend list [terminal $s $sources [expr {-$yd}]]
+    lappend list [terminal $d $drains $yd v]
+    lappend list [terminal $s $sources [expr {-$yd}] v]
     if {$nf > 1} { lappend list [terminal $g [list $gate] [expr {-$gy}]] }
     return $list
 }
@@ -162,11 +162,11 @@ proc mos_terminals {dev bw dnw} {
 proc mos_metal {dev bw dnw cx cy} {
     lassign $dev name model nets w l nf
     lassign [mos_shape $dev $bw] kind wf fp hx hy gy
-    set x1 [expr {$cx + (0.5 - $nf / 2.0) * $fp - 0.16}]
-    set x2 [expr {$cx + ($nf / 2.0 - 0.5) * $fp + 0.16}]
+    # gate straps, long enough for metal1's minimum area (met1.6)
+    set x1 [expr {$cx + (0.5 - $nf / 2.0) * $fp - 0.2}]
+    set x2 [expr {$cx + ($nf / 2.0 - 0.5) * $fp + 0.2}]
     foreach y [list [expr {$cy + $gy}] [expr {$cy - $gy}]] {
         rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-        if {$nf == 1} break
     }
     if {$dnw} {
         # isolated p-well: deep n-well with an n-well ring tied to vdd
@@ -194,7 +194,7 @@ proc res_terminals {dev} {
     lassign $dev name model nets w l
     lassign $nets a b
     set y [expr {$l / 2.0 + 1.0}]
-    return [list [terminal $a {0} $y] [terminal $b {0} [expr {-$y}]]]
+    return [list [terminal $a {0} $y v] [terminal $b {0} [expr {-$y}] v]]
 }
 
 proc cap_terminals {dev} {
@@ -368,12 +368,16 @@ foreach item $placed {
         set net [lindex $term 1]
         set ty [tracky [dict get $trackof $net]]
         if {[lindex $term 0] eq "m1"} {
-            lassign $term kind net points level
+            lassign $term kind net points level along
             set y [expr {$cy + $level}]
             set x1 $column
             set x2 $column
+            # metal1 reaches 0.03 um past each via1 along its wire (via.5a)
+            set ex [expr {$along eq "h" ? 0.16 : 0.13}]
+            set ey [expr {$along eq "h" ? 0.13 : 0.16}]
             foreach point $points {
                 set x [expr {$cx + $point}]
+                rect m1 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
                 pad via1 $x $y 0.26
                 set x1 [expr {min($x1, $x)}]
                 set x2 [expr {max($x2, $x)}]
