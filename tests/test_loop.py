@@ -133,3 +133,44 @@ def test_reset_latch_in_the_wrong_state_fails(tmp_path):
     write_case(tmp_path, "p1_reset", "amp2", two_pole(FREQUENCY), latch=0.0)
     with pytest.raises(loop.LoopError, match="rst_late"):
         loop.main(str(tmp_path))
+
+
+# ---- ki_loop: amplifier 2 on the Ki core alone ------------------------------------
+
+def write_ki_bench(folder, second_poles):
+    for configuration in loop.CONFIGURATIONS:
+        pole = second_poles.get(configuration, 80e6)
+        write_case(folder, configuration, "amp2", two_pole(FREQUENCY, second=pole))
+
+
+@pytest.mark.parametrize("order", [(20e6, 60e6), (60e6, 20e6)])
+def test_ki_bench_picks_the_least_phase_of_amplifier_2(tmp_path, order, capsys):
+    write_ki_bench(tmp_path, {"p1": order[0], "p2_reset": order[1]})
+    worst, margins = loop.main(str(tmp_path), loop.amplifiers_of(["ki"]))
+    assert worst == ("amp2_p1" if order[0] < order[1] else "amp2_p2_reset")
+    assert sorted(margins) == sorted(f"amp2_{name}" for name in loop.CONFIGURATIONS)
+    assert margins[worst] == pytest.approx(exact_margin(second=min(order))[0], abs=0.5)
+    assert f"pm_deg = {margins[worst]:.2f}" in capsys.readouterr().out
+
+
+def test_ki_bench_needs_no_amplifier_1_records(tmp_path):
+    write_ki_bench(tmp_path, {})
+    assert not list(tmp_path.glob("*amp1*"))
+    loop.main(str(tmp_path), loop.amplifiers_of(["ki"]))
+    with pytest.raises(loop.LoopError):
+        loop.main(str(tmp_path), loop.amplifiers_of([]))
+
+
+def test_ki_bench_missing_phase_fails(tmp_path):
+    write_ki_bench(tmp_path, {})
+    (tmp_path / "loop_p2_amp2_v.txt").unlink()
+    with pytest.raises(loop.LoopError, match="loop_p2_amp2_v.txt"):
+        loop.main(str(tmp_path), loop.amplifiers_of(["ki"]))
+
+
+@pytest.mark.parametrize("arguments", [["kii"], ["ki", "amp"], ["amp2"]])
+def test_unknown_bench_argument_fails(arguments):
+    with pytest.raises(loop.LoopError, match="unknown bench"):
+        loop.amplifiers_of(arguments)
+    assert loop.amplifiers_of([]) == loop.AMPLIFIERS
+    assert loop.amplifiers_of(["ki"]) == ("amp2",)

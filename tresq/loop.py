@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# loop.py : phase margin from the amp_loop .ac records
+# loop.py : phase margin from the amp_loop and ki_loop .ac records
 # -----------------------------------------------------------------------------
 """Phase margin of each amplifier loop in each held clock phase.
 
@@ -117,12 +117,12 @@ def check_level(name, level):
 
 # ---- bench -------------------------------------------------------------------
 
-def main(folder):
+def main(folder, amplifiers=AMPLIFIERS):
     margins = {}
     for configuration in CONFIGURATIONS:
         levels = read_levels(folder, configuration)
         check_state(configuration, levels)
-        for amplifier in AMPLIFIERS:
+        for amplifier in amplifiers:
             name = f"{amplifier}_{configuration}"
             print(f"out_{name}_v = {levels[amplifier]:.4f}")
             check_level(name, levels[amplifier])
@@ -138,9 +138,19 @@ def main(folder):
     return worst, margins
 
 
+BENCHES = {"amp": AMPLIFIERS, "ki": ("amp2",)}   # amp_loop, and ki_loop on the Ki core alone
+
+
+def amplifiers_of(arguments):
+    bench = arguments[0] if arguments else "amp"
+    if len(arguments) > 1 or bench not in BENCHES:
+        raise LoopError(f"unknown bench {' '.join(arguments)!r}, expected one of {', '.join(BENCHES)}")
+    return BENCHES[bench]
+
+
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
+        main(os.environ.get("SIGNOFF_DIR", "."), amplifiers_of(sys.argv[1:]))
     except LoopError as error:
         print(f"loop error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,665 @@
+TRESQ Ki core amplifier loop gain in each held clock phase
+* ---------------------------------------------------------------------------
+* ki_loop.sp : loop gain of amplifier 2 in the Ki core with its real loads
+* ---------------------------------------------------------------------------
+* Typed by tools/gen_ki_loop.py; run the script again rather than edit.
+*
+* The Ki core is driven from bench phases with 0.5 ns edges, and the Nagaraj
+* integrator, the input branch and the next section's input branch load it
+* as in the filter. For each configuration the phases run through reset and
+* normal cycles and then hold one phase. Nets with no DC path are kept at the
+* level the clocked run left, each amplifier input is servoed so its output
+* sits at vcm, and .ac breaks amplifier 2's loop at its output port with a
+* series voltage and a shunt current (Middlebrook's double injection).
+.include $ROOT/spice/arrays.spice
+.include $ROOT/spice/nagaraj.spice
+.include $ROOT/build/netlist/levels.spice
+.include $ROOT/build/netlist/inbranch.spice
+.include $ROOT/build/netlist/ce_trim.spice
+.include $ROOT/build/netlist/sw.spice
+.include $ROOT/build/netlist/swb.spice
+.include $ROOT/build/netlist/amp.spice
+
+.param held  = 1
+.param reset = 0
+
+* ---- supplies and references ------------------------------------------------
+Vdd     vdd     0       {vdd}
+Vss     vss     0       0
+Vcm     vcm_src 0       0.45
+Rcm     vcm_src vcm     50
+Ibias   vdd     ibias   10u
+Ribias  vdd     ibias   1meg
+Rin     vcm_src vin     500
+xdc1   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc2   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc3   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc4   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc5   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc6   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc7   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc8   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc9   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc10  vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---- levels and the quiet amplifier input level -----------------------------
+Xlev    vcm ibias vcmi nbias pbias retbias vdd vss levels
+xrma    vcmi vcma vss sky130_fd_pr__res_high_po w=1 l=20
+xcma1   vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma2   vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---- phases ----------------------------------------------------------------------
+* The clocked run follows each waveform; the .op and .ac take the dc level,
+* which is the held phase.
+Vp1      p1      0       dc {held*vdd} pwl(
++ 0n 0 2n 0 2.5n {vdd} 48n {vdd} 48.5n 0 102n 0 102.5n {vdd} 148n {vdd} 148.5n 0 202n 0
++ 202.5n {vdd} 248n {vdd} 248.5n 0 302n 0 302.5n {vdd} 348n {vdd} 348.5n 0 402n 0 402.5n {vdd}
++ 448n {vdd} 448.5n 0 502n 0 502.5n {vdd} 548n {vdd} 548.5n 0 602n 0 602.5n {vdd} 648n {vdd}
++ 648.5n 0 702n 0 702.5n {vdd} 748n {vdd} 748.5n 0 802n 0 802.5n {vdd} 848n {vdd} 848.5n 0 902n 0
++ 902.5n {vdd} 948n {vdd} 948.5n 0 1002n 0 1002.5n {vdd} 1048n {vdd} 1048.5n 0 1102n 0
++ 1102.5n {vdd} 1148n {vdd} 1148.5n 0 1202n 0 1202.5n {vdd} 1248n {vdd} 1248.5n 0 1302n 0
++ 1302.5n {vdd} 1348n {vdd} 1348.5n 0 1402n 0 1402.5n {vdd} 1448n {vdd} 1448.5n 0 1502n 0
++ 1502.5n {vdd} 1548n {vdd} 1548.5n 0 1602n 0 1602.5n {vdd} 1648n {vdd} 1648.5n 0 1702n 0
++ 1702.5n {vdd} 1748n {vdd} 1748.5n 0 1802n 0 1802.5n {vdd} 1848n {vdd} 1848.5n 0 1902n 0
++ 1902.5n {vdd} 1948n {vdd} 1948.5n 0 2002n 0 2002.5n {vdd} 2048n {vdd} 2048.5n 0 2102n 0
++ 2102.5n {vdd} 2148n {vdd} 2148.5n 0 2202n 0 2202.5n {vdd} 2248n {vdd} 2248.5n 0 2302n 0
++ 2302.5n {vdd} 2348n {vdd} 2348.5n 0 2402n 0 2402.5n {vdd} 2448n {vdd} 2448.5n 0 2502n 0
++ 2502.5n {vdd} 2548n {vdd} 2548.5n 0 2602n 0 2602.5n {vdd} 2648n {vdd} 2648.5n 0 2702n 0
++ 2702.5n {vdd} 2748n {vdd} 2748.5n 0 2802n 0 2802.5n {vdd} 2848n {vdd} 2848.5n 0 2902n 0
++ 2902.5n {vdd} 2948n {vdd} 2948.5n 0 3002n 0 3002.5n {vdd} 3048n {vdd} 3048.5n {held*vdd} )
+Vp1b     p1b     0       dc {(1-held)*vdd} pwl(
++ 0n {vdd} 2n {vdd} 2.5n 0 48n 0 48.5n {vdd} 102n {vdd} 102.5n 0 148n 0 148.5n {vdd} 202n {vdd}
++ 202.5n 0 248n 0 248.5n {vdd} 302n {vdd} 302.5n 0 348n 0 348.5n {vdd} 402n {vdd} 402.5n 0 448n 0
++ 448.5n {vdd} 502n {vdd} 502.5n 0 548n 0 548.5n {vdd} 602n {vdd} 602.5n 0 648n 0 648.5n {vdd}
++ 702n {vdd} 702.5n 0 748n 0 748.5n {vdd} 802n {vdd} 802.5n 0 848n 0 848.5n {vdd} 902n {vdd}
++ 902.5n 0 948n 0 948.5n {vdd} 1002n {vdd} 1002.5n 0 1048n 0 1048.5n {vdd} 1102n {vdd} 1102.5n 0
++ 1148n 0 1148.5n {vdd} 1202n {vdd} 1202.5n 0 1248n 0 1248.5n {vdd} 1302n {vdd} 1302.5n 0 1348n 0
++ 1348.5n {vdd} 1402n {vdd} 1402.5n 0 1448n 0 1448.5n {vdd} 1502n {vdd} 1502.5n 0 1548n 0
++ 1548.5n {vdd} 1602n {vdd} 1602.5n 0 1648n 0 1648.5n {vdd} 1702n {vdd} 1702.5n 0 1748n 0
++ 1748.5n {vdd} 1802n {vdd} 1802.5n 0 1848n 0 1848.5n {vdd} 1902n {vdd} 1902.5n 0 1948n 0
++ 1948.5n {vdd} 2002n {vdd} 2002.5n 0 2048n 0 2048.5n {vdd} 2102n {vdd} 2102.5n 0 2148n 0
++ 2148.5n {vdd} 2202n {vdd} 2202.5n 0 2248n 0 2248.5n {vdd} 2302n {vdd} 2302.5n 0 2348n 0
++ 2348.5n {vdd} 2402n {vdd} 2402.5n 0 2448n 0 2448.5n {vdd} 2502n {vdd} 2502.5n 0 2548n 0
++ 2548.5n {vdd} 2602n {vdd} 2602.5n 0 2648n 0 2648.5n {vdd} 2702n {vdd} 2702.5n 0 2748n 0
++ 2748.5n {vdd} 2802n {vdd} 2802.5n 0 2848n 0 2848.5n {vdd} 2902n {vdd} 2902.5n 0 2948n 0
++ 2948.5n {vdd} 3002n {vdd} 3002.5n 0 3048n 0 3048.5n {(1-held)*vdd} )
+Vp1d     p1d     0       dc {held*vdd} pwl(
++ 0n 0 3.5n 0 4n {vdd} 49.5n {vdd} 50n 0 103.5n 0 104n {vdd} 149.5n {vdd} 150n 0 203.5n 0
++ 204n {vdd} 249.5n {vdd} 250n 0 303.5n 0 304n {vdd} 349.5n {vdd} 350n 0 403.5n 0 404n {vdd}
++ 449.5n {vdd} 450n 0 503.5n 0 504n {vdd} 549.5n {vdd} 550n 0 603.5n 0 604n {vdd} 649.5n {vdd}
++ 650n 0 703.5n 0 704n {vdd} 749.5n {vdd} 750n 0 803.5n 0 804n {vdd} 849.5n {vdd} 850n 0 903.5n 0
++ 904n {vdd} 949.5n {vdd} 950n 0 1003.5n 0 1004n {vdd} 1049.5n {vdd} 1050n 0 1103.5n 0
++ 1104n {vdd} 1149.5n {vdd} 1150n 0 1203.5n 0 1204n {vdd} 1249.5n {vdd} 1250n 0 1303.5n 0
++ 1304n {vdd} 1349.5n {vdd} 1350n 0 1403.5n 0 1404n {vdd} 1449.5n {vdd} 1450n 0 1503.5n 0
++ 1504n {vdd} 1549.5n {vdd} 1550n 0 1603.5n 0 1604n {vdd} 1649.5n {vdd} 1650n 0 1703.5n 0
++ 1704n {vdd} 1749.5n {vdd} 1750n 0 1803.5n 0 1804n {vdd} 1849.5n {vdd} 1850n 0 1903.5n 0
++ 1904n {vdd} 1949.5n {vdd} 1950n 0 2003.5n 0 2004n {vdd} 2049.5n {vdd} 2050n 0 2103.5n 0
++ 2104n {vdd} 2149.5n {vdd} 2150n 0 2203.5n 0 2204n {vdd} 2249.5n {vdd} 2250n 0 2303.5n 0
++ 2304n {vdd} 2349.5n {vdd} 2350n 0 2403.5n 0 2404n {vdd} 2449.5n {vdd} 2450n 0 2503.5n 0
++ 2504n {vdd} 2549.5n {vdd} 2550n 0 2603.5n 0 2604n {vdd} 2649.5n {vdd} 2650n 0 2703.5n 0
++ 2704n {vdd} 2749.5n {vdd} 2750n 0 2803.5n 0 2804n {vdd} 2849.5n {vdd} 2850n 0 2903.5n 0
++ 2904n {vdd} 2949.5n {vdd} 2950n 0 3003.5n 0 3004n {vdd} 3049.5n {vdd} 3050n {held*vdd} )
+Vp1db    p1db    0       dc {(1-held)*vdd} pwl(
++ 0n {vdd} 3.5n {vdd} 4n 0 49.5n 0 50n {vdd} 103.5n {vdd} 104n 0 149.5n 0 150n {vdd} 203.5n {vdd}
++ 204n 0 249.5n 0 250n {vdd} 303.5n {vdd} 304n 0 349.5n 0 350n {vdd} 403.5n {vdd} 404n 0 449.5n 0
++ 450n {vdd} 503.5n {vdd} 504n 0 549.5n 0 550n {vdd} 603.5n {vdd} 604n 0 649.5n 0 650n {vdd}
++ 703.5n {vdd} 704n 0 749.5n 0 750n {vdd} 803.5n {vdd} 804n 0 849.5n 0 850n {vdd} 903.5n {vdd}
++ 904n 0 949.5n 0 950n {vdd} 1003.5n {vdd} 1004n 0 1049.5n 0 1050n {vdd} 1103.5n {vdd} 1104n 0
++ 1149.5n 0 1150n {vdd} 1203.5n {vdd} 1204n 0 1249.5n 0 1250n {vdd} 1303.5n {vdd} 1304n 0
++ 1349.5n 0 1350n {vdd} 1403.5n {vdd} 1404n 0 1449.5n 0 1450n {vdd} 1503.5n {vdd} 1504n 0
++ 1549.5n 0 1550n {vdd} 1603.5n {vdd} 1604n 0 1649.5n 0 1650n {vdd} 1703.5n {vdd} 1704n 0
++ 1749.5n 0 1750n {vdd} 1803.5n {vdd} 1804n 0 1849.5n 0 1850n {vdd} 1903.5n {vdd} 1904n 0
++ 1949.5n 0 1950n {vdd} 2003.5n {vdd} 2004n 0 2049.5n 0 2050n {vdd} 2103.5n {vdd} 2104n 0
++ 2149.5n 0 2150n {vdd} 2203.5n {vdd} 2204n 0 2249.5n 0 2250n {vdd} 2303.5n {vdd} 2304n 0
++ 2349.5n 0 2350n {vdd} 2403.5n {vdd} 2404n 0 2449.5n 0 2450n {vdd} 2503.5n {vdd} 2504n 0
++ 2549.5n 0 2550n {vdd} 2603.5n {vdd} 2604n 0 2649.5n 0 2650n {vdd} 2703.5n {vdd} 2704n 0
++ 2749.5n 0 2750n {vdd} 2803.5n {vdd} 2804n 0 2849.5n 0 2850n {vdd} 2903.5n {vdd} 2904n 0
++ 2949.5n 0 2950n {vdd} 3003.5n {vdd} 3004n 0 3049.5n 0 3050n {(1-held)*vdd} )
+Vp2      p2      0       dc {(1-held)*vdd} pwl(
++ 0n 0 52n 0 52.5n {vdd} 98n {vdd} 98.5n 0 152n 0 152.5n {vdd} 198n {vdd} 198.5n 0 252n 0
++ 252.5n {vdd} 298n {vdd} 298.5n 0 352n 0 352.5n {vdd} 398n {vdd} 398.5n 0 452n 0 452.5n {vdd}
++ 498n {vdd} 498.5n 0 552n 0 552.5n {vdd} 598n {vdd} 598.5n 0 652n 0 652.5n {vdd} 698n {vdd}
++ 698.5n 0 752n 0 752.5n {vdd} 798n {vdd} 798.5n 0 852n 0 852.5n {vdd} 898n {vdd} 898.5n 0 952n 0
++ 952.5n {vdd} 998n {vdd} 998.5n 0 1052n 0 1052.5n {vdd} 1098n {vdd} 1098.5n 0 1152n 0
++ 1152.5n {vdd} 1198n {vdd} 1198.5n 0 1252n 0 1252.5n {vdd} 1298n {vdd} 1298.5n 0 1352n 0
++ 1352.5n {vdd} 1398n {vdd} 1398.5n 0 1452n 0 1452.5n {vdd} 1498n {vdd} 1498.5n 0 1552n 0
++ 1552.5n {vdd} 1598n {vdd} 1598.5n 0 1652n 0 1652.5n {vdd} 1698n {vdd} 1698.5n 0 1752n 0
++ 1752.5n {vdd} 1798n {vdd} 1798.5n 0 1852n 0 1852.5n {vdd} 1898n {vdd} 1898.5n 0 1952n 0
++ 1952.5n {vdd} 1998n {vdd} 1998.5n 0 2052n 0 2052.5n {vdd} 2098n {vdd} 2098.5n 0 2152n 0
++ 2152.5n {vdd} 2198n {vdd} 2198.5n 0 2252n 0 2252.5n {vdd} 2298n {vdd} 2298.5n 0 2352n 0
++ 2352.5n {vdd} 2398n {vdd} 2398.5n 0 2452n 0 2452.5n {vdd} 2498n {vdd} 2498.5n 0 2552n 0
++ 2552.5n {vdd} 2598n {vdd} 2598.5n 0 2652n 0 2652.5n {vdd} 2698n {vdd} 2698.5n 0 2752n 0
++ 2752.5n {vdd} 2798n {vdd} 2798.5n 0 2852n 0 2852.5n {vdd} 2898n {vdd} 2898.5n 0 2952n 0
++ 2952.5n {vdd} 2998n {vdd} 2998.5n 0 3052n 0 3052.5n {(1-held)*vdd} )
+Vp2b     p2b     0       dc {held*vdd} pwl(
++ 0n {vdd} 52n {vdd} 52.5n 0 98n 0 98.5n {vdd} 152n {vdd} 152.5n 0 198n 0 198.5n {vdd} 252n {vdd}
++ 252.5n 0 298n 0 298.5n {vdd} 352n {vdd} 352.5n 0 398n 0 398.5n {vdd} 452n {vdd} 452.5n 0 498n 0
++ 498.5n {vdd} 552n {vdd} 552.5n 0 598n 0 598.5n {vdd} 652n {vdd} 652.5n 0 698n 0 698.5n {vdd}
++ 752n {vdd} 752.5n 0 798n 0 798.5n {vdd} 852n {vdd} 852.5n 0 898n 0 898.5n {vdd} 952n {vdd}
++ 952.5n 0 998n 0 998.5n {vdd} 1052n {vdd} 1052.5n 0 1098n 0 1098.5n {vdd} 1152n {vdd} 1152.5n 0
++ 1198n 0 1198.5n {vdd} 1252n {vdd} 1252.5n 0 1298n 0 1298.5n {vdd} 1352n {vdd} 1352.5n 0 1398n 0
++ 1398.5n {vdd} 1452n {vdd} 1452.5n 0 1498n 0 1498.5n {vdd} 1552n {vdd} 1552.5n 0 1598n 0
++ 1598.5n {vdd} 1652n {vdd} 1652.5n 0 1698n 0 1698.5n {vdd} 1752n {vdd} 1752.5n 0 1798n 0
++ 1798.5n {vdd} 1852n {vdd} 1852.5n 0 1898n 0 1898.5n {vdd} 1952n {vdd} 1952.5n 0 1998n 0
++ 1998.5n {vdd} 2052n {vdd} 2052.5n 0 2098n 0 2098.5n {vdd} 2152n {vdd} 2152.5n 0 2198n 0
++ 2198.5n {vdd} 2252n {vdd} 2252.5n 0 2298n 0 2298.5n {vdd} 2352n {vdd} 2352.5n 0 2398n 0
++ 2398.5n {vdd} 2452n {vdd} 2452.5n 0 2498n 0 2498.5n {vdd} 2552n {vdd} 2552.5n 0 2598n 0
++ 2598.5n {vdd} 2652n {vdd} 2652.5n 0 2698n 0 2698.5n {vdd} 2752n {vdd} 2752.5n 0 2798n 0
++ 2798.5n {vdd} 2852n {vdd} 2852.5n 0 2898n 0 2898.5n {vdd} 2952n {vdd} 2952.5n 0 2998n 0
++ 2998.5n {vdd} 3052n {vdd} 3052.5n {held*vdd} )
+Vp2d     p2d     0       dc {(1-held)*vdd} pwl(
++ 0n 0 53.5n 0 54n {vdd} 99.5n {vdd} 100n 0 153.5n 0 154n {vdd} 199.5n {vdd} 200n 0 253.5n 0
++ 254n {vdd} 299.5n {vdd} 300n 0 353.5n 0 354n {vdd} 399.5n {vdd} 400n 0 453.5n 0 454n {vdd}
++ 499.5n {vdd} 500n 0 553.5n 0 554n {vdd} 599.5n {vdd} 600n 0 653.5n 0 654n {vdd} 699.5n {vdd}
++ 700n 0 753.5n 0 754n {vdd} 799.5n {vdd} 800n 0 853.5n 0 854n {vdd} 899.5n {vdd} 900n 0 953.5n 0
++ 954n {vdd} 999.5n {vdd} 1000n 0 1053.5n 0 1054n {vdd} 1099.5n {vdd} 1100n 0 1153.5n 0
++ 1154n {vdd} 1199.5n {vdd} 1200n 0 1253.5n 0 1254n {vdd} 1299.5n {vdd} 1300n 0 1353.5n 0
++ 1354n {vdd} 1399.5n {vdd} 1400n 0 1453.5n 0 1454n {vdd} 1499.5n {vdd} 1500n 0 1553.5n 0
++ 1554n {vdd} 1599.5n {vdd} 1600n 0 1653.5n 0 1654n {vdd} 1699.5n {vdd} 1700n 0 1753.5n 0
++ 1754n {vdd} 1799.5n {vdd} 1800n 0 1853.5n 0 1854n {vdd} 1899.5n {vdd} 1900n 0 1953.5n 0
++ 1954n {vdd} 1999.5n {vdd} 2000n 0 2053.5n 0 2054n {vdd} 2099.5n {vdd} 2100n 0 2153.5n 0
++ 2154n {vdd} 2199.5n {vdd} 2200n 0 2253.5n 0 2254n {vdd} 2299.5n {vdd} 2300n 0 2353.5n 0
++ 2354n {vdd} 2399.5n {vdd} 2400n 0 2453.5n 0 2454n {vdd} 2499.5n {vdd} 2500n 0 2553.5n 0
++ 2554n {vdd} 2599.5n {vdd} 2600n 0 2653.5n 0 2654n {vdd} 2699.5n {vdd} 2700n 0 2753.5n 0
++ 2754n {vdd} 2799.5n {vdd} 2800n 0 2853.5n 0 2854n {vdd} 2899.5n {vdd} 2900n 0 2953.5n 0
++ 2954n {vdd} 2999.5n {vdd} 3000n 0 3053.5n 0 3054n {(1-held)*vdd} )
+Vp2db    p2db    0       dc {held*vdd} pwl(
++ 0n {vdd} 53.5n {vdd} 54n 0 99.5n 0 100n {vdd} 153.5n {vdd} 154n 0 199.5n 0 200n {vdd}
++ 253.5n {vdd} 254n 0 299.5n 0 300n {vdd} 353.5n {vdd} 354n 0 399.5n 0 400n {vdd} 453.5n {vdd}
++ 454n 0 499.5n 0 500n {vdd} 553.5n {vdd} 554n 0 599.5n 0 600n {vdd} 653.5n {vdd} 654n 0 699.5n 0
++ 700n {vdd} 753.5n {vdd} 754n 0 799.5n 0 800n {vdd} 853.5n {vdd} 854n 0 899.5n 0 900n {vdd}
++ 953.5n {vdd} 954n 0 999.5n 0 1000n {vdd} 1053.5n {vdd} 1054n 0 1099.5n 0 1100n {vdd}
++ 1153.5n {vdd} 1154n 0 1199.5n 0 1200n {vdd} 1253.5n {vdd} 1254n 0 1299.5n 0 1300n {vdd}
++ 1353.5n {vdd} 1354n 0 1399.5n 0 1400n {vdd} 1453.5n {vdd} 1454n 0 1499.5n 0 1500n {vdd}
++ 1553.5n {vdd} 1554n 0 1599.5n 0 1600n {vdd} 1653.5n {vdd} 1654n 0 1699.5n 0 1700n {vdd}
++ 1753.5n {vdd} 1754n 0 1799.5n 0 1800n {vdd} 1853.5n {vdd} 1854n 0 1899.5n 0 1900n {vdd}
++ 1953.5n {vdd} 1954n 0 1999.5n 0 2000n {vdd} 2053.5n {vdd} 2054n 0 2099.5n 0 2100n {vdd}
++ 2153.5n {vdd} 2154n 0 2199.5n 0 2200n {vdd} 2253.5n {vdd} 2254n 0 2299.5n 0 2300n {vdd}
++ 2353.5n {vdd} 2354n 0 2399.5n 0 2400n {vdd} 2453.5n {vdd} 2454n 0 2499.5n 0 2500n {vdd}
++ 2553.5n {vdd} 2554n 0 2599.5n 0 2600n {vdd} 2653.5n {vdd} 2654n 0 2699.5n 0 2700n {vdd}
++ 2753.5n {vdd} 2754n 0 2799.5n 0 2800n {vdd} 2853.5n {vdd} 2854n 0 2899.5n 0 2900n {vdd}
++ 2953.5n {vdd} 2954n 0 2999.5n 0 3000n {vdd} 3053.5n {vdd} 3054n {held*vdd} )
+
+* ---- reset gating ------------------------------------------------------------------
+* rst gates the phase-2 switches and moves in phase 1; rst_late gates the
+* phase-1 switches and moves in phase 2, so no switch changes phase while closed.
+Vrst    rst      0      dc {reset*vdd} pwl(0 {vdd} 2010n {vdd} 2010.5n {reset*vdd})
+Vrstl   rst_late 0      dc {reset*vdd} pwl(0 {vdd} 2060n {vdd} 2060.5n {reset*vdd})
+Bp2r    p2_run   0      V = v(p2) * (1 - v(rst) / v(vdd))
+Bp2rb   p2_runb  0      V = v(vdd) - v(p2_run)
+Bp2s    p2_rst   0      V = v(p2) * v(rst) / v(vdd)
+Bp2sb   p2_rstb  0      V = v(vdd) - v(p2_rst)
+Bp2dr   p2d_run  0      V = v(p2d) * (1 - v(rst) / v(vdd))
+Bp2drb  p2d_runb 0      V = v(vdd) - v(p2d_run)
+Bp2ds   p2d_rst  0      V = v(p2d) * v(rst) / v(vdd)
+Bp2dsb  p2d_rstb 0      V = v(vdd) - v(p2d_rst)
+Bp1dr   p1d_run  0      V = v(p1d) * (1 - v(rst_late) / v(vdd))
+Bp1drb  p1d_runb 0      V = v(vdd) - v(p1d_run)
+Bp1ds   p1d_rst  0      V = v(p1d) * v(rst_late) / v(vdd)
+Bp1dsb  p1d_rstb 0      V = v(vdd) - v(p1d_rst)
+Vt0     trim0   0       0
+Vt1     trim1   0       0
+Vt2     trim2   0       0
+Vt3     trim3   0       0
+Vt4     trim4   0       {vdd}
+Vin_en  in_en   0       {vdd}
+Vinject inject  0       0
+
+* ---- Ki core with its loop open at the probe ---------------------------------
+Xdut    v1 cct ccb nbias pbias retbias vcm vcmi vcma p1 p1b p2 p2b p2d p2db
++       p1d_run p1d_runb p1d_rst p1d_rstb a2 v2 s2 vdd vss ki_core
+
+* ---- Nagaraj integrator, input branch and next section ----------------------
+* Amplifier 1 keeps its own loop closed (a1 is v1).
+Xnag    v1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias retbias
++       p1 p1b p1d p1db p2 p2b p2d p2db p2_run p2_runb p2_rst p2_rstb
++       p2d_run p2d_runb p2d_rst p2d_rstb vdd vss nagaraj
+Xin     vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
+Vnext   next_src 0      0.93
+Rnext   next_src next_vcmi 50
+Rnsum   next_src next_s2   50
+Xnext   v2 vcm next_vcmi next_s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
+
+* ---- probe: series voltage, ammeter, shunt current --------------------------
+Vinj2   a2      m2      dc 0 ac 0
+Vamm2   m2      v2      0
+Iinj2   0       v2      dc 0 ac 0
+
+* ---- DC servo of each amplifier input ---------------------------------------
+* The summing node has no DC path in a held phase. A 1 GH choke sets each
+* amplifier input so its output sits at vcm, and is open at the loop's
+* frequencies.
+Bsrv1   srv1    0       V = v(vcma) + 0.1 * tanh(1000 * (v(v1) - v(vcm)) / 0.1)
+Lsrv1   srv1    xnag.n1 1G
+Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(1000 * (v(a2) - v(vcm)) / 0.1)
+Lsrv2   srv2    xdut.n2 1G
+
+* ---- keepers of floating nets --------------------------------------------------
+* 1 Gohm to a source that is set, before the .op, to the level the clocked run
+* left on the net. Through a closed switch it draws well under 1 nA.
+Rk0   xnag.xs1.gate                    k0   1G
+Vk0   k0   0 dc 0
+Rk1   xnag.xd1.gate                    k1   1G
+Vk1   k1   0 dc 0
+Rk2   xnag.xh1n.gate                   k2   1G
+Vk2   k2   0 dc 0
+Rk3   xnag.xh1r.gate                   k3   1G
+Vk3   k3   0 dc 0
+Rk4   xnag.xccs.gate                   k4   1G
+Vk4   k4   0 dc 0
+Rk5   xnag.xccr.gate                   k5   1G
+Vk5   k5   0 dc 0
+Rk6   xnag.xce.xfixed_top.gate         k6   1G
+Vk6   k6   0 dc 0
+Rk7   xnag.xce.xfixed_park.gate        k7   1G
+Vk7   k7   0 dc 0
+Rk8   xdut.xs2.gate                    k8   1G
+Vk8   k8   0 dc 0
+Rk9   xdut.xd2.gate                    k9   1G
+Vk9   k9   0 dc 0
+Rk10  xdut.xh2n.gate                   k10  1G
+Vk10  k10  0 dc 0
+Rk11  xdut.xh2r.gate                   k11  1G
+Vk11  k11  0 dc 0
+Rk12  xdut.xat2.gate                   k12  1G
+Vk12  k12  0 dc 0
+Rk13  xdut.xat1.gate                   k13  1G
+Vk13  k13  0 dc 0
+Rk14  xin.xtop_sample.gate             k14  1G
+Vk14  k14  0 dc 0
+Rk15  xin.xtop_deliver.gate            k15  1G
+Vk15  k15  0 dc 0
+Rk16  xnext.xtop_sample.gate           k16  1G
+Vk16  k16  0 dc 0
+Rk17  xnext.xtop_deliver.gate          k17  1G
+Vk17  k17  0 dc 0
+Rk18  xnag.d1                          k18  1G
+Vk18  k18  0 dc 0
+Rk19  xnag.s1                          k19  1G
+Vk19  k19  0 dc 0
+Rk20  xnag.h1                          k20  1G
+Vk20  k20  0 dc 0
+Rk21  xnag.xce.top_fixed               k21  1G
+Vk21  k21  0 dc 0
+Rk22  xnag.xce.bottom_fixed            k22  1G
+Vk22  k22  0 dc 0
+Rk23  xdut.d2                          k23  1G
+Vk23  k23  0 dc 0
+Rk24  xdut.h2                          k24  1G
+Vk24  k24  0 dc 0
+Rk25  xdut.at                          k25  1G
+Vk25  k25  0 dc 0
+Rk26  xdut.ab                          k26  1G
+Vk26  k26  0 dc 0
+Rk27  s2                               k27  1G
+Vk27  k27  0 dc 0
+Rk28  cct                              k28  1G
+Vk28  k28  0 dc 0
+Rk29  ccb                              k29  1G
+Vk29  k29  0 dc 0
+Rk30  xin.top                          k30  1G
+Vk30  k30  0 dc 0
+Rk31  xin.bottom                       k31  1G
+Vk31  k31  0 dc 0
+Rk32  xnext.top                        k32  1G
+Vk32  k32  0 dc 0
+Rk33  xnext.bottom                     k33  1G
+Vk33  k33  0 dc 0
+
+.control
+* ---- p1_reset
+alterparam held = 1
+alterparam reset = 1
+reset
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+tran 0.5n 3202n 3182n
+let last = length(time) - 1
+let level = v(xnag.xs1.gate)[last]
+alter vk0 dc = $&level
+let level = v(xnag.xd1.gate)[last]
+alter vk1 dc = $&level
+let level = v(xnag.xh1n.gate)[last]
+alter vk2 dc = $&level
+let level = v(xnag.xh1r.gate)[last]
+alter vk3 dc = $&level
+let level = v(xnag.xccs.gate)[last]
+alter vk4 dc = $&level
+let level = v(xnag.xccr.gate)[last]
+alter vk5 dc = $&level
+let level = v(xnag.xce.xfixed_top.gate)[last]
+alter vk6 dc = $&level
+let level = v(xnag.xce.xfixed_park.gate)[last]
+alter vk7 dc = $&level
+let level = v(xdut.xs2.gate)[last]
+alter vk8 dc = $&level
+let level = v(xdut.xd2.gate)[last]
+alter vk9 dc = $&level
+let level = v(xdut.xh2n.gate)[last]
+alter vk10 dc = $&level
+let level = v(xdut.xh2r.gate)[last]
+alter vk11 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk12 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk13 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk14 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk15 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk16 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk17 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk18 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk19 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk20 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk21 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk22 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk23 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk24 dc = $&level
+let level = v(xdut.at)[last]
+alter vk25 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk26 dc = $&level
+let level = v(s2)[last]
+alter vk27 dc = $&level
+let level = v(cct)[last]
+alter vk28 dc = $&level
+let level = v(ccb)[last]
+alter vk29 dc = $&level
+let level = v(xin.top)[last]
+alter vk30 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk31 dc = $&level
+let level = v(xnext.top)[last]
+alter vk32 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk33 dc = $&level
+op
+wrdata loop_p1_reset_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
+destroy all
+alter vinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_reset_amp2_v.txt v(a2) v(v2)
+alter vinj2 acmag = 0
+alter iinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_reset_amp2_i.txt i(vamm2)
+alter iinj2 acmag = 0
+destroy all
+
+* ---- p1
+alterparam held = 1
+alterparam reset = 0
+reset
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+tran 0.5n 3202n 3182n
+let last = length(time) - 1
+let level = v(xnag.xs1.gate)[last]
+alter vk0 dc = $&level
+let level = v(xnag.xd1.gate)[last]
+alter vk1 dc = $&level
+let level = v(xnag.xh1n.gate)[last]
+alter vk2 dc = $&level
+let level = v(xnag.xh1r.gate)[last]
+alter vk3 dc = $&level
+let level = v(xnag.xccs.gate)[last]
+alter vk4 dc = $&level
+let level = v(xnag.xccr.gate)[last]
+alter vk5 dc = $&level
+let level = v(xnag.xce.xfixed_top.gate)[last]
+alter vk6 dc = $&level
+let level = v(xnag.xce.xfixed_park.gate)[last]
+alter vk7 dc = $&level
+let level = v(xdut.xs2.gate)[last]
+alter vk8 dc = $&level
+let level = v(xdut.xd2.gate)[last]
+alter vk9 dc = $&level
+let level = v(xdut.xh2n.gate)[last]
+alter vk10 dc = $&level
+let level = v(xdut.xh2r.gate)[last]
+alter vk11 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk12 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk13 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk14 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk15 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk16 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk17 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk18 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk19 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk20 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk21 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk22 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk23 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk24 dc = $&level
+let level = v(xdut.at)[last]
+alter vk25 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk26 dc = $&level
+let level = v(s2)[last]
+alter vk27 dc = $&level
+let level = v(cct)[last]
+alter vk28 dc = $&level
+let level = v(ccb)[last]
+alter vk29 dc = $&level
+let level = v(xin.top)[last]
+alter vk30 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk31 dc = $&level
+let level = v(xnext.top)[last]
+alter vk32 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk33 dc = $&level
+op
+wrdata loop_p1_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
+destroy all
+alter vinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_amp2_v.txt v(a2) v(v2)
+alter vinj2 acmag = 0
+alter iinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p1_amp2_i.txt i(vamm2)
+alter iinj2 acmag = 0
+destroy all
+
+* ---- p2
+alterparam held = 0
+alterparam reset = 0
+reset
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+tran 0.5n 3202n 3182n
+let last = length(time) - 1
+let level = v(xnag.xs1.gate)[last]
+alter vk0 dc = $&level
+let level = v(xnag.xd1.gate)[last]
+alter vk1 dc = $&level
+let level = v(xnag.xh1n.gate)[last]
+alter vk2 dc = $&level
+let level = v(xnag.xh1r.gate)[last]
+alter vk3 dc = $&level
+let level = v(xnag.xccs.gate)[last]
+alter vk4 dc = $&level
+let level = v(xnag.xccr.gate)[last]
+alter vk5 dc = $&level
+let level = v(xnag.xce.xfixed_top.gate)[last]
+alter vk6 dc = $&level
+let level = v(xnag.xce.xfixed_park.gate)[last]
+alter vk7 dc = $&level
+let level = v(xdut.xs2.gate)[last]
+alter vk8 dc = $&level
+let level = v(xdut.xd2.gate)[last]
+alter vk9 dc = $&level
+let level = v(xdut.xh2n.gate)[last]
+alter vk10 dc = $&level
+let level = v(xdut.xh2r.gate)[last]
+alter vk11 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk12 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk13 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk14 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk15 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk16 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk17 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk18 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk19 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk20 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk21 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk22 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk23 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk24 dc = $&level
+let level = v(xdut.at)[last]
+alter vk25 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk26 dc = $&level
+let level = v(s2)[last]
+alter vk27 dc = $&level
+let level = v(cct)[last]
+alter vk28 dc = $&level
+let level = v(ccb)[last]
+alter vk29 dc = $&level
+let level = v(xin.top)[last]
+alter vk30 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk31 dc = $&level
+let level = v(xnext.top)[last]
+alter vk32 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk33 dc = $&level
+op
+wrdata loop_p2_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
+destroy all
+alter vinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p2_amp2_v.txt v(a2) v(v2)
+alter vinj2 acmag = 0
+alter iinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p2_amp2_i.txt i(vamm2)
+alter iinj2 acmag = 0
+destroy all
+
+* ---- p2_reset
+alterparam held = 0
+alterparam reset = 1
+reset
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+tran 0.5n 3202n 3182n
+let last = length(time) - 1
+let level = v(xnag.xs1.gate)[last]
+alter vk0 dc = $&level
+let level = v(xnag.xd1.gate)[last]
+alter vk1 dc = $&level
+let level = v(xnag.xh1n.gate)[last]
+alter vk2 dc = $&level
+let level = v(xnag.xh1r.gate)[last]
+alter vk3 dc = $&level
+let level = v(xnag.xccs.gate)[last]
+alter vk4 dc = $&level
+let level = v(xnag.xccr.gate)[last]
+alter vk5 dc = $&level
+let level = v(xnag.xce.xfixed_top.gate)[last]
+alter vk6 dc = $&level
+let level = v(xnag.xce.xfixed_park.gate)[last]
+alter vk7 dc = $&level
+let level = v(xdut.xs2.gate)[last]
+alter vk8 dc = $&level
+let level = v(xdut.xd2.gate)[last]
+alter vk9 dc = $&level
+let level = v(xdut.xh2n.gate)[last]
+alter vk10 dc = $&level
+let level = v(xdut.xh2r.gate)[last]
+alter vk11 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk12 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk13 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk14 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk15 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk16 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk17 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk18 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk19 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk20 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk21 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk22 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk23 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk24 dc = $&level
+let level = v(xdut.at)[last]
+alter vk25 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk26 dc = $&level
+let level = v(s2)[last]
+alter vk27 dc = $&level
+let level = v(cct)[last]
+alter vk28 dc = $&level
+let level = v(ccb)[last]
+alter vk29 dc = $&level
+let level = v(xin.top)[last]
+alter vk30 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk31 dc = $&level
+let level = v(xnext.top)[last]
+alter vk32 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk33 dc = $&level
+op
+wrdata loop_p2_reset_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
+destroy all
+alter vinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p2_reset_amp2_v.txt v(a2) v(v2)
+alter vinj2 acmag = 0
+alter iinj2 acmag = 1
+ac dec 20 100000 1e+09
+wrdata loop_p2_reset_amp2_i.txt i(vamm2)
+alter iinj2 acmag = 0
+destroy all
+
+echo "loop_configurations = 4"
+rusage
+.endc
+.end
