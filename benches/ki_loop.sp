@@ -228,10 +228,11 @@ Iinj2   0       v2      dc 0 ac 0
 * ---- DC servo of each amplifier input ---------------------------------------
 * The summing node has no DC path in a held phase. A 1 GH choke sets each
 * amplifier input so its output sits at vcm, and is open at the loop's
-* frequencies.
-Bsrv1   srv1    0       V = v(vcma) + 0.1 * tanh(1000 * (v(v1) - v(vcm)) / 0.1)
+* frequencies. A servo gain of 10 leaves each output within a few mV of vcm
+* and keeps the DC loop gain low enough for the .op to converge.
+Bsrv1   srv1    0       V = v(vcma) + 0.1 * tanh(10 * (v(v1) - v(vcm)) / 0.1)
 Lsrv1   srv1    xnag.n1 1G
-Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(1000 * (v(a2) - v(vcm)) / 0.1)
+Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(10 * (v(a2) - v(vcm)) / 0.1)
 Lsrv2   srv2    xdut.n2 1G
 
 * ---- keepers of floating nets --------------------------------------------------
@@ -239,149 +240,293 @@ Lsrv2   srv2    xdut.n2 1G
 * left on the net. Through a closed switch it draws well under 1 nA.
 Rk0   xnag.xs1.gate                    k0   1G
 Vk0   k0   0 dc 0
-Rk1   xnag.xd1.gate                    k1   1G
+Rk1   xnag.xs1.top                     k1   1G
 Vk1   k1   0 dc 0
-Rk2   xnag.xh1n.gate                   k2   1G
+Rk2   xnag.xs1.release                 k2   1G
 Vk2   k2   0 dc 0
-Rk3   xnag.xh1r.gate                   k3   1G
+Rk3   xnag.xd1.gate                    k3   1G
 Vk3   k3   0 dc 0
-Rk4   xnag.xccs.gate                   k4   1G
+Rk4   xnag.xd1.top                     k4   1G
 Vk4   k4   0 dc 0
-Rk5   xnag.xccr.gate                   k5   1G
+Rk5   xnag.xd1.release                 k5   1G
 Vk5   k5   0 dc 0
-Rk6   xnag.xce.xfixed_top.gate         k6   1G
+Rk6   xnag.xh1n.gate                   k6   1G
 Vk6   k6   0 dc 0
-Rk7   xnag.xce.xfixed_park.gate        k7   1G
+Rk7   xnag.xh1n.top                    k7   1G
 Vk7   k7   0 dc 0
-Rk8   xdut.xs2.gate                    k8   1G
+Rk8   xnag.xh1n.release                k8   1G
 Vk8   k8   0 dc 0
-Rk9   xdut.xd2.gate                    k9   1G
+Rk9   xnag.xh1r.gate                   k9   1G
 Vk9   k9   0 dc 0
-Rk10  xdut.xh2n.gate                   k10  1G
+Rk10  xnag.xh1r.top                    k10  1G
 Vk10  k10  0 dc 0
-Rk11  xdut.xh2r.gate                   k11  1G
+Rk11  xnag.xh1r.release                k11  1G
 Vk11  k11  0 dc 0
-Rk12  xdut.xat2.gate                   k12  1G
+Rk12  xnag.xccs.gate                   k12  1G
 Vk12  k12  0 dc 0
-Rk13  xdut.xat1.gate                   k13  1G
+Rk13  xnag.xccs.top                    k13  1G
 Vk13  k13  0 dc 0
-Rk14  xin.xtop_sample.gate             k14  1G
+Rk14  xnag.xccs.release                k14  1G
 Vk14  k14  0 dc 0
-Rk15  xin.xtop_deliver.gate            k15  1G
+Rk15  xnag.xccr.gate                   k15  1G
 Vk15  k15  0 dc 0
-Rk16  xnext.xtop_sample.gate           k16  1G
+Rk16  xnag.xccr.top                    k16  1G
 Vk16  k16  0 dc 0
-Rk17  xnext.xtop_deliver.gate          k17  1G
+Rk17  xnag.xccr.release                k17  1G
 Vk17  k17  0 dc 0
-Rk18  xnag.d1                          k18  1G
+Rk18  xnag.xce.xfixed_top.gate         k18  1G
 Vk18  k18  0 dc 0
-Rk19  xnag.s1                          k19  1G
+Rk19  xnag.xce.xfixed_top.top          k19  1G
 Vk19  k19  0 dc 0
-Rk20  xnag.h1                          k20  1G
+Rk20  xnag.xce.xfixed_top.release      k20  1G
 Vk20  k20  0 dc 0
-Rk21  xnag.xce.top_fixed               k21  1G
+Rk21  xnag.xce.xfixed_park.gate        k21  1G
 Vk21  k21  0 dc 0
-Rk22  xnag.xce.bottom_fixed            k22  1G
+Rk22  xnag.xce.xfixed_park.top         k22  1G
 Vk22  k22  0 dc 0
-Rk23  xdut.d2                          k23  1G
+Rk23  xnag.xce.xfixed_park.release     k23  1G
 Vk23  k23  0 dc 0
-Rk24  xdut.h2                          k24  1G
+Rk24  xdut.xs2.gate                    k24  1G
 Vk24  k24  0 dc 0
-Rk25  xdut.at                          k25  1G
+Rk25  xdut.xs2.top                     k25  1G
 Vk25  k25  0 dc 0
-Rk26  xdut.ab                          k26  1G
+Rk26  xdut.xs2.release                 k26  1G
 Vk26  k26  0 dc 0
-Rk27  s2                               k27  1G
+Rk27  xdut.xd2.gate                    k27  1G
 Vk27  k27  0 dc 0
-Rk28  cct                              k28  1G
+Rk28  xdut.xd2.top                     k28  1G
 Vk28  k28  0 dc 0
-Rk29  ccb                              k29  1G
+Rk29  xdut.xd2.release                 k29  1G
 Vk29  k29  0 dc 0
-Rk30  xin.top                          k30  1G
+Rk30  xdut.xh2n.gate                   k30  1G
 Vk30  k30  0 dc 0
-Rk31  xin.bottom                       k31  1G
+Rk31  xdut.xh2n.top                    k31  1G
 Vk31  k31  0 dc 0
-Rk32  xnext.top                        k32  1G
+Rk32  xdut.xh2n.release                k32  1G
 Vk32  k32  0 dc 0
-Rk33  xnext.bottom                     k33  1G
+Rk33  xdut.xh2r.gate                   k33  1G
 Vk33  k33  0 dc 0
+Rk34  xdut.xh2r.top                    k34  1G
+Vk34  k34  0 dc 0
+Rk35  xdut.xh2r.release                k35  1G
+Vk35  k35  0 dc 0
+Rk36  xdut.xat2.gate                   k36  1G
+Vk36  k36  0 dc 0
+Rk37  xdut.xat2.top                    k37  1G
+Vk37  k37  0 dc 0
+Rk38  xdut.xat2.release                k38  1G
+Vk38  k38  0 dc 0
+Rk39  xdut.xat1.gate                   k39  1G
+Vk39  k39  0 dc 0
+Rk40  xdut.xat1.top                    k40  1G
+Vk40  k40  0 dc 0
+Rk41  xdut.xat1.release                k41  1G
+Vk41  k41  0 dc 0
+Rk42  xin.xtop_sample.gate             k42  1G
+Vk42  k42  0 dc 0
+Rk43  xin.xtop_sample.top              k43  1G
+Vk43  k43  0 dc 0
+Rk44  xin.xtop_sample.release          k44  1G
+Vk44  k44  0 dc 0
+Rk45  xin.xtop_deliver.gate            k45  1G
+Vk45  k45  0 dc 0
+Rk46  xin.xtop_deliver.top             k46  1G
+Vk46  k46  0 dc 0
+Rk47  xin.xtop_deliver.release         k47  1G
+Vk47  k47  0 dc 0
+Rk48  xnext.xtop_sample.gate           k48  1G
+Vk48  k48  0 dc 0
+Rk49  xnext.xtop_sample.top            k49  1G
+Vk49  k49  0 dc 0
+Rk50  xnext.xtop_sample.release        k50  1G
+Vk50  k50  0 dc 0
+Rk51  xnext.xtop_deliver.gate          k51  1G
+Vk51  k51  0 dc 0
+Rk52  xnext.xtop_deliver.top           k52  1G
+Vk52  k52  0 dc 0
+Rk53  xnext.xtop_deliver.release       k53  1G
+Vk53  k53  0 dc 0
+Rk54  xnag.d1                          k54  1G
+Vk54  k54  0 dc 0
+Rk55  xnag.s1                          k55  1G
+Vk55  k55  0 dc 0
+Rk56  xnag.h1                          k56  1G
+Vk56  k56  0 dc 0
+Rk57  xnag.xce.top_fixed               k57  1G
+Vk57  k57  0 dc 0
+Rk58  xnag.xce.bottom_fixed            k58  1G
+Vk58  k58  0 dc 0
+Rk59  xdut.d2                          k59  1G
+Vk59  k59  0 dc 0
+Rk60  xdut.h2                          k60  1G
+Vk60  k60  0 dc 0
+Rk61  xdut.at                          k61  1G
+Vk61  k61  0 dc 0
+Rk62  xdut.ab                          k62  1G
+Vk62  k62  0 dc 0
+Rk63  s2                               k63  1G
+Vk63  k63  0 dc 0
+Rk64  cct                              k64  1G
+Vk64  k64  0 dc 0
+Rk65  ccb                              k65  1G
+Vk65  k65  0 dc 0
+Rk66  xin.top                          k66  1G
+Vk66  k66  0 dc 0
+Rk67  xin.bottom                       k67  1G
+Vk67  k67  0 dc 0
+Rk68  xnext.top                        k68  1G
+Vk68  k68  0 dc 0
+Rk69  xnext.bottom                     k69  1G
+Vk69  k69  0 dc 0
 
 .control
 * ---- p1_reset
 alterparam held = 1
 alterparam reset = 1
 reset
-save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xs1.top) v(xnag.xs1.release) v(xnag.xd1.gate) v(xnag.xd1.top) v(xnag.xd1.release) v(xnag.xh1n.gate) v(xnag.xh1n.top) v(xnag.xh1n.release) v(xnag.xh1r.gate) v(xnag.xh1r.top) v(xnag.xh1r.release) v(xnag.xccs.gate) v(xnag.xccs.top) v(xnag.xccs.release) v(xnag.xccr.gate) v(xnag.xccr.top) v(xnag.xccr.release) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_top.top) v(xnag.xce.xfixed_top.release) v(xnag.xce.xfixed_park.gate) v(xnag.xce.xfixed_park.top) v(xnag.xce.xfixed_park.release) v(xdut.xs2.gate) v(xdut.xs2.top) v(xdut.xs2.release) v(xdut.xd2.gate) v(xdut.xd2.top) v(xdut.xd2.release) v(xdut.xh2n.gate) v(xdut.xh2n.top) v(xdut.xh2n.release) v(xdut.xh2r.gate) v(xdut.xh2r.top) v(xdut.xh2r.release) v(xdut.xat2.gate) v(xdut.xat2.top) v(xdut.xat2.release) v(xdut.xat1.gate) v(xdut.xat1.top) v(xdut.xat1.release) v(xin.xtop_sample.gate) v(xin.xtop_sample.top) v(xin.xtop_sample.release) v(xin.xtop_deliver.gate) v(xin.xtop_deliver.top) v(xin.xtop_deliver.release) v(xnext.xtop_sample.gate) v(xnext.xtop_sample.top) v(xnext.xtop_sample.release) v(xnext.xtop_deliver.gate) v(xnext.xtop_deliver.top) v(xnext.xtop_deliver.release) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
 tran 0.5n 3202n 3182n
 let last = length(time) - 1
 let level = v(xnag.xs1.gate)[last]
 alter vk0 dc = $&level
-let level = v(xnag.xd1.gate)[last]
+let level = v(xnag.xs1.top)[last]
 alter vk1 dc = $&level
-let level = v(xnag.xh1n.gate)[last]
+let level = v(xnag.xs1.release)[last]
 alter vk2 dc = $&level
-let level = v(xnag.xh1r.gate)[last]
+let level = v(xnag.xd1.gate)[last]
 alter vk3 dc = $&level
-let level = v(xnag.xccs.gate)[last]
+let level = v(xnag.xd1.top)[last]
 alter vk4 dc = $&level
-let level = v(xnag.xccr.gate)[last]
+let level = v(xnag.xd1.release)[last]
 alter vk5 dc = $&level
-let level = v(xnag.xce.xfixed_top.gate)[last]
+let level = v(xnag.xh1n.gate)[last]
 alter vk6 dc = $&level
-let level = v(xnag.xce.xfixed_park.gate)[last]
+let level = v(xnag.xh1n.top)[last]
 alter vk7 dc = $&level
-let level = v(xdut.xs2.gate)[last]
+let level = v(xnag.xh1n.release)[last]
 alter vk8 dc = $&level
-let level = v(xdut.xd2.gate)[last]
+let level = v(xnag.xh1r.gate)[last]
 alter vk9 dc = $&level
-let level = v(xdut.xh2n.gate)[last]
+let level = v(xnag.xh1r.top)[last]
 alter vk10 dc = $&level
-let level = v(xdut.xh2r.gate)[last]
+let level = v(xnag.xh1r.release)[last]
 alter vk11 dc = $&level
-let level = v(xdut.xat2.gate)[last]
+let level = v(xnag.xccs.gate)[last]
 alter vk12 dc = $&level
-let level = v(xdut.xat1.gate)[last]
+let level = v(xnag.xccs.top)[last]
 alter vk13 dc = $&level
-let level = v(xin.xtop_sample.gate)[last]
+let level = v(xnag.xccs.release)[last]
 alter vk14 dc = $&level
-let level = v(xin.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.gate)[last]
 alter vk15 dc = $&level
-let level = v(xnext.xtop_sample.gate)[last]
+let level = v(xnag.xccr.top)[last]
 alter vk16 dc = $&level
-let level = v(xnext.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.release)[last]
 alter vk17 dc = $&level
-let level = v(xnag.d1)[last]
+let level = v(xnag.xce.xfixed_top.gate)[last]
 alter vk18 dc = $&level
-let level = v(xnag.s1)[last]
+let level = v(xnag.xce.xfixed_top.top)[last]
 alter vk19 dc = $&level
-let level = v(xnag.h1)[last]
+let level = v(xnag.xce.xfixed_top.release)[last]
 alter vk20 dc = $&level
-let level = v(xnag.xce.top_fixed)[last]
+let level = v(xnag.xce.xfixed_park.gate)[last]
 alter vk21 dc = $&level
-let level = v(xnag.xce.bottom_fixed)[last]
+let level = v(xnag.xce.xfixed_park.top)[last]
 alter vk22 dc = $&level
-let level = v(xdut.d2)[last]
+let level = v(xnag.xce.xfixed_park.release)[last]
 alter vk23 dc = $&level
-let level = v(xdut.h2)[last]
+let level = v(xdut.xs2.gate)[last]
 alter vk24 dc = $&level
-let level = v(xdut.at)[last]
+let level = v(xdut.xs2.top)[last]
 alter vk25 dc = $&level
-let level = v(xdut.ab)[last]
+let level = v(xdut.xs2.release)[last]
 alter vk26 dc = $&level
-let level = v(s2)[last]
+let level = v(xdut.xd2.gate)[last]
 alter vk27 dc = $&level
-let level = v(cct)[last]
+let level = v(xdut.xd2.top)[last]
 alter vk28 dc = $&level
-let level = v(ccb)[last]
+let level = v(xdut.xd2.release)[last]
 alter vk29 dc = $&level
-let level = v(xin.top)[last]
+let level = v(xdut.xh2n.gate)[last]
 alter vk30 dc = $&level
-let level = v(xin.bottom)[last]
+let level = v(xdut.xh2n.top)[last]
 alter vk31 dc = $&level
-let level = v(xnext.top)[last]
+let level = v(xdut.xh2n.release)[last]
 alter vk32 dc = $&level
-let level = v(xnext.bottom)[last]
+let level = v(xdut.xh2r.gate)[last]
 alter vk33 dc = $&level
+let level = v(xdut.xh2r.top)[last]
+alter vk34 dc = $&level
+let level = v(xdut.xh2r.release)[last]
+alter vk35 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk36 dc = $&level
+let level = v(xdut.xat2.top)[last]
+alter vk37 dc = $&level
+let level = v(xdut.xat2.release)[last]
+alter vk38 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk39 dc = $&level
+let level = v(xdut.xat1.top)[last]
+alter vk40 dc = $&level
+let level = v(xdut.xat1.release)[last]
+alter vk41 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk42 dc = $&level
+let level = v(xin.xtop_sample.top)[last]
+alter vk43 dc = $&level
+let level = v(xin.xtop_sample.release)[last]
+alter vk44 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk45 dc = $&level
+let level = v(xin.xtop_deliver.top)[last]
+alter vk46 dc = $&level
+let level = v(xin.xtop_deliver.release)[last]
+alter vk47 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk48 dc = $&level
+let level = v(xnext.xtop_sample.top)[last]
+alter vk49 dc = $&level
+let level = v(xnext.xtop_sample.release)[last]
+alter vk50 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk51 dc = $&level
+let level = v(xnext.xtop_deliver.top)[last]
+alter vk52 dc = $&level
+let level = v(xnext.xtop_deliver.release)[last]
+alter vk53 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk54 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk55 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk56 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk57 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk58 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk59 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk60 dc = $&level
+let level = v(xdut.at)[last]
+alter vk61 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk62 dc = $&level
+let level = v(s2)[last]
+alter vk63 dc = $&level
+let level = v(cct)[last]
+alter vk64 dc = $&level
+let level = v(ccb)[last]
+alter vk65 dc = $&level
+let level = v(xin.top)[last]
+alter vk66 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk67 dc = $&level
+let level = v(xnext.top)[last]
+alter vk68 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk69 dc = $&level
 op
 wrdata loop_p1_reset_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
 destroy all
@@ -399,77 +544,149 @@ destroy all
 alterparam held = 1
 alterparam reset = 0
 reset
-save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xs1.top) v(xnag.xs1.release) v(xnag.xd1.gate) v(xnag.xd1.top) v(xnag.xd1.release) v(xnag.xh1n.gate) v(xnag.xh1n.top) v(xnag.xh1n.release) v(xnag.xh1r.gate) v(xnag.xh1r.top) v(xnag.xh1r.release) v(xnag.xccs.gate) v(xnag.xccs.top) v(xnag.xccs.release) v(xnag.xccr.gate) v(xnag.xccr.top) v(xnag.xccr.release) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_top.top) v(xnag.xce.xfixed_top.release) v(xnag.xce.xfixed_park.gate) v(xnag.xce.xfixed_park.top) v(xnag.xce.xfixed_park.release) v(xdut.xs2.gate) v(xdut.xs2.top) v(xdut.xs2.release) v(xdut.xd2.gate) v(xdut.xd2.top) v(xdut.xd2.release) v(xdut.xh2n.gate) v(xdut.xh2n.top) v(xdut.xh2n.release) v(xdut.xh2r.gate) v(xdut.xh2r.top) v(xdut.xh2r.release) v(xdut.xat2.gate) v(xdut.xat2.top) v(xdut.xat2.release) v(xdut.xat1.gate) v(xdut.xat1.top) v(xdut.xat1.release) v(xin.xtop_sample.gate) v(xin.xtop_sample.top) v(xin.xtop_sample.release) v(xin.xtop_deliver.gate) v(xin.xtop_deliver.top) v(xin.xtop_deliver.release) v(xnext.xtop_sample.gate) v(xnext.xtop_sample.top) v(xnext.xtop_sample.release) v(xnext.xtop_deliver.gate) v(xnext.xtop_deliver.top) v(xnext.xtop_deliver.release) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
 tran 0.5n 3202n 3182n
 let last = length(time) - 1
 let level = v(xnag.xs1.gate)[last]
 alter vk0 dc = $&level
-let level = v(xnag.xd1.gate)[last]
+let level = v(xnag.xs1.top)[last]
 alter vk1 dc = $&level
-let level = v(xnag.xh1n.gate)[last]
+let level = v(xnag.xs1.release)[last]
 alter vk2 dc = $&level
-let level = v(xnag.xh1r.gate)[last]
+let level = v(xnag.xd1.gate)[last]
 alter vk3 dc = $&level
-let level = v(xnag.xccs.gate)[last]
+let level = v(xnag.xd1.top)[last]
 alter vk4 dc = $&level
-let level = v(xnag.xccr.gate)[last]
+let level = v(xnag.xd1.release)[last]
 alter vk5 dc = $&level
-let level = v(xnag.xce.xfixed_top.gate)[last]
+let level = v(xnag.xh1n.gate)[last]
 alter vk6 dc = $&level
-let level = v(xnag.xce.xfixed_park.gate)[last]
+let level = v(xnag.xh1n.top)[last]
 alter vk7 dc = $&level
-let level = v(xdut.xs2.gate)[last]
+let level = v(xnag.xh1n.release)[last]
 alter vk8 dc = $&level
-let level = v(xdut.xd2.gate)[last]
+let level = v(xnag.xh1r.gate)[last]
 alter vk9 dc = $&level
-let level = v(xdut.xh2n.gate)[last]
+let level = v(xnag.xh1r.top)[last]
 alter vk10 dc = $&level
-let level = v(xdut.xh2r.gate)[last]
+let level = v(xnag.xh1r.release)[last]
 alter vk11 dc = $&level
-let level = v(xdut.xat2.gate)[last]
+let level = v(xnag.xccs.gate)[last]
 alter vk12 dc = $&level
-let level = v(xdut.xat1.gate)[last]
+let level = v(xnag.xccs.top)[last]
 alter vk13 dc = $&level
-let level = v(xin.xtop_sample.gate)[last]
+let level = v(xnag.xccs.release)[last]
 alter vk14 dc = $&level
-let level = v(xin.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.gate)[last]
 alter vk15 dc = $&level
-let level = v(xnext.xtop_sample.gate)[last]
+let level = v(xnag.xccr.top)[last]
 alter vk16 dc = $&level
-let level = v(xnext.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.release)[last]
 alter vk17 dc = $&level
-let level = v(xnag.d1)[last]
+let level = v(xnag.xce.xfixed_top.gate)[last]
 alter vk18 dc = $&level
-let level = v(xnag.s1)[last]
+let level = v(xnag.xce.xfixed_top.top)[last]
 alter vk19 dc = $&level
-let level = v(xnag.h1)[last]
+let level = v(xnag.xce.xfixed_top.release)[last]
 alter vk20 dc = $&level
-let level = v(xnag.xce.top_fixed)[last]
+let level = v(xnag.xce.xfixed_park.gate)[last]
 alter vk21 dc = $&level
-let level = v(xnag.xce.bottom_fixed)[last]
+let level = v(xnag.xce.xfixed_park.top)[last]
 alter vk22 dc = $&level
-let level = v(xdut.d2)[last]
+let level = v(xnag.xce.xfixed_park.release)[last]
 alter vk23 dc = $&level
-let level = v(xdut.h2)[last]
+let level = v(xdut.xs2.gate)[last]
 alter vk24 dc = $&level
-let level = v(xdut.at)[last]
+let level = v(xdut.xs2.top)[last]
 alter vk25 dc = $&level
-let level = v(xdut.ab)[last]
+let level = v(xdut.xs2.release)[last]
 alter vk26 dc = $&level
-let level = v(s2)[last]
+let level = v(xdut.xd2.gate)[last]
 alter vk27 dc = $&level
-let level = v(cct)[last]
+let level = v(xdut.xd2.top)[last]
 alter vk28 dc = $&level
-let level = v(ccb)[last]
+let level = v(xdut.xd2.release)[last]
 alter vk29 dc = $&level
-let level = v(xin.top)[last]
+let level = v(xdut.xh2n.gate)[last]
 alter vk30 dc = $&level
-let level = v(xin.bottom)[last]
+let level = v(xdut.xh2n.top)[last]
 alter vk31 dc = $&level
-let level = v(xnext.top)[last]
+let level = v(xdut.xh2n.release)[last]
 alter vk32 dc = $&level
-let level = v(xnext.bottom)[last]
+let level = v(xdut.xh2r.gate)[last]
 alter vk33 dc = $&level
+let level = v(xdut.xh2r.top)[last]
+alter vk34 dc = $&level
+let level = v(xdut.xh2r.release)[last]
+alter vk35 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk36 dc = $&level
+let level = v(xdut.xat2.top)[last]
+alter vk37 dc = $&level
+let level = v(xdut.xat2.release)[last]
+alter vk38 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk39 dc = $&level
+let level = v(xdut.xat1.top)[last]
+alter vk40 dc = $&level
+let level = v(xdut.xat1.release)[last]
+alter vk41 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk42 dc = $&level
+let level = v(xin.xtop_sample.top)[last]
+alter vk43 dc = $&level
+let level = v(xin.xtop_sample.release)[last]
+alter vk44 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk45 dc = $&level
+let level = v(xin.xtop_deliver.top)[last]
+alter vk46 dc = $&level
+let level = v(xin.xtop_deliver.release)[last]
+alter vk47 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk48 dc = $&level
+let level = v(xnext.xtop_sample.top)[last]
+alter vk49 dc = $&level
+let level = v(xnext.xtop_sample.release)[last]
+alter vk50 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk51 dc = $&level
+let level = v(xnext.xtop_deliver.top)[last]
+alter vk52 dc = $&level
+let level = v(xnext.xtop_deliver.release)[last]
+alter vk53 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk54 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk55 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk56 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk57 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk58 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk59 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk60 dc = $&level
+let level = v(xdut.at)[last]
+alter vk61 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk62 dc = $&level
+let level = v(s2)[last]
+alter vk63 dc = $&level
+let level = v(cct)[last]
+alter vk64 dc = $&level
+let level = v(ccb)[last]
+alter vk65 dc = $&level
+let level = v(xin.top)[last]
+alter vk66 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk67 dc = $&level
+let level = v(xnext.top)[last]
+alter vk68 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk69 dc = $&level
 op
 wrdata loop_p1_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
 destroy all
@@ -487,77 +704,149 @@ destroy all
 alterparam held = 0
 alterparam reset = 0
 reset
-save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xs1.top) v(xnag.xs1.release) v(xnag.xd1.gate) v(xnag.xd1.top) v(xnag.xd1.release) v(xnag.xh1n.gate) v(xnag.xh1n.top) v(xnag.xh1n.release) v(xnag.xh1r.gate) v(xnag.xh1r.top) v(xnag.xh1r.release) v(xnag.xccs.gate) v(xnag.xccs.top) v(xnag.xccs.release) v(xnag.xccr.gate) v(xnag.xccr.top) v(xnag.xccr.release) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_top.top) v(xnag.xce.xfixed_top.release) v(xnag.xce.xfixed_park.gate) v(xnag.xce.xfixed_park.top) v(xnag.xce.xfixed_park.release) v(xdut.xs2.gate) v(xdut.xs2.top) v(xdut.xs2.release) v(xdut.xd2.gate) v(xdut.xd2.top) v(xdut.xd2.release) v(xdut.xh2n.gate) v(xdut.xh2n.top) v(xdut.xh2n.release) v(xdut.xh2r.gate) v(xdut.xh2r.top) v(xdut.xh2r.release) v(xdut.xat2.gate) v(xdut.xat2.top) v(xdut.xat2.release) v(xdut.xat1.gate) v(xdut.xat1.top) v(xdut.xat1.release) v(xin.xtop_sample.gate) v(xin.xtop_sample.top) v(xin.xtop_sample.release) v(xin.xtop_deliver.gate) v(xin.xtop_deliver.top) v(xin.xtop_deliver.release) v(xnext.xtop_sample.gate) v(xnext.xtop_sample.top) v(xnext.xtop_sample.release) v(xnext.xtop_deliver.gate) v(xnext.xtop_deliver.top) v(xnext.xtop_deliver.release) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
 tran 0.5n 3202n 3182n
 let last = length(time) - 1
 let level = v(xnag.xs1.gate)[last]
 alter vk0 dc = $&level
-let level = v(xnag.xd1.gate)[last]
+let level = v(xnag.xs1.top)[last]
 alter vk1 dc = $&level
-let level = v(xnag.xh1n.gate)[last]
+let level = v(xnag.xs1.release)[last]
 alter vk2 dc = $&level
-let level = v(xnag.xh1r.gate)[last]
+let level = v(xnag.xd1.gate)[last]
 alter vk3 dc = $&level
-let level = v(xnag.xccs.gate)[last]
+let level = v(xnag.xd1.top)[last]
 alter vk4 dc = $&level
-let level = v(xnag.xccr.gate)[last]
+let level = v(xnag.xd1.release)[last]
 alter vk5 dc = $&level
-let level = v(xnag.xce.xfixed_top.gate)[last]
+let level = v(xnag.xh1n.gate)[last]
 alter vk6 dc = $&level
-let level = v(xnag.xce.xfixed_park.gate)[last]
+let level = v(xnag.xh1n.top)[last]
 alter vk7 dc = $&level
-let level = v(xdut.xs2.gate)[last]
+let level = v(xnag.xh1n.release)[last]
 alter vk8 dc = $&level
-let level = v(xdut.xd2.gate)[last]
+let level = v(xnag.xh1r.gate)[last]
 alter vk9 dc = $&level
-let level = v(xdut.xh2n.gate)[last]
+let level = v(xnag.xh1r.top)[last]
 alter vk10 dc = $&level
-let level = v(xdut.xh2r.gate)[last]
+let level = v(xnag.xh1r.release)[last]
 alter vk11 dc = $&level
-let level = v(xdut.xat2.gate)[last]
+let level = v(xnag.xccs.gate)[last]
 alter vk12 dc = $&level
-let level = v(xdut.xat1.gate)[last]
+let level = v(xnag.xccs.top)[last]
 alter vk13 dc = $&level
-let level = v(xin.xtop_sample.gate)[last]
+let level = v(xnag.xccs.release)[last]
 alter vk14 dc = $&level
-let level = v(xin.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.gate)[last]
 alter vk15 dc = $&level
-let level = v(xnext.xtop_sample.gate)[last]
+let level = v(xnag.xccr.top)[last]
 alter vk16 dc = $&level
-let level = v(xnext.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.release)[last]
 alter vk17 dc = $&level
-let level = v(xnag.d1)[last]
+let level = v(xnag.xce.xfixed_top.gate)[last]
 alter vk18 dc = $&level
-let level = v(xnag.s1)[last]
+let level = v(xnag.xce.xfixed_top.top)[last]
 alter vk19 dc = $&level
-let level = v(xnag.h1)[last]
+let level = v(xnag.xce.xfixed_top.release)[last]
 alter vk20 dc = $&level
-let level = v(xnag.xce.top_fixed)[last]
+let level = v(xnag.xce.xfixed_park.gate)[last]
 alter vk21 dc = $&level
-let level = v(xnag.xce.bottom_fixed)[last]
+let level = v(xnag.xce.xfixed_park.top)[last]
 alter vk22 dc = $&level
-let level = v(xdut.d2)[last]
+let level = v(xnag.xce.xfixed_park.release)[last]
 alter vk23 dc = $&level
-let level = v(xdut.h2)[last]
+let level = v(xdut.xs2.gate)[last]
 alter vk24 dc = $&level
-let level = v(xdut.at)[last]
+let level = v(xdut.xs2.top)[last]
 alter vk25 dc = $&level
-let level = v(xdut.ab)[last]
+let level = v(xdut.xs2.release)[last]
 alter vk26 dc = $&level
-let level = v(s2)[last]
+let level = v(xdut.xd2.gate)[last]
 alter vk27 dc = $&level
-let level = v(cct)[last]
+let level = v(xdut.xd2.top)[last]
 alter vk28 dc = $&level
-let level = v(ccb)[last]
+let level = v(xdut.xd2.release)[last]
 alter vk29 dc = $&level
-let level = v(xin.top)[last]
+let level = v(xdut.xh2n.gate)[last]
 alter vk30 dc = $&level
-let level = v(xin.bottom)[last]
+let level = v(xdut.xh2n.top)[last]
 alter vk31 dc = $&level
-let level = v(xnext.top)[last]
+let level = v(xdut.xh2n.release)[last]
 alter vk32 dc = $&level
-let level = v(xnext.bottom)[last]
+let level = v(xdut.xh2r.gate)[last]
 alter vk33 dc = $&level
+let level = v(xdut.xh2r.top)[last]
+alter vk34 dc = $&level
+let level = v(xdut.xh2r.release)[last]
+alter vk35 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk36 dc = $&level
+let level = v(xdut.xat2.top)[last]
+alter vk37 dc = $&level
+let level = v(xdut.xat2.release)[last]
+alter vk38 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk39 dc = $&level
+let level = v(xdut.xat1.top)[last]
+alter vk40 dc = $&level
+let level = v(xdut.xat1.release)[last]
+alter vk41 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk42 dc = $&level
+let level = v(xin.xtop_sample.top)[last]
+alter vk43 dc = $&level
+let level = v(xin.xtop_sample.release)[last]
+alter vk44 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk45 dc = $&level
+let level = v(xin.xtop_deliver.top)[last]
+alter vk46 dc = $&level
+let level = v(xin.xtop_deliver.release)[last]
+alter vk47 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk48 dc = $&level
+let level = v(xnext.xtop_sample.top)[last]
+alter vk49 dc = $&level
+let level = v(xnext.xtop_sample.release)[last]
+alter vk50 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk51 dc = $&level
+let level = v(xnext.xtop_deliver.top)[last]
+alter vk52 dc = $&level
+let level = v(xnext.xtop_deliver.release)[last]
+alter vk53 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk54 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk55 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk56 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk57 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk58 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk59 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk60 dc = $&level
+let level = v(xdut.at)[last]
+alter vk61 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk62 dc = $&level
+let level = v(s2)[last]
+alter vk63 dc = $&level
+let level = v(cct)[last]
+alter vk64 dc = $&level
+let level = v(ccb)[last]
+alter vk65 dc = $&level
+let level = v(xin.top)[last]
+alter vk66 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk67 dc = $&level
+let level = v(xnext.top)[last]
+alter vk68 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk69 dc = $&level
 op
 wrdata loop_p2_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
 destroy all
@@ -575,77 +864,149 @@ destroy all
 alterparam held = 0
 alterparam reset = 1
 reset
-save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xd1.gate) v(xnag.xh1n.gate) v(xnag.xh1r.gate) v(xnag.xccs.gate) v(xnag.xccr.gate) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_park.gate) v(xdut.xs2.gate) v(xdut.xd2.gate) v(xdut.xh2n.gate) v(xdut.xh2r.gate) v(xdut.xat2.gate) v(xdut.xat1.gate) v(xin.xtop_sample.gate) v(xin.xtop_deliver.gate) v(xnext.xtop_sample.gate) v(xnext.xtop_deliver.gate) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
+save v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late) v(xnag.xs1.gate) v(xnag.xs1.top) v(xnag.xs1.release) v(xnag.xd1.gate) v(xnag.xd1.top) v(xnag.xd1.release) v(xnag.xh1n.gate) v(xnag.xh1n.top) v(xnag.xh1n.release) v(xnag.xh1r.gate) v(xnag.xh1r.top) v(xnag.xh1r.release) v(xnag.xccs.gate) v(xnag.xccs.top) v(xnag.xccs.release) v(xnag.xccr.gate) v(xnag.xccr.top) v(xnag.xccr.release) v(xnag.xce.xfixed_top.gate) v(xnag.xce.xfixed_top.top) v(xnag.xce.xfixed_top.release) v(xnag.xce.xfixed_park.gate) v(xnag.xce.xfixed_park.top) v(xnag.xce.xfixed_park.release) v(xdut.xs2.gate) v(xdut.xs2.top) v(xdut.xs2.release) v(xdut.xd2.gate) v(xdut.xd2.top) v(xdut.xd2.release) v(xdut.xh2n.gate) v(xdut.xh2n.top) v(xdut.xh2n.release) v(xdut.xh2r.gate) v(xdut.xh2r.top) v(xdut.xh2r.release) v(xdut.xat2.gate) v(xdut.xat2.top) v(xdut.xat2.release) v(xdut.xat1.gate) v(xdut.xat1.top) v(xdut.xat1.release) v(xin.xtop_sample.gate) v(xin.xtop_sample.top) v(xin.xtop_sample.release) v(xin.xtop_deliver.gate) v(xin.xtop_deliver.top) v(xin.xtop_deliver.release) v(xnext.xtop_sample.gate) v(xnext.xtop_sample.top) v(xnext.xtop_sample.release) v(xnext.xtop_deliver.gate) v(xnext.xtop_deliver.top) v(xnext.xtop_deliver.release) v(xnag.d1) v(xnag.s1) v(xnag.h1) v(xnag.xce.top_fixed) v(xnag.xce.bottom_fixed) v(xdut.d2) v(xdut.h2) v(xdut.at) v(xdut.ab) v(s2) v(cct) v(ccb) v(xin.top) v(xin.bottom) v(xnext.top) v(xnext.bottom)
 tran 0.5n 3202n 3182n
 let last = length(time) - 1
 let level = v(xnag.xs1.gate)[last]
 alter vk0 dc = $&level
-let level = v(xnag.xd1.gate)[last]
+let level = v(xnag.xs1.top)[last]
 alter vk1 dc = $&level
-let level = v(xnag.xh1n.gate)[last]
+let level = v(xnag.xs1.release)[last]
 alter vk2 dc = $&level
-let level = v(xnag.xh1r.gate)[last]
+let level = v(xnag.xd1.gate)[last]
 alter vk3 dc = $&level
-let level = v(xnag.xccs.gate)[last]
+let level = v(xnag.xd1.top)[last]
 alter vk4 dc = $&level
-let level = v(xnag.xccr.gate)[last]
+let level = v(xnag.xd1.release)[last]
 alter vk5 dc = $&level
-let level = v(xnag.xce.xfixed_top.gate)[last]
+let level = v(xnag.xh1n.gate)[last]
 alter vk6 dc = $&level
-let level = v(xnag.xce.xfixed_park.gate)[last]
+let level = v(xnag.xh1n.top)[last]
 alter vk7 dc = $&level
-let level = v(xdut.xs2.gate)[last]
+let level = v(xnag.xh1n.release)[last]
 alter vk8 dc = $&level
-let level = v(xdut.xd2.gate)[last]
+let level = v(xnag.xh1r.gate)[last]
 alter vk9 dc = $&level
-let level = v(xdut.xh2n.gate)[last]
+let level = v(xnag.xh1r.top)[last]
 alter vk10 dc = $&level
-let level = v(xdut.xh2r.gate)[last]
+let level = v(xnag.xh1r.release)[last]
 alter vk11 dc = $&level
-let level = v(xdut.xat2.gate)[last]
+let level = v(xnag.xccs.gate)[last]
 alter vk12 dc = $&level
-let level = v(xdut.xat1.gate)[last]
+let level = v(xnag.xccs.top)[last]
 alter vk13 dc = $&level
-let level = v(xin.xtop_sample.gate)[last]
+let level = v(xnag.xccs.release)[last]
 alter vk14 dc = $&level
-let level = v(xin.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.gate)[last]
 alter vk15 dc = $&level
-let level = v(xnext.xtop_sample.gate)[last]
+let level = v(xnag.xccr.top)[last]
 alter vk16 dc = $&level
-let level = v(xnext.xtop_deliver.gate)[last]
+let level = v(xnag.xccr.release)[last]
 alter vk17 dc = $&level
-let level = v(xnag.d1)[last]
+let level = v(xnag.xce.xfixed_top.gate)[last]
 alter vk18 dc = $&level
-let level = v(xnag.s1)[last]
+let level = v(xnag.xce.xfixed_top.top)[last]
 alter vk19 dc = $&level
-let level = v(xnag.h1)[last]
+let level = v(xnag.xce.xfixed_top.release)[last]
 alter vk20 dc = $&level
-let level = v(xnag.xce.top_fixed)[last]
+let level = v(xnag.xce.xfixed_park.gate)[last]
 alter vk21 dc = $&level
-let level = v(xnag.xce.bottom_fixed)[last]
+let level = v(xnag.xce.xfixed_park.top)[last]
 alter vk22 dc = $&level
-let level = v(xdut.d2)[last]
+let level = v(xnag.xce.xfixed_park.release)[last]
 alter vk23 dc = $&level
-let level = v(xdut.h2)[last]
+let level = v(xdut.xs2.gate)[last]
 alter vk24 dc = $&level
-let level = v(xdut.at)[last]
+let level = v(xdut.xs2.top)[last]
 alter vk25 dc = $&level
-let level = v(xdut.ab)[last]
+let level = v(xdut.xs2.release)[last]
 alter vk26 dc = $&level
-let level = v(s2)[last]
+let level = v(xdut.xd2.gate)[last]
 alter vk27 dc = $&level
-let level = v(cct)[last]
+let level = v(xdut.xd2.top)[last]
 alter vk28 dc = $&level
-let level = v(ccb)[last]
+let level = v(xdut.xd2.release)[last]
 alter vk29 dc = $&level
-let level = v(xin.top)[last]
+let level = v(xdut.xh2n.gate)[last]
 alter vk30 dc = $&level
-let level = v(xin.bottom)[last]
+let level = v(xdut.xh2n.top)[last]
 alter vk31 dc = $&level
-let level = v(xnext.top)[last]
+let level = v(xdut.xh2n.release)[last]
 alter vk32 dc = $&level
-let level = v(xnext.bottom)[last]
+let level = v(xdut.xh2r.gate)[last]
 alter vk33 dc = $&level
+let level = v(xdut.xh2r.top)[last]
+alter vk34 dc = $&level
+let level = v(xdut.xh2r.release)[last]
+alter vk35 dc = $&level
+let level = v(xdut.xat2.gate)[last]
+alter vk36 dc = $&level
+let level = v(xdut.xat2.top)[last]
+alter vk37 dc = $&level
+let level = v(xdut.xat2.release)[last]
+alter vk38 dc = $&level
+let level = v(xdut.xat1.gate)[last]
+alter vk39 dc = $&level
+let level = v(xdut.xat1.top)[last]
+alter vk40 dc = $&level
+let level = v(xdut.xat1.release)[last]
+alter vk41 dc = $&level
+let level = v(xin.xtop_sample.gate)[last]
+alter vk42 dc = $&level
+let level = v(xin.xtop_sample.top)[last]
+alter vk43 dc = $&level
+let level = v(xin.xtop_sample.release)[last]
+alter vk44 dc = $&level
+let level = v(xin.xtop_deliver.gate)[last]
+alter vk45 dc = $&level
+let level = v(xin.xtop_deliver.top)[last]
+alter vk46 dc = $&level
+let level = v(xin.xtop_deliver.release)[last]
+alter vk47 dc = $&level
+let level = v(xnext.xtop_sample.gate)[last]
+alter vk48 dc = $&level
+let level = v(xnext.xtop_sample.top)[last]
+alter vk49 dc = $&level
+let level = v(xnext.xtop_sample.release)[last]
+alter vk50 dc = $&level
+let level = v(xnext.xtop_deliver.gate)[last]
+alter vk51 dc = $&level
+let level = v(xnext.xtop_deliver.top)[last]
+alter vk52 dc = $&level
+let level = v(xnext.xtop_deliver.release)[last]
+alter vk53 dc = $&level
+let level = v(xnag.d1)[last]
+alter vk54 dc = $&level
+let level = v(xnag.s1)[last]
+alter vk55 dc = $&level
+let level = v(xnag.h1)[last]
+alter vk56 dc = $&level
+let level = v(xnag.xce.top_fixed)[last]
+alter vk57 dc = $&level
+let level = v(xnag.xce.bottom_fixed)[last]
+alter vk58 dc = $&level
+let level = v(xdut.d2)[last]
+alter vk59 dc = $&level
+let level = v(xdut.h2)[last]
+alter vk60 dc = $&level
+let level = v(xdut.at)[last]
+alter vk61 dc = $&level
+let level = v(xdut.ab)[last]
+alter vk62 dc = $&level
+let level = v(s2)[last]
+alter vk63 dc = $&level
+let level = v(cct)[last]
+alter vk64 dc = $&level
+let level = v(ccb)[last]
+alter vk65 dc = $&level
+let level = v(xin.top)[last]
+alter vk66 dc = $&level
+let level = v(xin.bottom)[last]
+alter vk67 dc = $&level
+let level = v(xnext.top)[last]
+alter vk68 dc = $&level
+let level = v(xnext.bottom)[last]
+alter vk69 dc = $&level
 op
 wrdata loop_p2_reset_op.txt v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)
 destroy all

@@ -31,4 +31,4 @@ for (layer, datatype), colour in SHOWN.items():
     view.insert_layer(view.end_layers(), node)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 900, 720)
+view.save_image(png, 1400, 720)

@@ -33,7 +33,9 @@ PLATES = [
     "xdut.d2", "xdut.h2", "xdut.at", "xdut.ab", "s2", "cct", "ccb",
     "xin.top", "xin.bottom", "xnext.top", "xnext.bottom",
 ]
-KEPT = [f"{switch}.gate" for switch in BOOTSTRAPPED] + PLATES
+# The boost plate and the release gate of a closed switch have no DC path
+# either, and without keepers the .op found no solution.
+KEPT = [f"{switch}.{node}" for switch in BOOTSTRAPPED for node in ("gate", "top", "release")] + PLATES
 SAVED = " ".join(["v(v1) v(a2) v(v2) i(vamm2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)"]
                  + [f"v({node})" for node in KEPT])
 
@@ -211,10 +213,11 @@ Iinj2   0       v2      dc 0 ac 0
 * ---- DC servo of each amplifier input ---------------------------------------
 * The summing node has no DC path in a held phase. A 1 GH choke sets each
 * amplifier input so its output sits at vcm, and is open at the loop's
-* frequencies.
-Bsrv1   srv1    0       V = v(vcma) + 0.1 * tanh(1000 * (v(v1) - v(vcm)) / 0.1)
+* frequencies. A servo gain of 10 leaves each output within a few mV of vcm
+* and keeps the DC loop gain low enough for the .op to converge.
+Bsrv1   srv1    0       V = v(vcma) + 0.1 * tanh(10 * (v(v1) - v(vcm)) / 0.1)
 Lsrv1   srv1    xnag.n1 1G
-Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(1000 * (v(a2) - v(vcm)) / 0.1)
+Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(10 * (v(a2) - v(vcm)) / 0.1)
 Lsrv2   srv2    xdut.n2 1G
 
 * ---- keepers of floating nets --------------------------------------------------
