@@ -1,0 +1,18 @@
+# ki_loop: operating point after the clocked run
+
+The first ki_loop deck copied amp_loop's keepers and servos onto the Ki core alone. At tt every .op after
+the clocked run failed, and ngspice fell back silently to a transient op, which takes each PWL source at
+its time-zero level. The records then held p1 and p2 both at 0 V and both outputs near a rail, and the
+post refused them. Three things were wrong.
+
+The boost plate (top) and the release gate (release) of each closed bootstrapped switch have no DC path in
+a held phase, like the switch's gate. They are now kept at their clocked levels too.
+
+With KLU the .op still failed in most configurations, while SPARSE 1.3 converged by gmin stepping on the
+same deck. signoff/ki_core.toml sets no klu. The transient of the Ki core alone is short (3.2 us), so the
+solver costs little time.
+
+With the servo gain of 1000 the DC loop through each amplifier had a gain near 1e5, and each .op landed
+differently (the .ac analyses recompute it). A gain of 10 leaves each output within about 1 mV of vcm
+(0.4489 V at tt) and every .op of the run converges. The choke keeps the servo out of the loop gain at the
+frequencies of the sweep.
