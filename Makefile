@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings signoff ci clean layout lvs-netlist
+.PHONY: netlist rtl build test sim crossings signoff ci clean layout lvs-netlist layout-png
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -95,3 +95,9 @@ $(NETDIR)/ki_core_lvs.spice: $(NETDIR)/ki_core.spice $(NETDIR)/amp.spice $(NETDI
 	grep -v '^Cp[0-9]' $< > $@.tmp
 	cat $(NETDIR)/amp.spice $(NETDIR)/sw.spice $(NETDIR)/swb.spice >> $@.tmp
 	mv $@.tmp $@
+
+# ---- layout picture for the datasheet ----------------------------------------
+layout-png: doc/ki_core_layout.png
+
+doc/ki_core_layout.png: build/layout/ki_core.gds layout/ki_core_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/ki_core_png.py
