@@ -271,15 +271,31 @@ foreach group $groups {
 }
 
 # ---- channel ---------------------------------------------------------------------
-# Summing nodes run next to row A, which holds the amplifier, and the clocks
-# and boosted gates next to row B, with the supplies between them. Nets whose
-# spans do not meet share a track.
+# The summing-side nets run next to row A, which holds the amplifier, then
+# vss, the signal nets and vdd, and the clocks and boosted gates run next to
+# row B. The supplies shield each group from the next. Nets whose spans do
+# not meet share a track.
 set clocks  {p1 p1b p2 p2b p2d p2db p1d_run p1d_runb p1d_rst p1d_rstb}
-set summing {n2 s2 d2 at h2}
-set supplies {vss vdd}
+set summing {n2 s2 d2 at h2 cct}
+
+proc classify {net} {
+    if {[lsearch $::summing $net] >= 0} { return 0 }
+    if {$net eq "vss"} { return 1 }
+    if {$net eq "vdd"} { return 3 }
+    if {[lsearch $::clocks $net] >= 0 || [string match */* $net]} { return 4 }
+    return 2
+}
+proc byclass {nets} {
+    set list {}
+    foreach net $nets { lappend list [list $net [classify $net]] }
+    set sorted {}
+    foreach item [lsort -integer -index 1 [lsort -index 0 $list]] { lappend sorted [lindex $item 0] }
+    return $sorted
+}
+
 set arraynets {}
 foreach pair [lsort [array names units]] { lappend arraynets {*}$pair }
-set arraynets [lsort -unique [concat $arraynets vss]]
+set arraynets [byclass [lsort -unique [concat $arraynets vss]]]
 
 set trunkx {}
 set x -3.0
@@ -301,12 +317,6 @@ foreach net $arraynets {
     dict set spans $net [list [dict get $trunkx $net] $hi]
 }
 
-proc classify {net} {
-    if {[lsearch $::summing $net] >= 0} { return 0 }
-    if {[lsearch $::supplies $net] >= 0} { return 2 }
-    if {[lsearch $::clocks $net] >= 0 || [string match */* $net]} { return 3 }
-    return 1
-}
 set order {}
 foreach net [dict keys $spans] {
     lappend order [list $net [classify $net] [lindex [dict get $spans $net] 0]]
@@ -322,7 +332,7 @@ foreach item $order {
     if {$class != $lastclass} { set first [llength $tracks]; set lastclass $class }
     set found -1
     for {set t $first} {$t < [llength $tracks]} {incr t} {
-        if {[lindex $tracks $t] + 1.5 < $lo && $class != 2} { set found $t; break }
+        if {[lindex $tracks $t] + 1.5 < $lo && $class % 2 == 0} { set found $t; break }
     }
     if {$found < 0} { lappend tracks $hi; set found [expr {[llength $tracks] - 1}] } \
     else            { lset tracks $found $hi }
@@ -475,8 +485,9 @@ for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
     }
 }
 
-# Each unit row has a channel below it with one metal3 track for each net of
-# the row. Tracks keep 1.34 um from every MiM top plate (capm.11).
+# Unit rows face each other in pairs across a channel with one metal3 track
+# for each net of the pair. Tracks keep 1.34 um from every MiM top plate
+# (capm.11).
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit0 w $unitw l $unitw
 select cell unit0
@@ -489,51 +500,62 @@ set topstub [expr {-$unitw / 2.0 + 1.2}]
 set bottomstub [expr {$unitw / 2.0 + 0.67}]
 
 set arrayx 0.0
-set y [expr {$topb + 3.0}]
+set y [expr {$topb + 3.0 + $unitw / 2.0 + 0.2}]
 set rowtracks {}
-for {set r 0} {$r < $rows} {incr r} {
-    set rownets {}
-    for {set c 0} {$c < $cols} {incr c} {
-        foreach net $grid($r,$c) { if {[lsearch $rownets $net] < 0} { lappend rownets $net } }
-    }
-    set rownets [lsort $rownets]
-    set cy [expr {$y + ([llength $rownets] - 1) * $trackpitch + $plateclear}]
-    set k 0
-    foreach net $rownets {
-        set rowy($net) [expr {$y + $k * $trackpitch}]
-        lappend rowtracks $net $rowy($net)
-        incr k
-    }
-    for {set c 0} {$c < $cols} {incr c} {
-        set cx [expr {$arrayx + $c * $unitpitch + $bottomstub}]
-        select cell unit0
-        copy to [ongrid [expr {$cx - $uox + [lindex $ubox 0] / 200.0}]]um \
-            [ongrid [expr {$cy - $uoy + [lindex $ubox 1] / 200.0}]]um
-        select clear
-        lassign $grid($r,$c) top bottom
-        foreach net [list $top $bottom] x [list [expr {$cx + $topstub}] [expr {$cx + $bottomstub}]] {
-            rect m4 [expr {$x-0.2}] $rowy($net) [expr {$x+0.2}] $cy
-            pad via3 $x $rowy($net) 0.4
+for {set r 0} {$r < $rows} {incr r 2} {
+    set pair [list $r]
+    if {$r + 1 < $rows} { lappend pair [expr {$r + 1}] }
+    set nets {}
+    foreach row $pair {
+        for {set c 0} {$c < $cols} {incr c} {
+            foreach net $grid($row,$c) { if {[lsearch $nets $net] < 0} { lappend nets $net } }
         }
     }
-    set y [expr {$cy + $plateclear}]
+    set nets [byclass $nets]
+    set k 0
+    foreach net $nets {
+        set rowy($net) [expr {$y + $plateclear + $k * $trackpitch}]
+        incr k
+    }
+    set centres [lrange [list $y [expr {$y + 2 * $plateclear + ($k - 1) * $trackpitch}]] 0 [llength $pair]-1]
+    # The upper row is mirrored left to right, so its stubs fall between the
+    # lower row's in the shared channel.
+    foreach row $pair cy $centres side [lrange {1 -1} 0 [llength $pair]-1] {
+        for {set c 0} {$c < $cols} {incr c} {
+            set cx [expr {$arrayx + $c * $unitpitch + $bottomstub}]
+            select cell unit0
+            copy to [ongrid [expr {$cx - $uox + [lindex $ubox 0] / 200.0}]]um \
+                [ongrid [expr {$cy - $uoy + [lindex $ubox 1] / 200.0}]]um
+            if {$side < 0} { sideways }
+            select clear
+            lassign $grid($row,$c) top bottom
+            foreach net [list $top $bottom] x [list [expr {$cx + $side * $topstub}] [expr {$cx + $side * $bottomstub}]] {
+                rect m4 [expr {$x-0.2}] $rowy($net) [expr {$x+0.2}] $cy
+                pad via3 $x $rowy($net) 0.4
+                if {![info exists rowend($net)] || $rowend($net) < $x} { set rowend($net) $x }
+            }
+        }
+    }
+    foreach net $nets { lappend rowtracks $net $rowy($net) $rowend($net) }
+    array unset rowend
+    # rows back to back: metal3 plate to the next top plate 1.34 um (capm.11)
+    set y [expr {[lindex $centres end] + $unitw + 0.4 + 1.34}]
 }
 set arrayright [expr {$arrayx + ($cols - 1) * $unitpitch + 2 * $bottomstub + 0.5}]
-set arraytop $y
 select cell unit0
 delete
 
 # ---- tracks and trunks -----------------------------------------------------------
-foreach {net y} $rowtracks {
+foreach {net y end} $rowtracks {
     set x [dict get $trunkx $net]
-    rect m3 [expr {$x-0.3}] [expr {$y-0.2}] $arrayright [expr {$y+0.2}]
+    rect m3 [expr {$x-0.3}] [expr {$y-0.2}] [expr {$end+0.3}] [expr {$y+0.2}]
     rect m4 [expr {$x-0.3}] [expr {$y-0.2}] [expr {$x+0.3}] [expr {$y+0.2}]
     pad via3 $x $y 0.4
 }
 foreach net $arraynets {
     set x [dict get $trunkx $net]
     set top [tracky [dict get $trackof $net]]
-    foreach {name y} $rowtracks { if {$name eq $net} { set top [expr {max($top, $y)}] } }
+    foreach {name y end} $rowtracks { if {$name eq $net} { set top [expr {max($top, $y)}] } }
     rect m4 [expr {$x-0.3}] [tracky [dict get $trackof $net]] [expr {$x+0.3}] $top
     pad via3 $x [tracky [dict get $trackof $net]] 0.4
 }
