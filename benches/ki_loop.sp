@@ -4,7 +4,7 @@ TRESQ Ki core amplifier loop gain in each held clock phase
 * ---------------------------------------------------------------------------
 * Typed by tools/gen_ki_loop.py; run the script again rather than edit.
 *
-* The Ki core is driven from bench phases with 0.5 ns edges, and the Nagaraj
+* The Ki core is driven from bench phases with 1 ns edges, and the Nagaraj
 * integrator, the input branch and the next section's input branch load it
 * as in the filter. For each configuration the phases run through reset and
 * normal cycles and then hold one phase. Nets with no DC path are kept at the
@@ -25,160 +25,157 @@ TRESQ Ki core amplifier loop gain in each held clock phase
 
 * ---- supplies and references ------------------------------------------------
 Vdd     vdd     0       {vdd}
-Vss     vss     0       0
 Vcm     vcm_src 0       0.45
 Rcm     vcm_src vcm     50
 Ibias   vdd     ibias   10u
 Ribias  vdd     ibias   1meg
 Rin     vcm_src vin     500
-xdc1   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc2   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc3   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc4   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc5   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc6   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc7   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc8   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc9   vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdc10  vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc1   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc2   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc3   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc4   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc5   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc6   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc7   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc8   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc9   vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdc10  vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- levels and the quiet amplifier input level -----------------------------
-Xlev    vcm ibias vcmi nbias pbias retbias vdd vss levels
-xrma    vcmi vcma vss sky130_fd_pr__res_high_po w=1 l=20
-xcma1   vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcma2   vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xlev    vcm ibias vcmi nbias pbias retbias vdd 0 levels
+xrma    vcmi vcma 0 sky130_fd_pr__res_high_po w=1 l=20
+xcma1   vcma 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma2   vcma 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- phases ----------------------------------------------------------------------
 * The clocked run follows each waveform; the .op and .ac take the dc level,
 * which is the held phase.
 Vp1      p1      0       dc {held*vdd} pwl(
-+ 0n 0 2n 0 2.5n {vdd} 48n {vdd} 48.5n 0 102n 0 102.5n {vdd} 148n {vdd} 148.5n 0 202n 0
-+ 202.5n {vdd} 248n {vdd} 248.5n 0 302n 0 302.5n {vdd} 348n {vdd} 348.5n 0 402n 0 402.5n {vdd}
-+ 448n {vdd} 448.5n 0 502n 0 502.5n {vdd} 548n {vdd} 548.5n 0 602n 0 602.5n {vdd} 648n {vdd}
-+ 648.5n 0 702n 0 702.5n {vdd} 748n {vdd} 748.5n 0 802n 0 802.5n {vdd} 848n {vdd} 848.5n 0 902n 0
-+ 902.5n {vdd} 948n {vdd} 948.5n 0 1002n 0 1002.5n {vdd} 1048n {vdd} 1048.5n 0 1102n 0
-+ 1102.5n {vdd} 1148n {vdd} 1148.5n 0 1202n 0 1202.5n {vdd} 1248n {vdd} 1248.5n 0 1302n 0
-+ 1302.5n {vdd} 1348n {vdd} 1348.5n 0 1402n 0 1402.5n {vdd} 1448n {vdd} 1448.5n 0 1502n 0
-+ 1502.5n {vdd} 1548n {vdd} 1548.5n 0 1602n 0 1602.5n {vdd} 1648n {vdd} 1648.5n 0 1702n 0
-+ 1702.5n {vdd} 1748n {vdd} 1748.5n 0 1802n 0 1802.5n {vdd} 1848n {vdd} 1848.5n 0 1902n 0
-+ 1902.5n {vdd} 1948n {vdd} 1948.5n 0 2002n 0 2002.5n {vdd} 2048n {vdd} 2048.5n 0 2102n 0
-+ 2102.5n {vdd} 2148n {vdd} 2148.5n 0 2202n 0 2202.5n {vdd} 2248n {vdd} 2248.5n 0 2302n 0
-+ 2302.5n {vdd} 2348n {vdd} 2348.5n 0 2402n 0 2402.5n {vdd} 2448n {vdd} 2448.5n 0 2502n 0
-+ 2502.5n {vdd} 2548n {vdd} 2548.5n 0 2602n 0 2602.5n {vdd} 2648n {vdd} 2648.5n 0 2702n 0
-+ 2702.5n {vdd} 2748n {vdd} 2748.5n 0 2802n 0 2802.5n {vdd} 2848n {vdd} 2848.5n 0 2902n 0
-+ 2902.5n {vdd} 2948n {vdd} 2948.5n 0 3002n 0 3002.5n {vdd} 3048n {vdd} 3048.5n {held*vdd} )
++ 0n 0 2n 0 3n {vdd} 48n {vdd} 49n 0 102n 0 103n {vdd} 148n {vdd} 149n 0 202n 0 203n {vdd}
++ 248n {vdd} 249n 0 302n 0 303n {vdd} 348n {vdd} 349n 0 402n 0 403n {vdd} 448n {vdd} 449n 0
++ 502n 0 503n {vdd} 548n {vdd} 549n 0 602n 0 603n {vdd} 648n {vdd} 649n 0 702n 0 703n {vdd}
++ 748n {vdd} 749n 0 802n 0 803n {vdd} 848n {vdd} 849n 0 902n 0 903n {vdd} 948n {vdd} 949n 0
++ 1002n 0 1003n {vdd} 1048n {vdd} 1049n 0 1102n 0 1103n {vdd} 1148n {vdd} 1149n 0 1202n 0
++ 1203n {vdd} 1248n {vdd} 1249n 0 1302n 0 1303n {vdd} 1348n {vdd} 1349n 0 1402n 0 1403n {vdd}
++ 1448n {vdd} 1449n 0 1502n 0 1503n {vdd} 1548n {vdd} 1549n 0 1602n 0 1603n {vdd} 1648n {vdd}
++ 1649n 0 1702n 0 1703n {vdd} 1748n {vdd} 1749n 0 1802n 0 1803n {vdd} 1848n {vdd} 1849n 0 1902n 0
++ 1903n {vdd} 1948n {vdd} 1949n 0 2002n 0 2003n {vdd} 2048n {vdd} 2049n 0 2102n 0 2103n {vdd}
++ 2148n {vdd} 2149n 0 2202n 0 2203n {vdd} 2248n {vdd} 2249n 0 2302n 0 2303n {vdd} 2348n {vdd}
++ 2349n 0 2402n 0 2403n {vdd} 2448n {vdd} 2449n 0 2502n 0 2503n {vdd} 2548n {vdd} 2549n 0 2602n 0
++ 2603n {vdd} 2648n {vdd} 2649n 0 2702n 0 2703n {vdd} 2748n {vdd} 2749n 0 2802n 0 2803n {vdd}
++ 2848n {vdd} 2849n 0 2902n 0 2903n {vdd} 2948n {vdd} 2949n 0 3002n 0 3003n {vdd} 3048n {vdd}
++ 3049n {held*vdd} )
 Vp1b     p1b     0       dc {(1-held)*vdd} pwl(
-+ 0n {vdd} 2n {vdd} 2.5n 0 48n 0 48.5n {vdd} 102n {vdd} 102.5n 0 148n 0 148.5n {vdd} 202n {vdd}
-+ 202.5n 0 248n 0 248.5n {vdd} 302n {vdd} 302.5n 0 348n 0 348.5n {vdd} 402n {vdd} 402.5n 0 448n 0
-+ 448.5n {vdd} 502n {vdd} 502.5n 0 548n 0 548.5n {vdd} 602n {vdd} 602.5n 0 648n 0 648.5n {vdd}
-+ 702n {vdd} 702.5n 0 748n 0 748.5n {vdd} 802n {vdd} 802.5n 0 848n 0 848.5n {vdd} 902n {vdd}
-+ 902.5n 0 948n 0 948.5n {vdd} 1002n {vdd} 1002.5n 0 1048n 0 1048.5n {vdd} 1102n {vdd} 1102.5n 0
-+ 1148n 0 1148.5n {vdd} 1202n {vdd} 1202.5n 0 1248n 0 1248.5n {vdd} 1302n {vdd} 1302.5n 0 1348n 0
-+ 1348.5n {vdd} 1402n {vdd} 1402.5n 0 1448n 0 1448.5n {vdd} 1502n {vdd} 1502.5n 0 1548n 0
-+ 1548.5n {vdd} 1602n {vdd} 1602.5n 0 1648n 0 1648.5n {vdd} 1702n {vdd} 1702.5n 0 1748n 0
-+ 1748.5n {vdd} 1802n {vdd} 1802.5n 0 1848n 0 1848.5n {vdd} 1902n {vdd} 1902.5n 0 1948n 0
-+ 1948.5n {vdd} 2002n {vdd} 2002.5n 0 2048n 0 2048.5n {vdd} 2102n {vdd} 2102.5n 0 2148n 0
-+ 2148.5n {vdd} 2202n {vdd} 2202.5n 0 2248n 0 2248.5n {vdd} 2302n {vdd} 2302.5n 0 2348n 0
-+ 2348.5n {vdd} 2402n {vdd} 2402.5n 0 2448n 0 2448.5n {vdd} 2502n {vdd} 2502.5n 0 2548n 0
-+ 2548.5n {vdd} 2602n {vdd} 2602.5n 0 2648n 0 2648.5n {vdd} 2702n {vdd} 2702.5n 0 2748n 0
-+ 2748.5n {vdd} 2802n {vdd} 2802.5n 0 2848n 0 2848.5n {vdd} 2902n {vdd} 2902.5n 0 2948n 0
-+ 2948.5n {vdd} 3002n {vdd} 3002.5n 0 3048n 0 3048.5n {(1-held)*vdd} )
++ 0n {vdd} 2n {vdd} 3n 0 48n 0 49n {vdd} 102n {vdd} 103n 0 148n 0 149n {vdd} 202n {vdd} 203n 0
++ 248n 0 249n {vdd} 302n {vdd} 303n 0 348n 0 349n {vdd} 402n {vdd} 403n 0 448n 0 449n {vdd}
++ 502n {vdd} 503n 0 548n 0 549n {vdd} 602n {vdd} 603n 0 648n 0 649n {vdd} 702n {vdd} 703n 0
++ 748n 0 749n {vdd} 802n {vdd} 803n 0 848n 0 849n {vdd} 902n {vdd} 903n 0 948n 0 949n {vdd}
++ 1002n {vdd} 1003n 0 1048n 0 1049n {vdd} 1102n {vdd} 1103n 0 1148n 0 1149n {vdd} 1202n {vdd}
++ 1203n 0 1248n 0 1249n {vdd} 1302n {vdd} 1303n 0 1348n 0 1349n {vdd} 1402n {vdd} 1403n 0 1448n 0
++ 1449n {vdd} 1502n {vdd} 1503n 0 1548n 0 1549n {vdd} 1602n {vdd} 1603n 0 1648n 0 1649n {vdd}
++ 1702n {vdd} 1703n 0 1748n 0 1749n {vdd} 1802n {vdd} 1803n 0 1848n 0 1849n {vdd} 1902n {vdd}
++ 1903n 0 1948n 0 1949n {vdd} 2002n {vdd} 2003n 0 2048n 0 2049n {vdd} 2102n {vdd} 2103n 0 2148n 0
++ 2149n {vdd} 2202n {vdd} 2203n 0 2248n 0 2249n {vdd} 2302n {vdd} 2303n 0 2348n 0 2349n {vdd}
++ 2402n {vdd} 2403n 0 2448n 0 2449n {vdd} 2502n {vdd} 2503n 0 2548n 0 2549n {vdd} 2602n {vdd}
++ 2603n 0 2648n 0 2649n {vdd} 2702n {vdd} 2703n 0 2748n 0 2749n {vdd} 2802n {vdd} 2803n 0 2848n 0
++ 2849n {vdd} 2902n {vdd} 2903n 0 2948n 0 2949n {vdd} 3002n {vdd} 3003n 0 3048n 0
++ 3049n {(1-held)*vdd} )
 Vp1d     p1d     0       dc {held*vdd} pwl(
-+ 0n 0 3.5n 0 4n {vdd} 49.5n {vdd} 50n 0 103.5n 0 104n {vdd} 149.5n {vdd} 150n 0 203.5n 0
-+ 204n {vdd} 249.5n {vdd} 250n 0 303.5n 0 304n {vdd} 349.5n {vdd} 350n 0 403.5n 0 404n {vdd}
-+ 449.5n {vdd} 450n 0 503.5n 0 504n {vdd} 549.5n {vdd} 550n 0 603.5n 0 604n {vdd} 649.5n {vdd}
-+ 650n 0 703.5n 0 704n {vdd} 749.5n {vdd} 750n 0 803.5n 0 804n {vdd} 849.5n {vdd} 850n 0 903.5n 0
-+ 904n {vdd} 949.5n {vdd} 950n 0 1003.5n 0 1004n {vdd} 1049.5n {vdd} 1050n 0 1103.5n 0
-+ 1104n {vdd} 1149.5n {vdd} 1150n 0 1203.5n 0 1204n {vdd} 1249.5n {vdd} 1250n 0 1303.5n 0
-+ 1304n {vdd} 1349.5n {vdd} 1350n 0 1403.5n 0 1404n {vdd} 1449.5n {vdd} 1450n 0 1503.5n 0
-+ 1504n {vdd} 1549.5n {vdd} 1550n 0 1603.5n 0 1604n {vdd} 1649.5n {vdd} 1650n 0 1703.5n 0
-+ 1704n {vdd} 1749.5n {vdd} 1750n 0 1803.5n 0 1804n {vdd} 1849.5n {vdd} 1850n 0 1903.5n 0
-+ 1904n {vdd} 1949.5n {vdd} 1950n 0 2003.5n 0 2004n {vdd} 2049.5n {vdd} 2050n 0 2103.5n 0
-+ 2104n {vdd} 2149.5n {vdd} 2150n 0 2203.5n 0 2204n {vdd} 2249.5n {vdd} 2250n 0 2303.5n 0
-+ 2304n {vdd} 2349.5n {vdd} 2350n 0 2403.5n 0 2404n {vdd} 2449.5n {vdd} 2450n 0 2503.5n 0
-+ 2504n {vdd} 2549.5n {vdd} 2550n 0 2603.5n 0 2604n {vdd} 2649.5n {vdd} 2650n 0 2703.5n 0
-+ 2704n {vdd} 2749.5n {vdd} 2750n 0 2803.5n 0 2804n {vdd} 2849.5n {vdd} 2850n 0 2903.5n 0
-+ 2904n {vdd} 2949.5n {vdd} 2950n 0 3003.5n 0 3004n {vdd} 3049.5n {vdd} 3050n {held*vdd} )
++ 0n 0 3.5n 0 4.5n {vdd} 49.5n {vdd} 50.5n 0 103.5n 0 104.5n {vdd} 149.5n {vdd} 150.5n 0 203.5n 0
++ 204.5n {vdd} 249.5n {vdd} 250.5n 0 303.5n 0 304.5n {vdd} 349.5n {vdd} 350.5n 0 403.5n 0
++ 404.5n {vdd} 449.5n {vdd} 450.5n 0 503.5n 0 504.5n {vdd} 549.5n {vdd} 550.5n 0 603.5n 0
++ 604.5n {vdd} 649.5n {vdd} 650.5n 0 703.5n 0 704.5n {vdd} 749.5n {vdd} 750.5n 0 803.5n 0
++ 804.5n {vdd} 849.5n {vdd} 850.5n 0 903.5n 0 904.5n {vdd} 949.5n {vdd} 950.5n 0 1003.5n 0
++ 1004.5n {vdd} 1049.5n {vdd} 1050.5n 0 1103.5n 0 1104.5n {vdd} 1149.5n {vdd} 1150.5n 0 1203.5n 0
++ 1204.5n {vdd} 1249.5n {vdd} 1250.5n 0 1303.5n 0 1304.5n {vdd} 1349.5n {vdd} 1350.5n 0 1403.5n 0
++ 1404.5n {vdd} 1449.5n {vdd} 1450.5n 0 1503.5n 0 1504.5n {vdd} 1549.5n {vdd} 1550.5n 0 1603.5n 0
++ 1604.5n {vdd} 1649.5n {vdd} 1650.5n 0 1703.5n 0 1704.5n {vdd} 1749.5n {vdd} 1750.5n 0 1803.5n 0
++ 1804.5n {vdd} 1849.5n {vdd} 1850.5n 0 1903.5n 0 1904.5n {vdd} 1949.5n {vdd} 1950.5n 0 2003.5n 0
++ 2004.5n {vdd} 2049.5n {vdd} 2050.5n 0 2103.5n 0 2104.5n {vdd} 2149.5n {vdd} 2150.5n 0 2203.5n 0
++ 2204.5n {vdd} 2249.5n {vdd} 2250.5n 0 2303.5n 0 2304.5n {vdd} 2349.5n {vdd} 2350.5n 0 2403.5n 0
++ 2404.5n {vdd} 2449.5n {vdd} 2450.5n 0 2503.5n 0 2504.5n {vdd} 2549.5n {vdd} 2550.5n 0 2603.5n 0
++ 2604.5n {vdd} 2649.5n {vdd} 2650.5n 0 2703.5n 0 2704.5n {vdd} 2749.5n {vdd} 2750.5n 0 2803.5n 0
++ 2804.5n {vdd} 2849.5n {vdd} 2850.5n 0 2903.5n 0 2904.5n {vdd} 2949.5n {vdd} 2950.5n 0 3003.5n 0
++ 3004.5n {vdd} 3049.5n {vdd} 3050.5n {held*vdd} )
 Vp1db    p1db    0       dc {(1-held)*vdd} pwl(
-+ 0n {vdd} 3.5n {vdd} 4n 0 49.5n 0 50n {vdd} 103.5n {vdd} 104n 0 149.5n 0 150n {vdd} 203.5n {vdd}
-+ 204n 0 249.5n 0 250n {vdd} 303.5n {vdd} 304n 0 349.5n 0 350n {vdd} 403.5n {vdd} 404n 0 449.5n 0
-+ 450n {vdd} 503.5n {vdd} 504n 0 549.5n 0 550n {vdd} 603.5n {vdd} 604n 0 649.5n 0 650n {vdd}
-+ 703.5n {vdd} 704n 0 749.5n 0 750n {vdd} 803.5n {vdd} 804n 0 849.5n 0 850n {vdd} 903.5n {vdd}
-+ 904n 0 949.5n 0 950n {vdd} 1003.5n {vdd} 1004n 0 1049.5n 0 1050n {vdd} 1103.5n {vdd} 1104n 0
-+ 1149.5n 0 1150n {vdd} 1203.5n {vdd} 1204n 0 1249.5n 0 1250n {vdd} 1303.5n {vdd} 1304n 0
-+ 1349.5n 0 1350n {vdd} 1403.5n {vdd} 1404n 0 1449.5n 0 1450n {vdd} 1503.5n {vdd} 1504n 0
-+ 1549.5n 0 1550n {vdd} 1603.5n {vdd} 1604n 0 1649.5n 0 1650n {vdd} 1703.5n {vdd} 1704n 0
-+ 1749.5n 0 1750n {vdd} 1803.5n {vdd} 1804n 0 1849.5n 0 1850n {vdd} 1903.5n {vdd} 1904n 0
-+ 1949.5n 0 1950n {vdd} 2003.5n {vdd} 2004n 0 2049.5n 0 2050n {vdd} 2103.5n {vdd} 2104n 0
-+ 2149.5n 0 2150n {vdd} 2203.5n {vdd} 2204n 0 2249.5n 0 2250n {vdd} 2303.5n {vdd} 2304n 0
-+ 2349.5n 0 2350n {vdd} 2403.5n {vdd} 2404n 0 2449.5n 0 2450n {vdd} 2503.5n {vdd} 2504n 0
-+ 2549.5n 0 2550n {vdd} 2603.5n {vdd} 2604n 0 2649.5n 0 2650n {vdd} 2703.5n {vdd} 2704n 0
-+ 2749.5n 0 2750n {vdd} 2803.5n {vdd} 2804n 0 2849.5n 0 2850n {vdd} 2903.5n {vdd} 2904n 0
-+ 2949.5n 0 2950n {vdd} 3003.5n {vdd} 3004n 0 3049.5n 0 3050n {(1-held)*vdd} )
++ 0n {vdd} 3.5n {vdd} 4.5n 0 49.5n 0 50.5n {vdd} 103.5n {vdd} 104.5n 0 149.5n 0 150.5n {vdd}
++ 203.5n {vdd} 204.5n 0 249.5n 0 250.5n {vdd} 303.5n {vdd} 304.5n 0 349.5n 0 350.5n {vdd}
++ 403.5n {vdd} 404.5n 0 449.5n 0 450.5n {vdd} 503.5n {vdd} 504.5n 0 549.5n 0 550.5n {vdd}
++ 603.5n {vdd} 604.5n 0 649.5n 0 650.5n {vdd} 703.5n {vdd} 704.5n 0 749.5n 0 750.5n {vdd}
++ 803.5n {vdd} 804.5n 0 849.5n 0 850.5n {vdd} 903.5n {vdd} 904.5n 0 949.5n 0 950.5n {vdd}
++ 1003.5n {vdd} 1004.5n 0 1049.5n 0 1050.5n {vdd} 1103.5n {vdd} 1104.5n 0 1149.5n 0 1150.5n {vdd}
++ 1203.5n {vdd} 1204.5n 0 1249.5n 0 1250.5n {vdd} 1303.5n {vdd} 1304.5n 0 1349.5n 0 1350.5n {vdd}
++ 1403.5n {vdd} 1404.5n 0 1449.5n 0 1450.5n {vdd} 1503.5n {vdd} 1504.5n 0 1549.5n 0 1550.5n {vdd}
++ 1603.5n {vdd} 1604.5n 0 1649.5n 0 1650.5n {vdd} 1703.5n {vdd} 1704.5n 0 1749.5n 0 1750.5n {vdd}
++ 1803.5n {vdd} 1804.5n 0 1849.5n 0 1850.5n {vdd} 1903.5n {vdd} 1904.5n 0 1949.5n 0 1950.5n {vdd}
++ 2003.5n {vdd} 2004.5n 0 2049.5n 0 2050.5n {vdd} 2103.5n {vdd} 2104.5n 0 2149.5n 0 2150.5n {vdd}
++ 2203.5n {vdd} 2204.5n 0 2249.5n 0 2250.5n {vdd} 2303.5n {vdd} 2304.5n 0 2349.5n 0 2350.5n {vdd}
++ 2403.5n {vdd} 2404.5n 0 2449.5n 0 2450.5n {vdd} 2503.5n {vdd} 2504.5n 0 2549.5n 0 2550.5n {vdd}
++ 2603.5n {vdd} 2604.5n 0 2649.5n 0 2650.5n {vdd} 2703.5n {vdd} 2704.5n 0 2749.5n 0 2750.5n {vdd}
++ 2803.5n {vdd} 2804.5n 0 2849.5n 0 2850.5n {vdd} 2903.5n {vdd} 2904.5n 0 2949.5n 0 2950.5n {vdd}
++ 3003.5n {vdd} 3004.5n 0 3049.5n 0 3050.5n {(1-held)*vdd} )
 Vp2      p2      0       dc {(1-held)*vdd} pwl(
-+ 0n 0 52n 0 52.5n {vdd} 98n {vdd} 98.5n 0 152n 0 152.5n {vdd} 198n {vdd} 198.5n 0 252n 0
-+ 252.5n {vdd} 298n {vdd} 298.5n 0 352n 0 352.5n {vdd} 398n {vdd} 398.5n 0 452n 0 452.5n {vdd}
-+ 498n {vdd} 498.5n 0 552n 0 552.5n {vdd} 598n {vdd} 598.5n 0 652n 0 652.5n {vdd} 698n {vdd}
-+ 698.5n 0 752n 0 752.5n {vdd} 798n {vdd} 798.5n 0 852n 0 852.5n {vdd} 898n {vdd} 898.5n 0 952n 0
-+ 952.5n {vdd} 998n {vdd} 998.5n 0 1052n 0 1052.5n {vdd} 1098n {vdd} 1098.5n 0 1152n 0
-+ 1152.5n {vdd} 1198n {vdd} 1198.5n 0 1252n 0 1252.5n {vdd} 1298n {vdd} 1298.5n 0 1352n 0
-+ 1352.5n {vdd} 1398n {vdd} 1398.5n 0 1452n 0 1452.5n {vdd} 1498n {vdd} 1498.5n 0 1552n 0
-+ 1552.5n {vdd} 1598n {vdd} 1598.5n 0 1652n 0 1652.5n {vdd} 1698n {vdd} 1698.5n 0 1752n 0
-+ 1752.5n {vdd} 1798n {vdd} 1798.5n 0 1852n 0 1852.5n {vdd} 1898n {vdd} 1898.5n 0 1952n 0
-+ 1952.5n {vdd} 1998n {vdd} 1998.5n 0 2052n 0 2052.5n {vdd} 2098n {vdd} 2098.5n 0 2152n 0
-+ 2152.5n {vdd} 2198n {vdd} 2198.5n 0 2252n 0 2252.5n {vdd} 2298n {vdd} 2298.5n 0 2352n 0
-+ 2352.5n {vdd} 2398n {vdd} 2398.5n 0 2452n 0 2452.5n {vdd} 2498n {vdd} 2498.5n 0 2552n 0
-+ 2552.5n {vdd} 2598n {vdd} 2598.5n 0 2652n 0 2652.5n {vdd} 2698n {vdd} 2698.5n 0 2752n 0
-+ 2752.5n {vdd} 2798n {vdd} 2798.5n 0 2852n 0 2852.5n {vdd} 2898n {vdd} 2898.5n 0 2952n 0
-+ 2952.5n {vdd} 2998n {vdd} 2998.5n 0 3052n 0 3052.5n {(1-held)*vdd} )
++ 0n 0 52n 0 53n {vdd} 98n {vdd} 99n 0 152n 0 153n {vdd} 198n {vdd} 199n 0 252n 0 253n {vdd}
++ 298n {vdd} 299n 0 352n 0 353n {vdd} 398n {vdd} 399n 0 452n 0 453n {vdd} 498n {vdd} 499n 0
++ 552n 0 553n {vdd} 598n {vdd} 599n 0 652n 0 653n {vdd} 698n {vdd} 699n 0 752n 0 753n {vdd}
++ 798n {vdd} 799n 0 852n 0 853n {vdd} 898n {vdd} 899n 0 952n 0 953n {vdd} 998n {vdd} 999n 0
++ 1052n 0 1053n {vdd} 1098n {vdd} 1099n 0 1152n 0 1153n {vdd} 1198n {vdd} 1199n 0 1252n 0
++ 1253n {vdd} 1298n {vdd} 1299n 0 1352n 0 1353n {vdd} 1398n {vdd} 1399n 0 1452n 0 1453n {vdd}
++ 1498n {vdd} 1499n 0 1552n 0 1553n {vdd} 1598n {vdd} 1599n 0 1652n 0 1653n {vdd} 1698n {vdd}
++ 1699n 0 1752n 0 1753n {vdd} 1798n {vdd} 1799n 0 1852n 0 1853n {vdd} 1898n {vdd} 1899n 0 1952n 0
++ 1953n {vdd} 1998n {vdd} 1999n 0 2052n 0 2053n {vdd} 2098n {vdd} 2099n 0 2152n 0 2153n {vdd}
++ 2198n {vdd} 2199n 0 2252n 0 2253n {vdd} 2298n {vdd} 2299n 0 2352n 0 2353n {vdd} 2398n {vdd}
++ 2399n 0 2452n 0 2453n {vdd} 2498n {vdd} 2499n 0 2552n 0 2553n {vdd} 2598n {vdd} 2599n 0 2652n 0
++ 2653n {vdd} 2698n {vdd} 2699n 0 2752n 0 2753n {vdd} 2798n {vdd} 2799n 0 2852n 0 2853n {vdd}
++ 2898n {vdd} 2899n 0 2952n 0 2953n {vdd} 2998n {vdd} 2999n 0 3052n 0 3053n {(1-held)*vdd} )
 Vp2b     p2b     0       dc {held*vdd} pwl(
-+ 0n {vdd} 52n {vdd} 52.5n 0 98n 0 98.5n {vdd} 152n {vdd} 152.5n 0 198n 0 198.5n {vdd} 252n {vdd}
-+ 252.5n 0 298n 0 298.5n {vdd} 352n {vdd} 352.5n 0 398n 0 398.5n {vdd} 452n {vdd} 452.5n 0 498n 0
-+ 498.5n {vdd} 552n {vdd} 552.5n 0 598n 0 598.5n {vdd} 652n {vdd} 652.5n 0 698n 0 698.5n {vdd}
-+ 752n {vdd} 752.5n 0 798n 0 798.5n {vdd} 852n {vdd} 852.5n 0 898n 0 898.5n {vdd} 952n {vdd}
-+ 952.5n 0 998n 0 998.5n {vdd} 1052n {vdd} 1052.5n 0 1098n 0 1098.5n {vdd} 1152n {vdd} 1152.5n 0
-+ 1198n 0 1198.5n {vdd} 1252n {vdd} 1252.5n 0 1298n 0 1298.5n {vdd} 1352n {vdd} 1352.5n 0 1398n 0
-+ 1398.5n {vdd} 1452n {vdd} 1452.5n 0 1498n 0 1498.5n {vdd} 1552n {vdd} 1552.5n 0 1598n 0
-+ 1598.5n {vdd} 1652n {vdd} 1652.5n 0 1698n 0 1698.5n {vdd} 1752n {vdd} 1752.5n 0 1798n 0
-+ 1798.5n {vdd} 1852n {vdd} 1852.5n 0 1898n 0 1898.5n {vdd} 1952n {vdd} 1952.5n 0 1998n 0
-+ 1998.5n {vdd} 2052n {vdd} 2052.5n 0 2098n 0 2098.5n {vdd} 2152n {vdd} 2152.5n 0 2198n 0
-+ 2198.5n {vdd} 2252n {vdd} 2252.5n 0 2298n 0 2298.5n {vdd} 2352n {vdd} 2352.5n 0 2398n 0
-+ 2398.5n {vdd} 2452n {vdd} 2452.5n 0 2498n 0 2498.5n {vdd} 2552n {vdd} 2552.5n 0 2598n 0
-+ 2598.5n {vdd} 2652n {vdd} 2652.5n 0 2698n 0 2698.5n {vdd} 2752n {vdd} 2752.5n 0 2798n 0
-+ 2798.5n {vdd} 2852n {vdd} 2852.5n 0 2898n 0 2898.5n {vdd} 2952n {vdd} 2952.5n 0 2998n 0
-+ 2998.5n {vdd} 3052n {vdd} 3052.5n {held*vdd} )
++ 0n {vdd} 52n {vdd} 53n 0 98n 0 99n {vdd} 152n {vdd} 153n 0 198n 0 199n {vdd} 252n {vdd} 253n 0
++ 298n 0 299n {vdd} 352n {vdd} 353n 0 398n 0 399n {vdd} 452n {vdd} 453n 0 498n 0 499n {vdd}
++ 552n {vdd} 553n 0 598n 0 599n {vdd} 652n {vdd} 653n 0 698n 0 699n {vdd} 752n {vdd} 753n 0
++ 798n 0 799n {vdd} 852n {vdd} 853n 0 898n 0 899n {vdd} 952n {vdd} 953n 0 998n 0 999n {vdd}
++ 1052n {vdd} 1053n 0 1098n 0 1099n {vdd} 1152n {vdd} 1153n 0 1198n 0 1199n {vdd} 1252n {vdd}
++ 1253n 0 1298n 0 1299n {vdd} 1352n {vdd} 1353n 0 1398n 0 1399n {vdd} 1452n {vdd} 1453n 0 1498n 0
++ 1499n {vdd} 1552n {vdd} 1553n 0 1598n 0 1599n {vdd} 1652n {vdd} 1653n 0 1698n 0 1699n {vdd}
++ 1752n {vdd} 1753n 0 1798n 0 1799n {vdd} 1852n {vdd} 1853n 0 1898n 0 1899n {vdd} 1952n {vdd}
++ 1953n 0 1998n 0 1999n {vdd} 2052n {vdd} 2053n 0 2098n 0 2099n {vdd} 2152n {vdd} 2153n 0 2198n 0
++ 2199n {vdd} 2252n {vdd} 2253n 0 2298n 0 2299n {vdd} 2352n {vdd} 2353n 0 2398n 0 2399n {vdd}
++ 2452n {vdd} 2453n 0 2498n 0 2499n {vdd} 2552n {vdd} 2553n 0 2598n 0 2599n {vdd} 2652n {vdd}
++ 2653n 0 2698n 0 2699n {vdd} 2752n {vdd} 2753n 0 2798n 0 2799n {vdd} 2852n {vdd} 2853n 0 2898n 0
++ 2899n {vdd} 2952n {vdd} 2953n 0 2998n 0 2999n {vdd} 3052n {vdd} 3053n {held*vdd} )
 Vp2d     p2d     0       dc {(1-held)*vdd} pwl(
-+ 0n 0 53.5n 0 54n {vdd} 99.5n {vdd} 100n 0 153.5n 0 154n {vdd} 199.5n {vdd} 200n 0 253.5n 0
-+ 254n {vdd} 299.5n {vdd} 300n 0 353.5n 0 354n {vdd} 399.5n {vdd} 400n 0 453.5n 0 454n {vdd}
-+ 499.5n {vdd} 500n 0 553.5n 0 554n {vdd} 599.5n {vdd} 600n 0 653.5n 0 654n {vdd} 699.5n {vdd}
-+ 700n 0 753.5n 0 754n {vdd} 799.5n {vdd} 800n 0 853.5n 0 854n {vdd} 899.5n {vdd} 900n 0 953.5n 0
-+ 954n {vdd} 999.5n {vdd} 1000n 0 1053.5n 0 1054n {vdd} 1099.5n {vdd} 1100n 0 1153.5n 0
-+ 1154n {vdd} 1199.5n {vdd} 1200n 0 1253.5n 0 1254n {vdd} 1299.5n {vdd} 1300n 0 1353.5n 0
-+ 1354n {vdd} 1399.5n {vdd} 1400n 0 1453.5n 0 1454n {vdd} 1499.5n {vdd} 1500n 0 1553.5n 0
-+ 1554n {vdd} 1599.5n {vdd} 1600n 0 1653.5n 0 1654n {vdd} 1699.5n {vdd} 1700n 0 1753.5n 0
-+ 1754n {vdd} 1799.5n {vdd} 1800n 0 1853.5n 0 1854n {vdd} 1899.5n {vdd} 1900n 0 1953.5n 0
-+ 1954n {vdd} 1999.5n {vdd} 2000n 0 2053.5n 0 2054n {vdd} 2099.5n {vdd} 2100n 0 2153.5n 0
-+ 2154n {vdd} 2199.5n {vdd} 2200n 0 2253.5n 0 2254n {vdd} 2299.5n {vdd} 2300n 0 2353.5n 0
-+ 2354n {vdd} 2399.5n {vdd} 2400n 0 2453.5n 0 2454n {vdd} 2499.5n {vdd} 2500n 0 2553.5n 0
-+ 2554n {vdd} 2599.5n {vdd} 2600n 0 2653.5n 0 2654n {vdd} 2699.5n {vdd} 2700n 0 2753.5n 0
-+ 2754n {vdd} 2799.5n {vdd} 2800n 0 2853.5n 0 2854n {vdd} 2899.5n {vdd} 2900n 0 2953.5n 0
-+ 2954n {vdd} 2999.5n {vdd} 3000n 0 3053.5n 0 3054n {(1-held)*vdd} )
++ 0n 0 53.5n 0 54.5n {vdd} 99.5n {vdd} 100.5n 0 153.5n 0 154.5n {vdd} 199.5n {vdd} 200.5n 0
++ 253.5n 0 254.5n {vdd} 299.5n {vdd} 300.5n 0 353.5n 0 354.5n {vdd} 399.5n {vdd} 400.5n 0
++ 453.5n 0 454.5n {vdd} 499.5n {vdd} 500.5n 0 553.5n 0 554.5n {vdd} 599.5n {vdd} 600.5n 0
++ 653.5n 0 654.5n {vdd} 699.5n {vdd} 700.5n 0 753.5n 0 754.5n {vdd} 799.5n {vdd} 800.5n 0
++ 853.5n 0 854.5n {vdd} 899.5n {vdd} 900.5n 0 953.5n 0 954.5n {vdd} 999.5n {vdd} 1000.5n 0
++ 1053.5n 0 1054.5n {vdd} 1099.5n {vdd} 1100.5n 0 1153.5n 0 1154.5n {vdd} 1199.5n {vdd} 1200.5n 0
++ 1253.5n 0 1254.5n {vdd} 1299.5n {vdd} 1300.5n 0 1353.5n 0 1354.5n {vdd} 1399.5n {vdd} 1400.5n 0
++ 1453.5n 0 1454.5n {vdd} 1499.5n {vdd} 1500.5n 0 1553.5n 0 1554.5n {vdd} 1599.5n {vdd} 1600.5n 0
++ 1653.5n 0 1654.5n {vdd} 1699.5n {vdd} 1700.5n 0 1753.5n 0 1754.5n {vdd} 1799.5n {vdd} 1800.5n 0
++ 1853.5n 0 1854.5n {vdd} 1899.5n {vdd} 1900.5n 0 1953.5n 0 1954.5n {vdd} 1999.5n {vdd} 2000.5n 0
++ 2053.5n 0 2054.5n {vdd} 2099.5n {vdd} 2100.5n 0 2153.5n 0 2154.5n {vdd} 2199.5n {vdd} 2200.5n 0
++ 2253.5n 0 2254.5n {vdd} 2299.5n {vdd} 2300.5n 0 2353.5n 0 2354.5n {vdd} 2399.5n {vdd} 2400.5n 0
++ 2453.5n 0 2454.5n {vdd} 2499.5n {vdd} 2500.5n 0 2553.5n 0 2554.5n {vdd} 2599.5n {vdd} 2600.5n 0
++ 2653.5n 0 2654.5n {vdd} 2699.5n {vdd} 2700.5n 0 2753.5n 0 2754.5n {vdd} 2799.5n {vdd} 2800.5n 0
++ 2853.5n 0 2854.5n {vdd} 2899.5n {vdd} 2900.5n 0 2953.5n 0 2954.5n {vdd} 2999.5n {vdd} 3000.5n 0
++ 3053.5n 0 3054.5n {(1-held)*vdd} )
 Vp2db    p2db    0       dc {held*vdd} pwl(
-+ 0n {vdd} 53.5n {vdd} 54n 0 99.5n 0 100n {vdd} 153.5n {vdd} 154n 0 199.5n 0 200n {vdd}
-+ 253.5n {vdd} 254n 0 299.5n 0 300n {vdd} 353.5n {vdd} 354n 0 399.5n 0 400n {vdd} 453.5n {vdd}
-+ 454n 0 499.5n 0 500n {vdd} 553.5n {vdd} 554n 0 599.5n 0 600n {vdd} 653.5n {vdd} 654n 0 699.5n 0
-+ 700n {vdd} 753.5n {vdd} 754n 0 799.5n 0 800n {vdd} 853.5n {vdd} 854n 0 899.5n 0 900n {vdd}
-+ 953.5n {vdd} 954n 0 999.5n 0 1000n {vdd} 1053.5n {vdd} 1054n 0 1099.5n 0 1100n {vdd}
-+ 1153.5n {vdd} 1154n 0 1199.5n 0 1200n {vdd} 1253.5n {vdd} 1254n 0 1299.5n 0 1300n {vdd}
-+ 1353.5n {vdd} 1354n 0 1399.5n 0 1400n {vdd} 1453.5n {vdd} 1454n 0 1499.5n 0 1500n {vdd}
-+ 1553.5n {vdd} 1554n 0 1599.5n 0 1600n {vdd} 1653.5n {vdd} 1654n 0 1699.5n 0 1700n {vdd}
-+ 1753.5n {vdd} 1754n 0 1799.5n 0 1800n {vdd} 1853.5n {vdd} 1854n 0 1899.5n 0 1900n {vdd}
-+ 1953.5n {vdd} 1954n 0 1999.5n 0 2000n {vdd} 2053.5n {vdd} 2054n 0 2099.5n 0 2100n {vdd}
-+ 2153.5n {vdd} 2154n 0 2199.5n 0 2200n {vdd} 2253.5n {vdd} 2254n 0 2299.5n 0 2300n {vdd}
-+ 2353.5n {vdd} 2354n 0 2399.5n 0 2400n {vdd} 2453.5n {vdd} 2454n 0 2499.5n 0 2500n {vdd}
-+ 2553.5n {vdd} 2554n 0 2599.5n 0 2600n {vdd} 2653.5n {vdd} 2654n 0 2699.5n 0 2700n {vdd}
-+ 2753.5n {vdd} 2754n 0 2799.5n 0 2800n {vdd} 2853.5n {vdd} 2854n 0 2899.5n 0 2900n {vdd}
-+ 2953.5n {vdd} 2954n 0 2999.5n 0 3000n {vdd} 3053.5n {vdd} 3054n {held*vdd} )
++ 0n {vdd} 53.5n {vdd} 54.5n 0 99.5n 0 100.5n {vdd} 153.5n {vdd} 154.5n 0 199.5n 0 200.5n {vdd}
++ 253.5n {vdd} 254.5n 0 299.5n 0 300.5n {vdd} 353.5n {vdd} 354.5n 0 399.5n 0 400.5n {vdd}
++ 453.5n {vdd} 454.5n 0 499.5n 0 500.5n {vdd} 553.5n {vdd} 554.5n 0 599.5n 0 600.5n {vdd}
++ 653.5n {vdd} 654.5n 0 699.5n 0 700.5n {vdd} 753.5n {vdd} 754.5n 0 799.5n 0 800.5n {vdd}
++ 853.5n {vdd} 854.5n 0 899.5n 0 900.5n {vdd} 953.5n {vdd} 954.5n 0 999.5n 0 1000.5n {vdd}
++ 1053.5n {vdd} 1054.5n 0 1099.5n 0 1100.5n {vdd} 1153.5n {vdd} 1154.5n 0 1199.5n 0 1200.5n {vdd}
++ 1253.5n {vdd} 1254.5n 0 1299.5n 0 1300.5n {vdd} 1353.5n {vdd} 1354.5n 0 1399.5n 0 1400.5n {vdd}
++ 1453.5n {vdd} 1454.5n 0 1499.5n 0 1500.5n {vdd} 1553.5n {vdd} 1554.5n 0 1599.5n 0 1600.5n {vdd}
++ 1653.5n {vdd} 1654.5n 0 1699.5n 0 1700.5n {vdd} 1753.5n {vdd} 1754.5n 0 1799.5n 0 1800.5n {vdd}
++ 1853.5n {vdd} 1854.5n 0 1899.5n 0 1900.5n {vdd} 1953.5n {vdd} 1954.5n 0 1999.5n 0 2000.5n {vdd}
++ 2053.5n {vdd} 2054.5n 0 2099.5n 0 2100.5n {vdd} 2153.5n {vdd} 2154.5n 0 2199.5n 0 2200.5n {vdd}
++ 2253.5n {vdd} 2254.5n 0 2299.5n 0 2300.5n {vdd} 2353.5n {vdd} 2354.5n 0 2399.5n 0 2400.5n {vdd}
++ 2453.5n {vdd} 2454.5n 0 2499.5n 0 2500.5n {vdd} 2553.5n {vdd} 2554.5n 0 2599.5n 0 2600.5n {vdd}
++ 2653.5n {vdd} 2654.5n 0 2699.5n 0 2700.5n {vdd} 2753.5n {vdd} 2754.5n 0 2799.5n 0 2800.5n {vdd}
++ 2853.5n {vdd} 2854.5n 0 2899.5n 0 2900.5n {vdd} 2953.5n {vdd} 2954.5n 0 2999.5n 0 3000.5n {vdd}
++ 3053.5n {vdd} 3054.5n {held*vdd} )
 
 * ---- reset gating ------------------------------------------------------------------
 * rst gates the phase-2 switches and moves in phase 1; rst_late gates the
@@ -207,18 +204,18 @@ Vinject inject  0       0
 
 * ---- Ki core with its loop open at the probe ---------------------------------
 Xdut    v1 cct ccb nbias pbias retbias vcm vcmi vcma p1 p1b p2 p2b p2d p2db
-+       p1d_run p1d_runb p1d_rst p1d_rstb a2 v2 s2 vdd vss ki_core
++       p1d_run p1d_runb p1d_rst p1d_rstb a2 v2 s2 vdd 0 ki_core
 
 * ---- Nagaraj integrator, input branch and next section ----------------------
 * Amplifier 1 keeps its own loop closed (a1 is v1).
 Xnag    v1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias retbias
 +       p1 p1b p1d p1db p2 p2b p2d p2db p2_run p2_runb p2_rst p2_rstb
-+       p2d_run p2d_runb p2d_rst p2d_rstb vdd vss nagaraj
-Xin     vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
++       p2d_run p2d_runb p2d_rst p2d_rstb vdd 0 nagaraj
+Xin     vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 inbranch
 Vnext   next_src 0      0.93
 Rnext   next_src next_vcmi 50
 Rnsum   next_src next_s2   50
-Xnext   v2 vcm next_vcmi next_s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
+Xnext   v2 vcm next_vcmi next_s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 inbranch
 
 * ---- probe: series voltage, ammeter, shunt current --------------------------
 Vinj2   a2      m2      dc 0 ac 0

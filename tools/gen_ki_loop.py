@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 from gen_amp_loop import HOLD, NORMAL_CYCLES, PERIOD, RESET_CYCLES  # noqa: E402
 from tresq.loop import CONFIGURATIONS, SWEEP  # noqa: E402
 
-EDGE = 0.5e-9
+EDGE = 1e-9
 PHASES = {                 # name: (rises, falls) within the period, phase 1 first
     "p1":  (2.0e-9, 48.0e-9),
     "p1d": (3.5e-9, 49.5e-9),
@@ -118,14 +118,14 @@ def control_block(name, held, reset):
 
 def main(path):
     blocks = "\n\n".join(control_block(name, held, reset) for name, (held, reset) in CONFIGURATIONS.items())
-    vcm_caps = "\n".join(f"xdc{index:<3d} vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for index in range(1, 11))
+    vcm_caps = "\n".join(f"xdc{index:<3d} vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30" for index in range(1, 11))
     text = f"""TRESQ Ki core amplifier loop gain in each held clock phase
 * ---------------------------------------------------------------------------
 * ki_loop.sp : loop gain of amplifier 2 in the Ki core with its real loads
 * ---------------------------------------------------------------------------
 * Typed by tools/gen_ki_loop.py; run the script again rather than edit.
 *
-* The Ki core is driven from bench phases with 0.5 ns edges, and the Nagaraj
+* The Ki core is driven from bench phases with 1 ns edges, and the Nagaraj
 * integrator, the input branch and the next section's input branch load it
 * as in the filter. For each configuration the phases run through reset and
 * normal cycles and then hold one phase. Nets with no DC path are kept at the
@@ -146,7 +146,6 @@ def main(path):
 
 * ---- supplies and references ------------------------------------------------
 Vdd     vdd     0       {{vdd}}
-Vss     vss     0       0
 Vcm     vcm_src 0       0.45
 Rcm     vcm_src vcm     50
 Ibias   vdd     ibias   10u
@@ -155,10 +154,10 @@ Rin     vcm_src vin     500
 {vcm_caps}
 
 * ---- levels and the quiet amplifier input level -----------------------------
-Xlev    vcm ibias vcmi nbias pbias retbias vdd vss levels
-xrma    vcmi vcma vss sky130_fd_pr__res_high_po w=1 l=20
-xcma1   vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcma2   vcma vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xlev    vcm ibias vcmi nbias pbias retbias vdd 0 levels
+xrma    vcmi vcma 0 sky130_fd_pr__res_high_po w=1 l=20
+xcma1   vcma 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcma2   vcma 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---- phases ----------------------------------------------------------------------
 * The clocked run follows each waveform; the .op and .ac take the dc level,
@@ -192,18 +191,18 @@ Vinject inject  0       0
 
 * ---- Ki core with its loop open at the probe ---------------------------------
 Xdut    v1 cct ccb nbias pbias retbias vcm vcmi vcma p1 p1b p2 p2b p2d p2db
-+       p1d_run p1d_runb p1d_rst p1d_rstb a2 v2 s2 vdd vss ki_core
++       p1d_run p1d_runb p1d_rst p1d_rstb a2 v2 s2 vdd 0 ki_core
 
 * ---- Nagaraj integrator, input branch and next section ----------------------
 * Amplifier 1 keeps its own loop closed (a1 is v1).
 Xnag    v1 v1 v2 cct ccb trim0 trim1 trim2 trim3 trim4 vcm vcmi vcma nbias pbias retbias
 +       p1 p1b p1d p1db p2 p2b p2d p2db p2_run p2_runb p2_rst p2_rstb
-+       p2d_run p2d_runb p2d_rst p2d_rstb vdd vss nagaraj
-Xin     vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
++       p2d_run p2d_runb p2d_rst p2d_rstb vdd 0 nagaraj
+Xin     vin vcm vcmi s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 inbranch
 Vnext   next_src 0      0.93
 Rnext   next_src next_vcmi 50
 Rnsum   next_src next_s2   50
-Xnext   v2 vcm next_vcmi next_s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
+Xnext   v2 vcm next_vcmi next_s2 in_en inject p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 inbranch
 
 * ---- probe: series voltage, ammeter, shunt current --------------------------
 Vinj2   a2      m2      dc 0 ac 0
