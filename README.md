@@ -82,6 +82,7 @@ The project is laid out by view, as the following table shows.
 |---|---|
 | xschem/ | leaf schematics and symbols (amp, levels, sw, swb, clkgen, ce_trim, inbranch, testbus, ki_core) |
 | spice/ | hand-written levels above the leaves (nagaraj, tresq) and the generated unit arrays |
+| layout/ | Magic script of the drawn Ki core and its picture script |
 | rtl/ | the test sequencer in SystemVerilog |
 | benches/ | ngspice decks and command benches |
 | tresq/ | Python: charge model, capacitor synthesis, ring-down fit, bench measurements |
