@@ -233,147 +233,149 @@ Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(10 * (v(a2) - v(vcm)) / 0.1)
 Lsrv2   srv2    xdut.n2 1G
 
 * ---- keepers of floating nets --------------------------------------------------
-* 1 Gohm to a source that is set, before the .op, to the level the clocked run
-* left on the net. Through a closed switch it draws well under 1 nA.
-Rk0   xnag.xs1.gate                    k0   1G
+* 10 Mohm to a source that is set, before the .op, to the level the clocked run
+* left on the net. With 1 Gohm the leakage at ff_hot moved the phase-1 plates
+* by 0.7 V and half opened their switches. 10 Mohm is far above every node's
+* impedance at the crossover.
+Rk0   xnag.xs1.gate                    k0   10meg
 Vk0   k0   0 dc 0
-Rk1   xnag.xs1.top                     k1   1G
+Rk1   xnag.xs1.top                     k1   10meg
 Vk1   k1   0 dc 0
-Rk2   xnag.xs1.release                 k2   1G
+Rk2   xnag.xs1.release                 k2   10meg
 Vk2   k2   0 dc 0
-Rk3   xnag.xd1.gate                    k3   1G
+Rk3   xnag.xd1.gate                    k3   10meg
 Vk3   k3   0 dc 0
-Rk4   xnag.xd1.top                     k4   1G
+Rk4   xnag.xd1.top                     k4   10meg
 Vk4   k4   0 dc 0
-Rk5   xnag.xd1.release                 k5   1G
+Rk5   xnag.xd1.release                 k5   10meg
 Vk5   k5   0 dc 0
-Rk6   xnag.xh1n.gate                   k6   1G
+Rk6   xnag.xh1n.gate                   k6   10meg
 Vk6   k6   0 dc 0
-Rk7   xnag.xh1n.top                    k7   1G
+Rk7   xnag.xh1n.top                    k7   10meg
 Vk7   k7   0 dc 0
-Rk8   xnag.xh1n.release                k8   1G
+Rk8   xnag.xh1n.release                k8   10meg
 Vk8   k8   0 dc 0
-Rk9   xnag.xh1r.gate                   k9   1G
+Rk9   xnag.xh1r.gate                   k9   10meg
 Vk9   k9   0 dc 0
-Rk10  xnag.xh1r.top                    k10  1G
+Rk10  xnag.xh1r.top                    k10  10meg
 Vk10  k10  0 dc 0
-Rk11  xnag.xh1r.release                k11  1G
+Rk11  xnag.xh1r.release                k11  10meg
 Vk11  k11  0 dc 0
-Rk12  xnag.xccs.gate                   k12  1G
+Rk12  xnag.xccs.gate                   k12  10meg
 Vk12  k12  0 dc 0
-Rk13  xnag.xccs.top                    k13  1G
+Rk13  xnag.xccs.top                    k13  10meg
 Vk13  k13  0 dc 0
-Rk14  xnag.xccs.release                k14  1G
+Rk14  xnag.xccs.release                k14  10meg
 Vk14  k14  0 dc 0
-Rk15  xnag.xccr.gate                   k15  1G
+Rk15  xnag.xccr.gate                   k15  10meg
 Vk15  k15  0 dc 0
-Rk16  xnag.xccr.top                    k16  1G
+Rk16  xnag.xccr.top                    k16  10meg
 Vk16  k16  0 dc 0
-Rk17  xnag.xccr.release                k17  1G
+Rk17  xnag.xccr.release                k17  10meg
 Vk17  k17  0 dc 0
-Rk18  xnag.xce.xfixed_top.gate         k18  1G
+Rk18  xnag.xce.xfixed_top.gate         k18  10meg
 Vk18  k18  0 dc 0
-Rk19  xnag.xce.xfixed_top.top          k19  1G
+Rk19  xnag.xce.xfixed_top.top          k19  10meg
 Vk19  k19  0 dc 0
-Rk20  xnag.xce.xfixed_top.release      k20  1G
+Rk20  xnag.xce.xfixed_top.release      k20  10meg
 Vk20  k20  0 dc 0
-Rk21  xnag.xce.xfixed_park.gate        k21  1G
+Rk21  xnag.xce.xfixed_park.gate        k21  10meg
 Vk21  k21  0 dc 0
-Rk22  xnag.xce.xfixed_park.top         k22  1G
+Rk22  xnag.xce.xfixed_park.top         k22  10meg
 Vk22  k22  0 dc 0
-Rk23  xnag.xce.xfixed_park.release     k23  1G
+Rk23  xnag.xce.xfixed_park.release     k23  10meg
 Vk23  k23  0 dc 0
-Rk24  xdut.xs2.gate                    k24  1G
+Rk24  xdut.xs2.gate                    k24  10meg
 Vk24  k24  0 dc 0
-Rk25  xdut.xs2.top                     k25  1G
+Rk25  xdut.xs2.top                     k25  10meg
 Vk25  k25  0 dc 0
-Rk26  xdut.xs2.release                 k26  1G
+Rk26  xdut.xs2.release                 k26  10meg
 Vk26  k26  0 dc 0
-Rk27  xdut.xd2.gate                    k27  1G
+Rk27  xdut.xd2.gate                    k27  10meg
 Vk27  k27  0 dc 0
-Rk28  xdut.xd2.top                     k28  1G
+Rk28  xdut.xd2.top                     k28  10meg
 Vk28  k28  0 dc 0
-Rk29  xdut.xd2.release                 k29  1G
+Rk29  xdut.xd2.release                 k29  10meg
 Vk29  k29  0 dc 0
-Rk30  xdut.xh2n.gate                   k30  1G
+Rk30  xdut.xh2n.gate                   k30  10meg
 Vk30  k30  0 dc 0
-Rk31  xdut.xh2n.top                    k31  1G
+Rk31  xdut.xh2n.top                    k31  10meg
 Vk31  k31  0 dc 0
-Rk32  xdut.xh2n.release                k32  1G
+Rk32  xdut.xh2n.release                k32  10meg
 Vk32  k32  0 dc 0
-Rk33  xdut.xh2r.gate                   k33  1G
+Rk33  xdut.xh2r.gate                   k33  10meg
 Vk33  k33  0 dc 0
-Rk34  xdut.xh2r.top                    k34  1G
+Rk34  xdut.xh2r.top                    k34  10meg
 Vk34  k34  0 dc 0
-Rk35  xdut.xh2r.release                k35  1G
+Rk35  xdut.xh2r.release                k35  10meg
 Vk35  k35  0 dc 0
-Rk36  xdut.xat2.gate                   k36  1G
+Rk36  xdut.xat2.gate                   k36  10meg
 Vk36  k36  0 dc 0
-Rk37  xdut.xat2.top                    k37  1G
+Rk37  xdut.xat2.top                    k37  10meg
 Vk37  k37  0 dc 0
-Rk38  xdut.xat2.release                k38  1G
+Rk38  xdut.xat2.release                k38  10meg
 Vk38  k38  0 dc 0
-Rk39  xdut.xat1.gate                   k39  1G
+Rk39  xdut.xat1.gate                   k39  10meg
 Vk39  k39  0 dc 0
-Rk40  xdut.xat1.top                    k40  1G
+Rk40  xdut.xat1.top                    k40  10meg
 Vk40  k40  0 dc 0
-Rk41  xdut.xat1.release                k41  1G
+Rk41  xdut.xat1.release                k41  10meg
 Vk41  k41  0 dc 0
-Rk42  xin.xtop_sample.gate             k42  1G
+Rk42  xin.xtop_sample.gate             k42  10meg
 Vk42  k42  0 dc 0
-Rk43  xin.xtop_sample.top              k43  1G
+Rk43  xin.xtop_sample.top              k43  10meg
 Vk43  k43  0 dc 0
-Rk44  xin.xtop_sample.release          k44  1G
+Rk44  xin.xtop_sample.release          k44  10meg
 Vk44  k44  0 dc 0
-Rk45  xin.xtop_deliver.gate            k45  1G
+Rk45  xin.xtop_deliver.gate            k45  10meg
 Vk45  k45  0 dc 0
-Rk46  xin.xtop_deliver.top             k46  1G
+Rk46  xin.xtop_deliver.top             k46  10meg
 Vk46  k46  0 dc 0
-Rk47  xin.xtop_deliver.release         k47  1G
+Rk47  xin.xtop_deliver.release         k47  10meg
 Vk47  k47  0 dc 0
-Rk48  xnext.xtop_sample.gate           k48  1G
+Rk48  xnext.xtop_sample.gate           k48  10meg
 Vk48  k48  0 dc 0
-Rk49  xnext.xtop_sample.top            k49  1G
+Rk49  xnext.xtop_sample.top            k49  10meg
 Vk49  k49  0 dc 0
-Rk50  xnext.xtop_sample.release        k50  1G
+Rk50  xnext.xtop_sample.release        k50  10meg
 Vk50  k50  0 dc 0
-Rk51  xnext.xtop_deliver.gate          k51  1G
+Rk51  xnext.xtop_deliver.gate          k51  10meg
 Vk51  k51  0 dc 0
-Rk52  xnext.xtop_deliver.top           k52  1G
+Rk52  xnext.xtop_deliver.top           k52  10meg
 Vk52  k52  0 dc 0
-Rk53  xnext.xtop_deliver.release       k53  1G
+Rk53  xnext.xtop_deliver.release       k53  10meg
 Vk53  k53  0 dc 0
-Rk54  xnag.d1                          k54  1G
+Rk54  xnag.d1                          k54  10meg
 Vk54  k54  0 dc 0
-Rk55  xnag.s1                          k55  1G
+Rk55  xnag.s1                          k55  10meg
 Vk55  k55  0 dc 0
-Rk56  xnag.h1                          k56  1G
+Rk56  xnag.h1                          k56  10meg
 Vk56  k56  0 dc 0
-Rk57  xnag.xce.top_fixed               k57  1G
+Rk57  xnag.xce.top_fixed               k57  10meg
 Vk57  k57  0 dc 0
-Rk58  xnag.xce.bottom_fixed            k58  1G
+Rk58  xnag.xce.bottom_fixed            k58  10meg
 Vk58  k58  0 dc 0
-Rk59  xdut.d2                          k59  1G
+Rk59  xdut.d2                          k59  10meg
 Vk59  k59  0 dc 0
-Rk60  xdut.h2                          k60  1G
+Rk60  xdut.h2                          k60  10meg
 Vk60  k60  0 dc 0
-Rk61  xdut.at                          k61  1G
+Rk61  xdut.at                          k61  10meg
 Vk61  k61  0 dc 0
-Rk62  xdut.ab                          k62  1G
+Rk62  xdut.ab                          k62  10meg
 Vk62  k62  0 dc 0
-Rk63  s2                               k63  1G
+Rk63  s2                               k63  10meg
 Vk63  k63  0 dc 0
-Rk64  cct                              k64  1G
+Rk64  cct                              k64  10meg
 Vk64  k64  0 dc 0
-Rk65  ccb                              k65  1G
+Rk65  ccb                              k65  10meg
 Vk65  k65  0 dc 0
-Rk66  xin.top                          k66  1G
+Rk66  xin.top                          k66  10meg
 Vk66  k66  0 dc 0
-Rk67  xin.bottom                       k67  1G
+Rk67  xin.bottom                       k67  10meg
 Vk67  k67  0 dc 0
-Rk68  xnext.top                        k68  1G
+Rk68  xnext.top                        k68  10meg
 Vk68  k68  0 dc 0
-Rk69  xnext.bottom                     k69  1G
+Rk69  xnext.bottom                     k69  10meg
 Vk69  k69  0 dc 0
 
 .control

@@ -12,6 +12,7 @@ from gen_amp_loop import HOLD, NORMAL_CYCLES, PERIOD, RESET_CYCLES  # noqa: E402
 from tresq.loop import CONFIGURATIONS, SWEEP  # noqa: E402
 
 EDGE = 1e-9
+KEEPER = "10meg"
 PHASES = {                 # name: (rises, falls) within the period, phase 1 first
     "p1":  (2.0e-9, 48.0e-9),
     "p1d": (3.5e-9, 49.5e-9),
@@ -86,7 +87,7 @@ def phase_sources():
 def keepers():
     lines = []
     for index, node in enumerate(KEPT):
-        lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} 1G")
+        lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} {KEEPER}")
         lines.append(f"Vk{index:<3d} k{index:<3d} 0 dc 0")
     return "\n".join(lines)
 
@@ -220,8 +221,10 @@ Bsrv2   srv2    0       V = v(vcma) + 0.1 * tanh(10 * (v(a2) - v(vcm)) / 0.1)
 Lsrv2   srv2    xdut.n2 1G
 
 * ---- keepers of floating nets --------------------------------------------------
-* 1 Gohm to a source that is set, before the .op, to the level the clocked run
-* left on the net. Through a closed switch it draws well under 1 nA.
+* 10 Mohm to a source that is set, before the .op, to the level the clocked run
+* left on the net. With 1 Gohm the leakage at ff_hot moved the phase-1 plates
+* by 0.7 V and half opened their switches. 10 Mohm is far above every node's
+* impedance at the crossover.
 {keepers()}
 
 .control

@@ -16,3 +16,9 @@ With the servo gain of 1000 the DC loop through each amplifier had a gain near 1
 differently (the .ac analyses recompute it). A gain of 10 leaves each output within about 1 mV of vcm
 (0.4489 V at tt) and every .op of the run converges. The choke keeps the servo out of the loop gain at the
 frequencies of the sweep.
+
+At ff_hot the first four-corner run read 89 degrees and a crossover of 4.9 MHz in phase 1, against 75
+degrees and 21 MHz at tt. Through 1 Gohm keepers the leakage at 85 C had carried s2, d2 and at from
+0.94 V at the end of the clocked run to 1.61 V at the .op, and the boosted gates of xd2 and xat1 from
+2.5 V to 2.09 V, so both switches were nearly open. The keepers are now 10 Mohm, far above any node's
+impedance near the crossover, and ff_hot reads 75 degrees and 20 MHz in phase 1.
