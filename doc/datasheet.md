@@ -87,6 +87,7 @@ after inject, and the trim code is chosen from the fitted Q.
 
 ## 7. Limitations
 
-The figures of this release come from the schematic with estimated wire loads. The Ki core is not yet
-drawn, the z-domain model bench is not built, and the rows that need them stand in signoff/pending
-with their reasons.
+The figures of this release come from the schematic with estimated wire loads. The Ki core is drawn and
+passes its own sign-off (DRC, LVS and amplifier 2's phase margin on the extracted netlist, see the Ki
+core layout datasheet), but the filter's rows still simulate its schematic. The z-domain model bench
+is not built, and the rows that need it stand in signoff/pending with their reasons.
