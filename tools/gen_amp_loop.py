@@ -71,35 +71,39 @@ def clock_pwl():
     return "\n".join(lines)
 
 
-def keepers():
+def keepers(kept=None):
     lines = []
-    for index, node in enumerate(KEPT):
+    for index, node in enumerate(KEPT if kept is None else kept):
         lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} 1T")
         lines.append(f"Vk{index:<3d} k{index:<3d} 0 dc 0")
     return "\n".join(lines)
 
 
-def control_block(name, held, reset):
-    stop = (RESET_CYCLES + NORMAL_CYCLES) * PERIOD + 51e-9 + HOLD
-    lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset"]
-    lines += [f"alter rk{index} = 1T" for index in range(len(KEPT))]
-    lines += [f"save {SAVED}",
-             f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
-             "let last = length(time) - 1"]
-    for index, node in enumerate(KEPT):
-        lines.append(f"let level = v({node})[last]")
-        lines.append(f"alter vk{index} dc = $&level")
-        lines.append(f"alter rk{index} = {KEEPERS['gate' if index < len(BOOTSTRAPPED) else 'plate']}")
-        lines.append(f"set kept{index} = $&level")
-    # A net whose keeper is its only DC path follows a shift of its keeper
-    # source; only such floating nets are judged on how far they moved.
-    lines += ["alter rlatch = 1k", "op"]
-    for index, node in enumerate(KEPT):
+def release_keepers(kept):
+    return [f"alter rk{index} = 1T" for index in range(len(kept))]
+
+
+def hold_levels(kept, boosted, op_file, op_vectors, before_op=()):
+    """Keep each net at its clocked level, take the .op and judge the floating nets.
+
+    A net whose keeper is its only DC path follows a shift of its keeper
+    source; only such floating nets are judged on how far they moved. The
+    nets in boosted belong to bootstrapped switches, the rest are plates.
+    """
+    def kind_of(node):
+        return "gate" if node in boosted else "plate"
+
+    lines = []
+    for index, node in enumerate(kept):
+        lines += [f"let level = v({node})[last]", f"alter vk{index} dc = $&level",
+                  f"alter rk{index} = {KEEPERS[kind_of(node)]}", f"set kept{index} = $&level"]
+    lines += list(before_op) + ["op"]
+    for index, node in enumerate(kept):
         lines += [f"let moved = v({node}) - $kept{index}", f"set moved{index} = $&moved",
                   f"let shifted = $kept{index} + {PROBE_SHIFT}", f"alter vk{index} dc = $&shifted"]
     lines += ["op", "let keep_gate = 0", "let keep_plate = 0"]
-    for index, node in enumerate(KEPT):
-        worst = "keep_gate" if index < len(BOOTSTRAPPED) else "keep_plate"
+    for index, node in enumerate(kept):
+        worst = f"keep_{kind_of(node)}"
         lines += [f"let follow = (v({node}) - $kept{index} - $moved{index}) / {PROBE_SHIFT}",
                   f"let keep_error = abs($moved{index})",
                   "if follow > 0.5",
@@ -107,9 +111,20 @@ def control_block(name, held, reset):
                   "if keep_error > 5m", f"echo \"floating net {node} moved $&keep_error V\"", "end",
                   "end",
                   f"alter vk{index} dc = $kept{index}"]
-    lines += [f"wrdata loop_{name}_op.txt v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)"
-              " keep_gate keep_plate",
-              "destroy all"]
+    lines += [f"wrdata {op_file} {op_vectors} keep_gate keep_plate", "destroy all"]
+    return lines
+
+
+def control_block(name, held, reset):
+    stop = (RESET_CYCLES + NORMAL_CYCLES) * PERIOD + 51e-9 + HOLD
+    lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset"]
+    lines += release_keepers(KEPT)
+    lines += [f"save {SAVED}",
+              f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
+              "let last = length(time) - 1"]
+    lines += hold_levels(KEPT, set(KEPT) - set(PLATES), f"loop_{name}_op.txt",
+                         "v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)",
+                         before_op=["alter rlatch = 1k"])
     (start, stop_hz, points) = SWEEP
     for amp in AMPLIFIERS:
         number = amp[-1]
