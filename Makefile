@@ -34,7 +34,7 @@ build/rtl/seq.vvp: rtl/seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-build: netlist rtl
+build: netlist rtl layout
 
 # ---- Python tests ----------------------------------------------------------
 test:
