@@ -79,13 +79,3 @@ def test_trim_range(flow):
     assert all(a > b for a, b in zip(q, q[1:]))
     assert q[0] > 5.5 and q[-1] < 4.5
 
-
-def test_cj_follows_the_measured_peak_gain(flow):
-    prewarped = flow["prewarped"]
-    level = synthesis.transistor_correction(prewarped, measured_gain_db=0.0)
-    high = synthesis.transistor_correction(prewarped, measured_gain_db=6.0206)
-    low = synthesis.transistor_correction(prewarped, measured_gain_db=-6.0206)
-    assert high["CJ"] == pytest.approx(level["CJ"] / 2, rel=1e-4)
-    assert low["CJ"] == pytest.approx(level["CJ"] * 2, rel=1e-4)
-    for name in ("CA", "CB", "CC", "CD", "CE"):
-        assert high[name] == level[name]

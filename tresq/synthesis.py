@@ -41,12 +41,6 @@ HOLD_KI_UNITS = 168                  # Ch2, phase-2 feedback factor about 0.8
 MEASURED_FP = 496.8e3
 MEASURED_Q = 6.0
 
-# Peak gain of the transistor filter as built with the correction above (CJ of
-# 37 units): a tone at 500 kHz at code 16, tt, schematic (make tone, 2026-12-24).
-# The model's gain follows its own Q, which sits below the transistor filter's,
-# so CJ is scaled by the measured gain rather than by the model's.
-MEASURED_GAIN_DB = 1.327
-
 UnitRow = namedtuple("UnitRow", "name target units value error")
 TrimRow = namedtuple("TrimRow", "code units ce_change fp q gain_db")
 
@@ -182,8 +176,7 @@ def trim_table(caps, a0=A0):
 
 # ---- correction from the transistor filter ------------------------------------------
 
-def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q,
-                          measured_gain_db=MEASURED_GAIN_DB, a0=A0):
+def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q, a0=A0):
     """Set to build, so that the transistor filter lands where the model does.
 
     The relative errors of the transistor ring-down against the model of the
@@ -215,7 +208,7 @@ def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q,
     corrected = trial(x)
     gain = biquad.figures(biquad.goc(corrected, a0, a0)).gain
     original = biquad.figures(biquad.goc(caps, a0, a0)).gain
-    corrected["CJ"] = caps["CJ"] * original / gain * 10 ** (-measured_gain_db / 20)
+    corrected["CJ"] = caps["CJ"] * original / gain
     return corrected
 
 

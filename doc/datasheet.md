@@ -47,20 +47,24 @@ The pins of the IP are listed in the following table.
 ## 4. Capacitors
 
 Every capacitor is a whole number of 5.83 um square MiM units of about 71.5 fF. The set below is the
-Q = 5, 0 dB set after the prewarp of CB and CD and the CE correction (tresq.synthesis).
+Q = 5, 0 dB set after the prewarp of CB and CD and the CE correction, corrected once from the
+transistor ring-down at tt (tresq.synthesis, built set).
 
 | capacitor | units | value (pF) | rounding error |
 |---|---|---|---|
-| CA | 163 | 11.658 | -0.104 % |
-| CB' | 517 | 36.976 | +0.091 % |
-| CC | 156 | 11.157 | +0.169 % |
-| CD' | 511 | 36.547 | +0.031 % |
-| CJ | 31 | 2.217 | -0.965 % |
-| CE at code 16 | 89 + 16 | 7.510 | -0.134 % |
-| Cs1, Ch1, Cs2, Ch2 | 31 each | 2.217 | |
+| CA | 194 | 13.875 | +0.221 % |
+| CB' | 515 | 36.833 | +0.075 % |
+| CC | 131 | 9.369 | -0.210 % |
+| CD' | 509 | 36.404 | +0.011 % |
+| CJ | 37 | 2.646 | -1.287 % |
+| CE at code 16 | 88 + 16 | 7.438 | +0.208 % |
+| Cs1, Ch1, Cs2 | 31 each | 2.217 | |
+| Ch2 | 168 | 12.016 | |
 
-The trim spans CE from -15.2 % to +14.3 % in steps of about 0.95 %, which moves Q from 5.98 to 4.35
-and fp from 498.46 to 501.13 kHz on the charge model at A = 100.
+The trim spans CE from -15.4 % to +14.4 % in steps of about 0.96 %. On the charge model at A = 100 this
+set rings with Q 4.94 at code 0, 4.15 at code 16 and 3.60 at code 31. The transistor filter rings
+about 20 % above the model in Q, so the correction set the model's Q low enough for the transistors to
+ring near Q 5 at code 16 (see section 7).
 
 ## 5. Integrators
 
@@ -79,15 +83,21 @@ samples onto it.
 ## 6. Test mode
 
 When test rises (synchronised to p1 in two flops), in_en falls and CJ samples vcm, the bus buffer is
-enabled on the selected output, both integrators are reset for 32 periods (summing nodes and inner
-plates at vcmi, outputs at vcm, amplifier inputs shorted), 2 periods pass, and inject makes CJ sample
-vss for exactly one period. The filter then rings from a charge packet of CJ vcm, and ring stays high
-until test falls. The ring-down is fitted once per period at the end of phase 2, starting one period
-after inject, and the trim code is chosen from the fitted Q.
+enabled on the selected output, and both integrators are reset for 32 periods. Reset keeps every
+summing-node switch on its plain phase and steers only signal plates: CC takes V1 in place of V2, so
+V1 decays to vcm, CA takes V2 in place of vcm, so V2 follows V1, and CE's top plate is parked on vcmi.
+Two periods later inject makes CJ sample vss for exactly one period. The filter then rings from a
+charge packet of CJ vcm, and ring stays high until test falls. The ring-down is fitted once per period
+at the end of each output's integrating phase, starting one period after inject, and the trim code is
+chosen from the fitted Q.
 
 ## 7. Limitations
 
-The figures of this release come from the schematic with estimated wire loads. The Ki core is drawn and
+The figures of this release come from the schematic with estimated wire loads. The integrators do
+not follow their charge model closely, because the plates' signal charge kicks vcmi and its
+low-pass vcma within each phase (doc/notes on fp at the corners), so fp and Q move with the corner
+and with mismatch, and the capacitor set carries a correction taken at tt. A tone at 500 kHz at code 16
+gave +1.33 dB at tt (`make tone CORNER=tt`, schematic), and the trim bench +1.46 dB at code 15. The Ki core is drawn and
 passes its own sign-off (DRC, LVS and amplifier 2's phase margin on the extracted netlist, see the Ki
 core layout datasheet), but the filter's rows still simulate its schematic. The z-domain model bench
 is not built, and the rows that need it stand in signoff/pending with their reasons.

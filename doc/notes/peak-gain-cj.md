@@ -10,3 +10,9 @@ the model's 0 dB became 20 log(4.94 / 4.15) = +1.5 dB on the transistors.
 
 CJ is now scaled by the measured gain of the tone (tresq.synthesis, MEASURED_GAIN_DB), which takes
 it from 37 to 32 units. CJ feeds only the Ki summing node, so the poles and the trim do not move.
+
+**Reverted.** With CJ at 32 units the ring-down at tt moved from 501.2 kHz and Q 4.95 to 499.3 kHz and
+Q 4.71, and its fit residual rose from 0.7 to 1.1 %, over the fit's 1 % guard, so function_typical had
+no value. CJ's plates join the Ki sampled net, whose charge reaches vcmi (doc/notes on fp at the
+corners), so CJ is not outside the loop as assumed above. CJ stays at 37 units until vcmi settles
+within a phase, and gain_trimmed stays open at +1.46 dB (trim at tt, code 15).
