@@ -26,38 +26,52 @@ every unit its own instance).
 
 ## 2. Results
 
-The table gives each locked figure with the run that made it. Figures come from the schematic
-(transistor level with estimated wire loads) unless marked. A row not met stands in
-signoff/pending with its reason.
-
-The figures below come from one whole `signoff run signoff/tresq.toml` through `.ci/run` on a clean
-clone (2026-12-24, 8 cores), on the schematic with estimated wire loads. No block is drawn yet, so no
-figure comes from an extracted layout, and no figure comes from the model.
+The table gives each locked row and each row of the project's own configuration at every corner. The
+figures come from one `signoff run` of signoff/tresq.toml and signoff/ki_core.toml through `.ci/run` on
+a clean clone (2026-12-24, 8 cores, exit 0, SIGNOFF PASS for ki_core and SIGNOFF OPEN for tresq). Every
+figure of signoff/tresq.toml comes from the schematic with estimated wire loads, because that
+configuration does not yet take the Ki core's layout. The ki_pm figures come from the extracted Ki core.
+No figure comes from the model, which is not built. A row not met stands in signoff/pending with its
+reason; where the ring-down fit refused a record for its residual, the figure in brackets is the fit of
+that record with the guard lifted (V1 and V2), read from the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| amp_gain (V/V) | 92 to 108 | 99.21 | 101.82 | 103.59 | 95.00 | met |
-| amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 95.05 to 102.78 | | | | met |
+| function_typical, fp (kHz) | 495 to 505 | 501.15 | (517.0, 517.5) | (494.3, 494.7) | (488.5, 489.7) | tt met; fp open |
+| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | (494.2 to 507.0), 6 of 8 over the fit guard | | | | open |
+| q_untrimmed (stretch) | printed | 4.954 | (4.67, 4.47) | (4.99, 5.11) | (3.55, 3.78) | printed |
+| supply_current (mA) | 5 or less | 4.16 | | | | met |
+| q_trimmed, stretch (code) | 4.75 to 5.25, 4.9 to 5.1 | 5.075 (15) | no value | no value | no value | tt met; open |
+| gain_trimmed (dB) | -0.5 to 0.5 | 1.460 | no value | no value | no value | open |
+| amp_gain (V/V) | 92 to 108 | 100.7 | 100.7 | 104.4 | 98.16 | met |
+| amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 96.08 to 103.7 | | | | met |
+| amp_pm (deg) | 55 or more | 63.24 | 64.08 | 61.98 | 63.38 | met |
+| ki_pm (deg), extracted Ki core | 55 or more | 64.8 | 66.3 | 64.5 | 63.3 | met |
+| model_fp, thd_stretch | 0.3 %, -50 dBc | not built | | | | open |
 | seq_failures, seq_reset_unknowns | 0 | 0, 0 | | | | met |
 | seq_route_violations | 0 | 0 | | | | met |
-| seq_setup_slack, seq_hold_slack (ns) | 0 or more | 36.03, 0.204 | | | | met |
-| function_typical, fp (kHz) | 495 to 505 | no value | no value | no value | no value | open: reset |
-| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | no value | | | | open: reset |
-| supply_current (mA) | 5 or less | 4.23 printed, row no value | | | | open: reset |
-| q_untrimmed (stretch) | printed | no value | no value | no value | no value | open: reset |
-| q_trimmed, gain_trimmed | 4.75 to 5.25, -0.5 to 0.5 dB | no value | no value | no value | no value | open: trim decks |
-| amp_pm (deg) | 55 or more | no value | no value | no value | no value | open: reset |
-| model_fp, thd_stretch | 0.3 %, -50 dBc | not built | | | | open: model |
+| seq_setup_slack, seq_hold_slack (ns) | 0 or more | 36.05, 0.199 | | | | met |
+| escape_recovery (ns) | 100 or less | 43.08 | 33.78 | 67.78 | 46.57 | met |
+| release_balance (mV) | 40 or less | 26.06 | no value | 21.29 | 32.76 | open at ss_cold |
+| release_vcm (mV) | 5 or less | 3.32 | no value | 3.22 | 2.20 | open at ss_cold |
+| regulator_pm_vcmi (deg) | 45 or more | 64.58 | 64.97 | 68.38 | 64.40 | met |
+| regulator_pm_ret (deg) | 45 or more | 66.46 | 60.98 | 66.50 | 68.47 | met |
+| startup_settle (us) | 5 or less | 3.589 | 3.832 | 3.853 | 3.319 | met |
+| testbus_flatness (%) | 0.1 or less | 0.0306 | 0.0172 | 0.0271 | 0.0486 | met |
 
-Both planted faults were caught in the same run: the amplifier load typed twice as wide gave
-50.4 to 54.7 V/V (amp_gain), and an inject of two periods gave 376 failures (seq_failures).
+The ki_pm figures are from the last run of signoff/ki_core.toml on its own before this landing; CI
+runs it again and it passed. The Ki core is drawn in Magic by layout/ki_core.tcl (0.204 mm2, DRC clean,
+LVS match) and described in doc/ki_core_layout.md. All three planted faults were caught: the amplifier
+load typed twice as wide (amp_gain), an inject of two periods (seq_failures) and a CB unit wired into
+the CC array (lvs).
 
-The ring-down runs at every corner and shows the whole filter clocked by the sequencer, but it does
-not ring as a small-signal biquad yet: reset leaves V2 at the 1.8 V rail, so the filter swings rail to
-rail (doc/notes/tresq-reset-fight.md). The trim bench's decks stop at the first cell outside ki_core
-(doc/notes/trim-command-netlist.md). Both fixes are written down and not yet run. The amplifier alone
-meets its gain at every corner and over mismatch, with 60.5 to 88.7 degrees of phase margin and
-41.7 MHz or more of GBW in its own stability bench (benches/amp_stab.sp, doc/headroom.md).
+The filter meets fp at tt, where its capacitor set was corrected from the transistors, and misses it
+at the other corners and over mismatch. The integrator bench (benches/integrator.sp, `make sim
+BENCH=integrator`, not run in CI because it holds no row) traced the spread to the signal charge that
+the plates put on vcmi within each phase and to its low-pass vcma, which the offset storage does not
+cancel (doc/notes/fp-corners-references.md). The same path gives the Q excess that makes the peak gain
+1.46 dB high after trim. At ss_cold the release bench saw the sequencer count repeated p1 edges from
+d_cosim (doc/notes/release-double-edge.md).
 
 ## 3. Getting started
 
@@ -94,19 +108,17 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-The CI run above took 60.5 minutes of wall time and 401 CPU-minutes on 8 cores, which misses the
-30-minute aim. The CPU time of each bench run, read from the process table during that run, is given
-below.
+The sign-off run above took 36.9 minutes of wall time on 8 cores (2212 s from clone to verdict, with
+one other ngspice run on the machine), under the 45-minute budget and over the 30-minute aim. The
+table gives the runs of each bench and their CPU time, read from the "Total analysis time" in each
+run's own log. amp_loop's log prints the time of its last analyses only.
 
-| bench | runs | CPU minutes each | note |
+| bench | runs | CPU minutes each | CPU minutes in all |
 |---|---|---|---|
-| ringdown | 4 corners and 8 mismatch samples | about 30 | 22.5 us of the whole filter |
-| amp_loop | 4 corners | about 20 | 8.7 us with 0.5 ns steps |
-| trim | 4 corners | under 1 | stops at once (see above); about 60 once it runs |
-| integrator | 4 corners | 5 to 8 | 5 us of both integrators alone at reltol 1e-4, CPU from each run's log |
-| amp_dc | 4 corners and 16 samples | under 1 | |
-| seq_flow | 1 | 2 | OpenROAD on 2 to 8 cores |
-| seq_bench, faults | 1 each | under 1 | |
-
-Once the trim bench runs, its two ring-downs and its tone add about 240 CPU-minutes, with a critical
-path of about 55 minutes, so the whole CI will take about 100 minutes on 8 cores.
+| ringdown | 4 corners and 8 mismatch samples | 8.3 to 12.5 | 117.8 |
+| trim | 4 corners (3 decks at tt, 1 at the others, which stop at the fit) | 4.5 to 13.2 | 55.5 |
+| release | 4 corners, 2 decks each (1 at ss_cold, which stopped) | 3.0 to 4.8 | 24.4 |
+| amp_loop | 4 corners | 1.6 to 2.5 | 6.6 |
+| ki_loop (signoff/ki_core.toml) | 4 corners | about 1 | about 4 |
+| amp_dc, escape, regulators, startup, testbus | 4 corners each, amp_dc also 16 samples | under 1 | |
+| seq_bench, seq_flow, faults | 1 each | under 2 | |

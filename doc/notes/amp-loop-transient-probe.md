@@ -26,3 +26,5 @@ rst_late or p1 is not in the configured state.
 
 With `[spice] options = "klu"` every .op converged, after dynamic gmin stepping failed and true gmin
 stepping completed. KLU gives no trouble in .ac, and only .noise is affected.
+
+The keepers were later changed, see the note on amp_loop at ff_hot and its keepers.

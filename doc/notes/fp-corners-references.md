@@ -39,3 +39,7 @@ run outside CI), the filter rang at 517.5 and 518.2 kHz (V1, V2) with Q 5.18 and
 of 1.5 to 1.7 %. The extraction carries about 3.9 fF a unit between the plates beyond the kit's model
 and loses the schematic's estimated wire loads, so the capacitor correction must be taken again with the
 extracted core before signoff/tresq.toml takes its layout key.
+
+A levels change that makes vcmi settle within a phase (1 nF of gate capacitance, a 200 uA standing
+load and a faster error amplifier) was tried outside this landing; it brings the Ki integrator onto the
+stiff-reference case and ss_cold to about 495 kHz (doc/notes/levels-vcmi-settling.md).
