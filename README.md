@@ -46,7 +46,7 @@ that record with the guard lifted (V1 and V2), read from the same run.
 | amp_gain (V/V) | 92 to 108 | 100.7 | 100.7 | 104.4 | 98.16 | met |
 | amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 96.08 to 103.7 | | | | met |
 | amp_pm (deg) | 55 or more | 63.24 | 64.08 | 61.98 | 63.38 | met |
-| ki_pm (deg), extracted Ki core | 55 or more | 64.8 | 66.3 | 64.5 | 63.3 | met |
+| ki_pm (deg), extracted Ki core | 55 or more | 65.17 | 67.38 | 65.15 | 63.36 | met |
 | model_fp, thd_stretch | 0.3 %, -50 dBc | not built | | | | open |
 | seq_failures, seq_reset_unknowns | 0 | 0, 0 | | | | met |
 | seq_route_violations | 0 | 0 | | | | met |
@@ -59,11 +59,10 @@ that record with the guard lifted (V1 and V2), read from the same run.
 | startup_settle (us) | 5 or less | 3.589 | 3.832 | 3.853 | 3.319 | met |
 | testbus_flatness (%) | 0.1 or less | 0.0306 | 0.0172 | 0.0271 | 0.0486 | met |
 
-The ki_pm figures are from the last run of signoff/ki_core.toml on its own before this landing; CI
-runs it again and it passed. The Ki core is drawn in Magic by layout/ki_core.tcl (0.204 mm2, DRC clean,
-LVS match) and described in doc/ki_core_layout.md. All three planted faults were caught: the amplifier
-load typed twice as wide (amp_gain), an inject of two periods (seq_failures) and a CB unit wired into
-the CC array (lvs).
+The ki_pm figures come from the extracted netlist in the same CI run. The Ki core is drawn in Magic by
+layout/ki_core.tcl (0.204 mm2, DRC clean, LVS match) and described in doc/ki_core_layout.md. All three
+planted faults were caught: the amplifier load typed twice as wide (amp_gain), an inject of two periods
+(seq_failures) and a CB unit wired into the CC array (lvs).
 
 The filter meets fp at tt, where its capacitor set was corrected from the transistors, and misses it
 at the other corners and over mismatch. The integrator bench (benches/integrator.sp, `make sim

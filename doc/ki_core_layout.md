@@ -64,14 +64,15 @@ SIGNOFF PASS. The phase margins are simulated on the extracted netlist.
 | planted fault | one CB unit wired to CC, caught by LVS |
 
 The phase margin of amplifier 2 (row ki_pm, 55 degrees or more) is given in the following table for each
-held configuration, with the crossover frequency in parentheses.
+held configuration, with the crossover frequency in parentheses, from the extracted netlist in the
+clean-clone CI run of 2026-12-24.
 
 | corner | phase 1 | phase 2 | phase 1, reset | phase 2, reset | least |
 |---|---|---|---|---|---|
-| tt | 76.2 (20.9 MHz) | 64.8 (31.8 MHz) | 75.2 (33.0 MHz) | 67.6 (38.7 MHz) | 64.8 |
-| ss_cold | 80.2 (22.4 MHz) | 66.3 (32.4 MHz) | 76.2 (35.9 MHz) | 69.8 (38.9 MHz) | 66.3 |
-| ss_hot | 76.0 (16.1 MHz) | 64.5 (24.5 MHz) | 75.0 (26.0 MHz) | 68.1 (29.0 MHz) | 64.5 |
-| ff_hot | 75.1 (20.4 MHz) | 63.3 (32.2 MHz) | 73.4 (32.0 MHz) | 65.5 (39.2 MHz) | 63.3 |
+| tt | 75.66 (20.97 MHz) | 65.17 (31.78 MHz) | 75.12 (32.34 MHz) | 68.20 (38.89 MHz) | 65.17 |
+| ss_cold | 77.47 (21.89 MHz) | 67.38 (32.53 MHz) | 77.20 (34.26 MHz) | 70.85 (39.58 MHz) | 67.38 |
+| ss_hot | 74.41 (16.02 MHz) | 65.15 (24.52 MHz) | 75.25 (25.08 MHz) | 68.95 (29.27 MHz) | 65.15 |
+| ff_hot | 75.56 (20.61 MHz) | 63.36 (32.20 MHz) | 73.68 (31.70 MHz) | 65.98 (39.26 MHz) | 63.36 |
 
 Each unit carries about 3.9 fF between its plates in the extraction beyond the kit's model (4.0 fF on
 CB, 4.1 fF on Ch2, 3.9 fF on CA and 3.7 fF on CC), so each large capacitor grows by 5.2 to 5.7 % and
@@ -89,6 +90,7 @@ The ki_loop bench (benches/ki_loop.sp, typed by tools/gen_ki_loop.py) simulates 
 sources drive the phases with 1 ns edges and gate them for reset, and the Nagaraj integrator, the input
 branch and the next section's input branch load the core as in the filter. For each configuration the
 phases run 20 reset and 10 normal periods and then hold one phase. Every net without a DC path is then
-kept at its clocked level through 10 Mohm, each amplifier input is servoed through a 1 GH choke so its
+kept at its clocked level through 1 Mohm (boosted nodes) or 100 kohm (plates), connected only for the
+.op and .ac, and a run in which leakage moved a floating net too far is refused; each amplifier input is servoed through a 1 GH choke so its
 output sits at vcm, and .ac breaks amplifier 2's loop at its output port by Middlebrook's double
 injection. The post prints the least margin over the four configurations as ki_loop.pm_deg.

@@ -20,5 +20,7 @@ frequencies of the sweep.
 At ff_hot the first four-corner run read 89 degrees and a crossover of 4.9 MHz in phase 1, against 75
 degrees and 21 MHz at tt. Through 1 Gohm keepers the leakage at 85 C had carried s2, d2 and at from
 0.94 V at the end of the clocked run to 1.61 V at the .op, and the boosted gates of xd2 and xat1 from
-2.5 V to 2.09 V, so both switches were nearly open. The keepers are now 10 Mohm, far above any node's
-impedance near the crossover, and ff_hot reads 75 degrees and 20 MHz in phase 1.
+2.5 V to 2.09 V, so both switches were nearly open. With 10 Mohm keepers ff_hot read 75 degrees and 20 MHz in phase 1.
+The keepers now follow amp_loop (note on amp_loop at ff_hot and its keepers): 1 Mohm on boosted nodes
+and 100 kohm on plates, only for the .op and .ac, because 10 Mohm to 0 V through the clocked run also
+drained the boosted gates.
