@@ -67,7 +67,10 @@ that does not yet meet its limit, the row in signoff/pending says so.
      - blocks amp_pm
      - The feedback factor and load of each amplifier in each phase are tabulated from the integrator
        netlists, and amp_loop breaks the loop in each phase with its real switches and capacitors.
-     - amp_loop at every corner
+       Its keepers hold floating nets only for the .op and .ac, and a run in which leakage moved a
+       floating net is refused (19 degrees at ff_hot came from 1 Gohm keepers that leakage overcame).
+     - amp_loop at every corner (61.98 to 64.08 degrees in the clean-clone CI run of 2026-12-24);
+       ki_loop on the extracted Ki core
    * - R8
      - A GBW of 40 MHz at typical leaves 5.3 time constants at ss_hot with high capacitance.
      - costs fp margin
@@ -166,7 +169,9 @@ schematic unless marked.
      - costs CI time
      - KLU in the configuration, the decks of a command bench run one after another, and each long
        deck prints ngspice's own analysis time. A 24.2 us ring-down took 508 s of analysis at tt,
-       over the 6 CPU-min aim (three attempts are recorded in doc/notes/ci-ringdown-time.md).
+       over the 6 CPU-min aim (three attempts are recorded in doc/notes/ci-ringdown-time.md). The
+       clean-clone CI run of 2026-12-24 took 36.9 min on 8 cores, with ring-downs of 8.5 to 12.5
+       CPU-min.
      - README CI table
    * - R15
      - The fit accepted 150 samples.
