@@ -82,7 +82,7 @@ make test
 ```
 
 `make netlist` types the SPICE of every xschem leaf into build/netlist, `make rtl` compiles the
-sequencer for ngspice's d_cosim, and `make ci` is the test command of CI (`.ci/run`). The project needs
+sequencer for ngspice's d_cosim, `make layout` draws the Ki core with Magic, and `make ci` is the test command of CI (`.ci/run`). The project needs
 the `signoff` command, which runs every bench at the corners of the specification and judges each
 figure. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is
 listed in signoff/pending.
@@ -100,7 +100,7 @@ The project is laid out by view, as the following table shows.
 | benches/ | ngspice decks and command benches |
 | tresq/ | Python: charge model, capacitor synthesis, ring-down fit, bench measurements |
 | tools/ | generators of the regular schematics and arrays (each output says it is generated) |
-| flow/seq/ | OpenROAD flow set-up of the sequencer |
+| flow/ | OpenROAD flow set-up of the sequencer (seq/), and the configurations of `make crossings` (crossings/) and `make tone` (tone/), which CI does not run |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | Python tests, the sequencer testbench, planted faults |
 | doc/ | datasheet, design review, headroom and switch tables, design notes |
