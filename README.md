@@ -82,10 +82,10 @@ make test
 ```
 
 `make netlist` types the SPICE of every xschem leaf into build/netlist, `make rtl` compiles the
-sequencer for ngspice's d_cosim, `make layout` draws the Ki core with Magic, and `make ci` is the test command of CI (`.ci/run`). The project needs
-the `signoff` command, which runs every bench at the corners of the specification and judges each
-figure. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is
-listed in signoff/pending.
+sequencer for ngspice's d_cosim, `make layout` draws the Ki core with Magic, and `make ci` is the test
+command of CI (`.ci/run`). The project needs the `signoff` command, which runs every bench at the
+corners of the specification and judges each figure. Only a last line of `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means every failing item is listed in signoff/pending.
 
 ## 4. Repository
 
