@@ -71,9 +71,9 @@ def clock_pwl():
     return "\n".join(lines)
 
 
-def keepers(kept=None):
+def keepers(kept):
     lines = []
-    for index, node in enumerate(KEPT if kept is None else kept):
+    for index, node in enumerate(kept):
         lines.append(f"Rk{index:<3d} {node:32s} k{index:<3d} 1T")
         lines.append(f"Vk{index:<3d} k{index:<3d} 0 dc 0")
     return "\n".join(lines)
@@ -83,15 +83,15 @@ def release_keepers(kept):
     return [f"alter rk{index} = 1T" for index in range(len(kept))]
 
 
-def hold_levels(kept, boosted, op_file, op_vectors, before_op=()):
+def hold_levels(kept, plates, op_file, op_vectors, before_op=()):
     """Keep each net at its clocked level, take the .op and judge the floating nets.
 
     A net whose keeper is its only DC path follows a shift of its keeper
-    source; only such floating nets are judged on how far they moved. The
-    nets in boosted belong to bootstrapped switches, the rest are plates.
+    source; only such floating nets are judged on how far they moved. Nets
+    not in plates belong to bootstrapped switches.
     """
     def kind_of(node):
-        return "gate" if node in boosted else "plate"
+        return "plate" if node in plates else "gate"
 
     lines = []
     for index, node in enumerate(kept):
@@ -122,7 +122,7 @@ def control_block(name, held, reset):
     lines += [f"save {SAVED}",
               f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
               "let last = length(time) - 1"]
-    lines += hold_levels(KEPT, set(KEPT) - set(PLATES), f"loop_{name}_op.txt",
+    lines += hold_levels(KEPT, PLATES, f"loop_{name}_op.txt",
                          "v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)",
                          before_op=["alter rlatch = 1k"])
     (start, stop_hz, points) = SWEEP
@@ -236,7 +236,7 @@ Lsrv2   srv2    xdut.xki.n2     1G
 * .op with every source 50 mV higher tells the nets that float (they follow)
 * from those that a closed switch drives, and the post refuses a run in which
 * leakage moved a floating net by more than its limit.
-{keepers()}
+{keepers(KEPT)}
 
 .control
 {blocks}

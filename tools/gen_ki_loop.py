@@ -91,7 +91,8 @@ def control_block(name, held, reset):
     lines += [f"save {SAVED}",
               f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
               "let last = length(time) - 1"]
-    lines += hold_levels(KEPT, set(KEPT) - set(PLATES), f"loop_{name}_op.txt", "v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)")
+    lines += hold_levels(KEPT, PLATES, f"loop_{name}_op.txt",
+                         "v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)")
     (start, stop_hz, points) = SWEEP
     lines += ["alter vinj2 acmag = 1",
               f"ac dec {points} {start:g} {stop_hz:g}",
