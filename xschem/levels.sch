@@ -93,25 +93,25 @@ C {lab_pin.sym} 1820 640 0 1 {name=l42 lab=vshift}
 T {replica of the input pair at 2
 uA/sq, vcmi sits one pair Vgs
 above the tail level} 1740 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1020 0 0 {name=M9 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1020 0 0 {name=M9 L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 990 0 1 {name=l43 lab=vgate}
 C {lab_pin.sym} -220 1020 0 0 {name=l44 lab=vcgbias}
 C {lab_pin.sym} -180 1050 0 1 {name=l45 lab=vshift}
 C {lab_pin.sym} -180 1020 0 1 {name=l46 lab=vss}
-T {error amplifier, holds vshift
-at the tail level} -260 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1020 0 0 {name=M10 L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {error amplifier at 80 uA, holds
+vshift at the tail level} -260 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1020 0 0 {name=M10 L=2 W=80 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1050 0 1 {name=l47 lab=vgate}
 C {lab_pin.sym} 180 1020 0 0 {name=l48 lab=pbias}
 C {lab_pin.sym} 220 990 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 220 1020 0 1 {name=l50 lab=vdd}
-T {error amplifier load} 140 1070 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1020 0 0 {name=M11 L=2 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {error amplifier load, 80 uA} 140 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1020 0 0 {name=M11 L=2 W=140 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 990 0 1 {name=l51 lab=vshift}
 C {lab_pin.sym} 580 1020 0 0 {name=l52 lab=nbias}
 C {lab_pin.sym} 620 1050 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 620 1020 0 1 {name=l54 lab=vss}
-T {sink for M8 and M9} 540 1070 0 0 0.2 0.2 {}
+T {sink for M8 and M9, 140 uA} 540 1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1020 0 0 {name=C1 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 990 0 0 {name=l55 lab=vcmi}
 C {lab_pin.sym} 1000 1050 0 0 {name=l56 lab=vss}
@@ -143,6 +143,24 @@ C {lab_pin.sym} 600 1370 0 0 {name=l93 lab=lead}
 C {lab_pin.sym} 600 1430 0 0 {name=l94 lab=vdd}
 T {2 pF, blocks DC so that
 vcmi keeps its level} 540 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=M18 L=2 W=200 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 1 {name=l95 lab=vcmi}
+C {lab_pin.sym} 980 1400 0 0 {name=l96 lab=nbias}
+C {lab_pin.sym} 1020 1430 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1020 1400 0 1 {name=l98 lab=vss}
+T {200 uA standing load, so M7 runs at
+four times its gm and the loop holds
+vcmi against the plates' charge from
+0.5 to 2 MHz} 940 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=M19 L=10 W=20 nf=1 mult=600 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1370 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 1380 1400 0 0 {name=l100 lab=vcmi}
+C {lab_pin.sym} 1420 1430 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 1420 1400 0 1 {name=l102 lab=vss}
+T {about 1 nF of gate on vcmi (0.12 mm2,
+under the MiM). A phase's 1 to 3 pC
+then kicks vcmi by 1 to 3 mV, where C1
+alone let it ring by 20 to 50 mV} 1340 1450 0 0 0.2 0.2 {}
 T {output return reference} -400 1790 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 1900 0 0 {name=M12 L=2 W=42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1930 0 1 {name=l64 lab=retref}
