@@ -4,11 +4,13 @@
 
 Two kinds of feedback loop sit inside the bias network. In `levels`, vcmi is driven by the PMOS pass
 device M7. The replica M8 drops vcmi by one input-pair Vgs onto the node vshift, and the common-gate
-error amplifier M9 (load M10) compares vshift with the tail level and drives the gate of M7. vcmi is
-held by C1 (10 pF) and the R2/C3 damping branch (150 ohm, 40 pF). R4 (30 kohm) in series with C7
-(2 pF) from the error amplifier output to vdd caps that amplifier's gain above about 2.7 MHz, which
-places the crossover where the vcmi node still has phase to spare (doc/notes on the vcmi phase margin).
-The branch carries no DC current, so the levels of section 2 of doc/headroom.md are unchanged.
+error amplifier M9 (load M10, 80 uA) compares vshift with the tail level and drives the gate of M7. vcmi
+is held by M19, about 1 nF of NMOS gate under the MiM, by C1 (10 pF) and by the R2/C3 damping branch
+(150 ohm, 40 pF). M18 draws a standing 200 uA from vcmi, so M7 runs at about four times the
+transconductance that M8 alone would give it. R4 (30 kohm) in series with C7 (2 pF) from the error
+amplifier output to vdd caps that amplifier's gain above about 2.7 MHz, which places the crossover
+where the vcmi node still has phase to spare (doc/notes on the vcmi phase margin and on vcmi settling
+within a phase). The branch carries no DC current.
 
 In each amplifier, the return ret of the output diode load M9 is driven by the pass device M11. The
 shifter M12 brings ret down to the common-gate error amplifier M13, which is referred to retbias and
@@ -53,12 +55,15 @@ margin is the least over its cases, and the worst case is vcmi_plates and ret_p2
 
 | corner | vcmi margin (deg) | vcmi crossover (MHz) | vcmi DC gain | ret margin (deg) | ret crossover (MHz) | ret DC gain | settle_us | last level |
 |---|---:|---:|---:|---:|---:|---:|---:|---|
-| tt | 65.8 | 18.4 | 1168 | 66.2 | 289 | 213 | 4.02 | retbias |
-| ss_cold | 65.3 | 22.0 | 1202 | 60.2 | 283 | 142 | 4.27 | retbias |
-| ss_hot | 70.4 | 14.9 | 739 | 66.3 | 254 | 101 | 4.17 | retbias |
-| ff_hot | 66.2 | 15.9 | 936 | 68.3 | 282 | 226 | 3.80 | retbias |
+| tt | 50.5 | 5.69 | 1550 | 66.4 | 288 | 213 | 3.70 | retbias |
+| ss_cold | 63.7 | 5.12 | 672 | 60.7 | 281 | 142 | 3.95 | retbias |
+| ss_hot | 53.8 | 4.93 | 976 | 66.4 | 254 | 101 | 3.97 | retbias |
+| ff_hot | 45.3 | 4.92 | 1436 | 68.4 | 282 | 226 | 3.42 | retbias |
 
-Without R4 and C7 the vcmi loop had 32.8 degrees at tt, 38.5 at ss_cold, 35.8 at ss_hot and 29.4 at
+These figures come from the runs build/signoff/ref_regulators_CORNER and ref_startup_CORNER on the
+schematic, with M18 and M19 in place. Before them the vcmi loop crossed at 14.9 to 22.0 MHz with 65.3 to
+70.4 degrees. The 1 nF moves the crossover down to about 5 MHz, and ff_hot keeps the least margin.
+Without R4 and C7 the first vcmi loop had 32.8 degrees at tt, 38.5 at ss_cold, 35.8 at ss_hot and 29.4 at
 ff_hot (vcmi_plates, same bench). retbias, which is fed from pbias, settles last at every corner,
 0.003 to 0.29 us after pbias, and the two ret nodes settle together.
 
