@@ -41,6 +41,12 @@ HOLD_KI_UNITS = 168                  # Ch2, phase-2 feedback factor about 0.8
 MEASURED_FP = 496.8e3
 MEASURED_Q = 6.0
 
+# Transistor ring-down at tt of the set corrected once from the figures above,
+# with vcmi settling within each phase (schematic, 2026-12-24 session, see
+# doc/notes on vcmi settling): the errors left once the references are stiff.
+SETTLED_FP = 502.8e3
+SETTLED_Q = 4.30
+
 UnitRow = namedtuple("UnitRow", "name target units value error")
 TrimRow = namedtuple("TrimRow", "code units ce_change fp q gain_db")
 
@@ -213,8 +219,14 @@ def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q, 
 
 
 def built():
-    """The set that the unit arrays are typed from."""
-    return transistor_correction(design()[1])
+    """The set that the unit arrays are typed from.
+
+    Two corrections in turn: the first from the ring-down of the prewarped
+    set, the second from the ring-down of that corrected set once vcmi
+    settled within each phase.
+    """
+    first = transistor_correction(design()[1])
+    return transistor_correction(first, SETTLED_FP, SETTLED_Q)
 
 
 # ---- design flow ---------------------------------------------------------------------
