@@ -42,7 +42,9 @@ Ctbus   tbus    0       10p
 * ---- start at a rail ---------------------------------------------------------------
 .ic v(xdut.v1)={rail*vdd} v(vout)={rail*vdd}
 
-.options xtrtol=7
+* ngspice's own truncation-error tolerance with XSPICE devices: at 7 the
+* ring-down at ff_hot was off by 2 % in fp and 6 % in Q
+.options xtrtol=1
 .control
 save v(xdut.v1) v(vout) v(vcm) v(rst_int) v(inject)
 tran 5n 11.5u

@@ -37,7 +37,9 @@ Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
 Xload vdd 0 vout vcm next_stage
 Ctbus   tbus    0       10p
 
-.options xtrtol=7
+* ngspice's own truncation-error tolerance with XSPICE devices: at 7 the
+* ring-down at ff_hot was off by 2 % in fp and 6 % in Q
+.options xtrtol=1
 .control
 save v(vin) v(vout)
 tran 5n 20.5u

@@ -35,17 +35,12 @@ CODE_MID = 16
 GOC_UNITS = 31                       # Cs1, Ch1, Cs2
 HOLD_KI_UNITS = 168                  # Ch2, phase-2 feedback factor about 0.8
 
-# Transistor ring-down at tt of the prewarped set, built without the
-# correction below (schematic, 2026-12-24 session runs, see doc/notes on
-# settling): the errors that finite gain alone does not give.
-MEASURED_FP = 496.8e3
-MEASURED_Q = 6.0
-
-# Transistor ring-down at tt of the set corrected once from the figures above,
-# with vcmi settling within each phase (schematic, 2026-12-24 session, see
-# doc/notes on vcmi settling): the errors left once the references are stiff.
-SETTLED_FP = 502.8e3
-SETTLED_Q = 4.30
+# Transistor ring-down at tt of the set below at mid code (schematic, reltol
+# 2e-3 with xtrtol 1, see doc/notes on the truncation error of the ring-down):
+# the errors that finite gain alone does not give.
+MEASURED_UNITS = {"CA": 169, "CB": 516, "CC": 151, "CD": 511, "CJ": 32, "CE": 104}
+MEASURED_FP = 0.0
+MEASURED_Q = 0.0
 
 UnitRow = namedtuple("UnitRow", "name target units value error")
 TrimRow = namedtuple("TrimRow", "code units ce_change fp q gain_db")
@@ -182,15 +177,17 @@ def trim_table(caps, a0=A0):
 
 # ---- correction from the transistor filter ------------------------------------------
 
-def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q, a0=A0):
+def transistor_correction(caps, measured_units=MEASURED_UNITS, measured_fp=MEASURED_FP,
+                          measured_q=MEASURED_Q, a0=A0):
     """Set to build, so that the transistor filter lands where the model does.
 
     The relative errors of the transistor ring-down against the model of the
-    same rounded set are taken as fixed. CB and CD are scaled together for
-    fp, and CA and CC are traded at a fixed product for Q, which keeps CE and
-    so the trim span on CE. CJ follows the peak gain.
+    measured unit counts are taken as fixed. CB and CD are scaled together
+    for fp, and CA and CC are traded at a fixed product for Q, which keeps CE
+    and so the trim span on CE. CJ follows the peak gain.
     """
-    model = biquad.figures(biquad.goc(rounded_set(caps), a0, a0))
+    measured = {**rounded_set(caps), **{name: units * UNIT for name, units in measured_units.items()}}
+    model = biquad.figures(biquad.goc(measured, a0, a0))
     target = np.log([model.fp * FP / measured_fp, model.q * Q / measured_q])
 
     def trial(point):
@@ -219,14 +216,8 @@ def transistor_correction(caps, measured_fp=MEASURED_FP, measured_q=MEASURED_Q, 
 
 
 def built():
-    """The set that the unit arrays are typed from.
-
-    Two corrections in turn: the first from the ring-down of the prewarped
-    set, the second from the ring-down of that corrected set once vcmi
-    settled within each phase.
-    """
-    first = transistor_correction(design()[1])
-    return transistor_correction(first, SETTLED_FP, SETTLED_Q)
+    """The set that the unit arrays are typed from."""
+    return transistor_correction(design()[1])
 
 
 # ---- design flow ---------------------------------------------------------------------
