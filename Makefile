@@ -28,11 +28,13 @@ $(NETDIR)/amp_probe.spice: $(NETDIR)/amp.spice tresq/probe.py
 	$(PYTHON) -m tresq.probe $< XM11 1 > $@.tmp && mv $@.tmp $@
 
 # ---- sequencer for d_cosim ----------------------------------------------------
-rtl: build/rtl/seq.vvp
+# The benches simulate the sequencer inside a wrapper that holds each input
+# through x, so that p1 reaches it as one edge a period.
+rtl: build/rtl/seq_cosim.vvp
 
-build/rtl/seq.vvp: rtl/seq.sv
+build/rtl/seq_cosim.vvp: benches/include/seq_cosim.sv rtl/seq.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ $^
 
 build: netlist rtl layout
 

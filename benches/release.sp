@@ -52,7 +52,7 @@ meas tran inject_max max v(inject)
 echo "t_reset = $&t_reset"
 echo "t_release = $&t_release"
 echo "inject_max = $&inject_max"
-wrdata release.txt v(xdut.v1) v(vout) v(vcm)
+wrdata release.txt v(xdut.v1) v(vout) v(vcm) v(rst_int)
 rusage
 .endc
 .end

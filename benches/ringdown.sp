@@ -38,8 +38,10 @@ Ctbus   tbus    0       10p
 
 .options xtrtol=7
 .control
-save v(tbus) v(xdut.v1) v(vout) v(inject) v(ring) i(vdd)
+save v(tbus) v(xdut.v1) v(vout) v(inject) v(ring) v(rst_int) i(vdd)
 tran 5n 24.2u
+meas tran t_reset when v(rst_int)=0.9 rise=1
+meas tran t_release when v(rst_int)=0.9 fall=1
 meas tran t_inject_rise when v(inject)=0.9 rise=1
 meas tran t_inject_fall when v(inject)=0.9 fall=1
 let inject_ns = (t_inject_fall - t_inject_rise)*1e9

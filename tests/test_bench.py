@@ -67,6 +67,44 @@ def test_short_record_fails():
         bench.sample(time, time, bench.ring_instants(0.5e-6))
 
 
+# ---- sequence timing of a run ------------------------------------------------------------
+
+def sequence_log(t_reset=5.0772e-7, reset=32, settle=2, inject_ns=100.1):
+    t_release = t_reset + reset * 1e-7
+    t_inject = t_release + settle * 1e-7
+    return (f"t_reset             =  {t_reset:.6e}\n"
+            f"t_release           =  {t_release:.6e}\n"
+            f"t_inject_rise       =  {t_inject:.6e}\n"
+            f"inject_ns = {inject_ns}\n")
+
+
+def test_sequence_of_the_rtl_counts_passes():
+    bench.check_sequence(sequence_log())
+    bench.check_sequence(sequence_log(t_reset=6.0771e-7, inject_ns=99.8))
+
+
+def test_sequence_with_an_edge_counted_twice_or_lost_fails():
+    for reset in (30, 31, 33):
+        with pytest.raises(bench.BenchError, match=f"reset lasted {reset}.00 periods, not the sequencer's 32"):
+            bench.check_sequence(sequence_log(reset=reset))
+    with pytest.raises(bench.BenchError, match="settle lasted 1.00 periods, not the sequencer's 2"):
+        bench.check_sequence(sequence_log(settle=1))
+    with pytest.raises(bench.BenchError, match="inject lasted 2.00 periods"):
+        bench.check_sequence(sequence_log(inject_ns=200.0))
+    with pytest.raises(bench.BenchError, match="inject lasted 0.90 periods"):
+        bench.check_sequence(sequence_log(inject_ns=90.0))
+
+
+def test_sequence_without_its_measures_fails():
+    text = sequence_log()
+    for name in ("t_reset", "t_release", "t_inject_rise", "inject_ns"):
+        garbled = "\n".join(line for line in text.splitlines() if not line.startswith(name + " "))
+        with pytest.raises(bench.BenchError, match=f"the run printed no {name}"):
+            bench.check_sequence(garbled)
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.check_sequence(text.replace("inject_ns = 100.1", "inject_ns = failed"))
+
+
 # ---- log values and records ---------------------------------------------------------------
 
 def test_log_value_reads_and_refuses():
@@ -196,7 +234,7 @@ def test_command_decks_inline_files_that_name_the_root(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     text = bench.deck_text("ringdown.sp", {"code": 16}, "head.spice", "cells.spice")
-    assert f'sim_args=["{bench.ROOT}/build/rtl/seq.vvp"]' in text
+    assert f'sim_args=["{bench.ROOT}/build/rtl/seq_cosim.vvp"]' in text
     assert f".include {bench.ROOT}/spice/tresq.spice" in text
     assert ".include $ROOT" not in text and "$ROOT" not in text
     with pytest.raises(bench.BenchError):

@@ -73,3 +73,54 @@ def test_a_garbled_record_fails(tmp_path):
     (tmp_path / "release.txt").write_text("0 0.4 0 0.4\nnot numbers\n")
     with pytest.raises(release.bench.BenchError):
         release.bench.read_columns(str(tmp_path / "release.txt"), ["v1", "v2", "vcm"])
+
+
+def reset_pulse(start, periods, high=1.8, cycles=80):
+    """rst_int sampled every 0.5 ns, with 2 ns edges from start for a number of periods."""
+    time = np.arange(cycles * 200 + 1) * 0.5e-9
+    rise = np.clip((time - start) / 2e-9, 0, 1)
+    fall = np.clip((time - start - periods * PERIOD) / 2e-9, 0, 1)
+    return time, high * (rise - fall)
+
+
+def test_reset_edges_have_known_answers():
+    time, rst_int = reset_pulse(5.07e-7, 32)
+    t_reset, t_release = release.reset_edges(time, rst_int)
+    assert t_reset == pytest.approx(5.08e-7, abs=1e-12)
+    assert t_release == pytest.approx(5.08e-7 + 32 * PERIOD, abs=1e-12)
+    time, rst_int = reset_pulse(4.07e-7, 32, high=1.62)
+    t_reset, t_release = release.reset_edges(time, rst_int)
+    assert (t_reset, t_release) == pytest.approx((4.08e-7, 3.608e-6), abs=1e-12)
+
+
+def test_a_reset_that_is_not_the_count_fails():
+    for periods in (30, 31, 33, 16, 64):
+        time, rst_int = reset_pulse(5.07e-7, periods)
+        with pytest.raises(release.ReleaseError, match=f"reset lasted {periods}.00 periods"):
+            release.reset_edges(time, rst_int)
+    time, rst_int = reset_pulse(5.07e-7, 32.5)
+    with pytest.raises(release.ReleaseError, match="32.50 periods"):
+        release.reset_edges(time, rst_int)
+
+
+def test_a_missing_or_garbled_reset_fails():
+    time, rst_int = reset_pulse(5.07e-7, 32)
+    with pytest.raises(release.ReleaseError, match="never asserted"):
+        release.reset_edges(time, np.zeros_like(time))
+    with pytest.raises(release.ReleaseError, match="one reset pulse"):
+        release.reset_edges(time, 1.8 - rst_int)
+    with pytest.raises(release.ReleaseError, match="one reset pulse"):
+        release.reset_edges(time, rst_int + reset_pulse(4.5e-6, 2)[1])
+    with pytest.raises(release.ReleaseError, match="no usable rst_int"):
+        release.reset_edges(time, rst_int[:-5])
+    garbled = rst_int.copy()
+    garbled[100] = np.nan
+    with pytest.raises(release.ReleaseError, match="no usable rst_int"):
+        release.reset_edges(time, garbled)
+
+
+def test_a_record_without_rst_int_fails(tmp_path):
+    rows = np.column_stack([np.arange(20) * 1e-9, np.full(20, 0.44)] * 3)
+    np.savetxt(tmp_path / "release.txt", rows)
+    with pytest.raises(release.bench.BenchError, match="8 columns"):
+        release.bench.read_columns(str(tmp_path / "release.txt"), ["v1", "v2", "vcm", "rst_int"])

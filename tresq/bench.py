@@ -43,6 +43,7 @@ RESET_CYCLES = 32
 SETTLE_CYCLES = 2
 INJECT_CYCLES = 1
 STOP_MARGIN_CYCLES = 2
+SEQUENCE_TOLERANCE = 0.05        # periods
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -127,11 +128,28 @@ def check_bus(gain, correlation, label):
         raise BenchError(f"tbus does not follow {label}: gain {gain:.4f}, correlation {correlation:.5f}")
 
 
+def check_sequence(log_text):
+    """Reset, settle and inject of a run, each the sequencer's own count of periods.
+
+    A count that is off means that the sequencer lost a p1 edge or counted one
+    twice in d_cosim, so the run is refused.
+    """
+    t_reset = log_value(log_text, "t_reset")
+    t_release = log_value(log_text, "t_release")
+    t_inject = log_value(log_text, "t_inject_rise")
+    inject_ns = log_value(log_text, "inject_ns")
+    spans = (("reset", t_release - t_reset, RESET_CYCLES),
+             ("settle", t_inject - t_release, SETTLE_CYCLES),
+             ("inject", inject_ns * 1e-9, INJECT_CYCLES))
+    for name, span, cycles in spans:
+        periods = span / PERIOD
+        if abs(periods - cycles) > SEQUENCE_TOLERANCE:
+            raise BenchError(f"{name} lasted {periods:.2f} periods, not the sequencer's {cycles}")
+
+
 def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMPLES):
     """Fit of one ring-down run; `selected` names the output on the bus."""
-    inject_ns = log_value(log_text, "inject_ns")
-    if abs(inject_ns - 100.0) > 5.0:
-        raise BenchError(f"inject lasted {inject_ns:.1f} ns, not one period")
+    check_sequence(log_text)
     t_fall = log_value(log_text, "t_inject_fall")
     time, values = read_columns(os.path.join(folder, "ringdown.txt"), ["tbus", "v1", "v2"])
     instants = ring_instants(t_fall, count, SAMPLE_PHASE[selected])

@@ -11,6 +11,10 @@ the balance is fitted as the offset of one damped sinusoid over the whole
 record after release, and the distance is read over the first 30 cycles.
 vcm is judged by its mean over each clock period through reset, against its
 mean over the last periods of the record in normal operation.
+
+TEST falls so that the sequencer leaves reset on the edge where its count
+ends, so rst_int must be one pulse of exactly RESET_CYCLES periods. A shorter
+pulse means that the sequencer counted an edge twice, and the run is refused.
 """
 
 import math
@@ -27,6 +31,8 @@ FIT_CYCLES = 60
 NORMAL_CYCLES = 10
 V1_PHASE = 95e-9                 # end of phase 2, V1 integrated
 V2_PHASE = 45e-9                 # end of phase 1, V2 integrated
+MIN_RESET_SWING = 0.5            # V, rst_int low to high
+PERIOD_TOLERANCE = 0.1           # periods, reset length off a whole count
 
 
 class ReleaseError(ValueError):
@@ -44,6 +50,36 @@ def balance(samples):
     basis = fit.damped_basis(pole, len(x))
     (_, _, offset), *_ = np.linalg.lstsq(basis, x, rcond=None)
     return float(offset)
+
+
+def crossings(time, value, level):
+    """Times at which value passes level upward and downward, interpolated."""
+    above = value > level
+    rising, falling = [], []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (level - value[index]) / (value[index + 1] - value[index])
+        instant = float(time[index] + fraction * (time[index + 1] - time[index]))
+        (rising if above[index + 1] else falling).append(instant)
+    return rising, falling
+
+
+def reset_edges(time, rst_int):
+    """Rise and fall of rst_int, which must last exactly the sequencer's count."""
+    time = np.asarray(time, dtype=float)
+    rst_int = np.asarray(rst_int, dtype=float)
+    if len(time) != len(rst_int) or len(time) < 2 or not np.all(np.isfinite(rst_int)):
+        raise ReleaseError("no usable rst_int in the record")
+    low, high = float(np.min(rst_int)), float(np.max(rst_int))
+    if high - low < MIN_RESET_SWING:
+        raise ReleaseError(f"rst_int moves only {1e3 * (high - low):.0f} mV, the reset was never asserted")
+    rising, falling = crossings(time, rst_int, 0.5 * (low + high))
+    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise ReleaseError(f"rst_int rose {len(rising)} and fell {len(falling)} times, one reset pulse expected")
+    periods = (falling[0] - rising[0]) / bench.PERIOD
+    if abs(periods - bench.RESET_CYCLES) > PERIOD_TOLERANCE:
+        raise ReleaseError(f"reset lasted {periods:.2f} periods, not the sequencer's {bench.RESET_CYCLES}; "
+                           "p1 edges were lost or counted twice")
+    return rising[0], falling[0]
 
 
 def cycle_means(time, value, start, stop):
@@ -88,10 +124,10 @@ def main():
         folder, log_text = bench.run_deck(f"rail_{rail}", "release.sp", {"rail": level})
         if bench.log_value(log_text, "inject_max") > 0.45:
             raise ReleaseError(f"inject was asserted in the {rail}-rail run")
-        t_reset = bench.log_value(log_text, "t_reset")
-        t_release = bench.log_value(log_text, "t_release")
-        time, values = bench.read_columns(os.path.join(folder, "release.txt"), ["v1", "v2", "vcm"])
+        time, values = bench.read_columns(os.path.join(folder, "release.txt"), ["v1", "v2", "vcm", "rst_int"])
+        t_reset, t_release = reset_edges(time, values["rst_int"])
         distance, move = analyse(time, values["v1"], values["v2"], values["vcm"], t_reset, t_release)
+        print(f"reset_{rail}_periods = {(t_release - t_reset) / bench.PERIOD:.3f}")
         print(f"release_{rail}_mv = {distance:.3f}")
         print(f"vcm_move_{rail}_mv = {move:.3f}")
         distances.append(distance)

@@ -3,8 +3,10 @@
 * ---------------------------------------------------------------------------
 
 * ---- test sequencer: RTL under Icarus, outputs through kit buffers -------------
-* The input bridge keeps a 1 ns delay because 0.3 ns let one p1 edge reach the
-* RTL twice after a rejected time step.
+* The input bridge gives x while a pin lies between its thresholds, and a p1
+* rise with a time point in that band reached the RTL as two posedges. The RTL
+* runs inside seq_cosim, which holds every input through x and prints each
+* edge it absorbs.
 .subckt sequencer vdd vss p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring
 Ain  [p1 rst_n test sel] [d_p1 d_rst_n d_test d_sel] seq_in
 Aseq [d_p1 d_rst_n d_test d_sel] [d_in_en d_inject d_rst_int d_bus_en d_bus_sel d_ring] seq_rtl
@@ -17,7 +19,7 @@ Xb3 b_bus_en  vss vss vdd vdd bus_en  sky130_fd_sc_hd__buf_2
 Xb4 b_bus_sel vss vss vdd vdd bus_sel sky130_fd_sc_hd__buf_2
 Xb5 b_ring    vss vss vdd vdd ring    sky130_fd_sc_hd__buf_2
 .model seq_in  adc_bridge in_low=0.7 in_high=1.0 rise_delay=1n fall_delay=1n
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"]
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
 .model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=0.3n t_fall=0.3n
 .ends
 
