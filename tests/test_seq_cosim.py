@@ -19,5 +19,8 @@ def test_wrapper_holds_the_count_through_x_and_a_repeated_edge(tmp_path):
     figures = dict(re.findall(r"^(\w+_reset_periods) = (\S+)$", text, re.MULTILINE))
     assert figures == {"wrapped_reset_periods": "32.00", "bare_reset_periods": "16.00"}
     assert len(re.findall(r"^seq_cosim: p1 rose through x from", text, re.MULTILINE)) == 60
+
+    # sel is tied high from the start and never changes, so it raises no event
+    assert re.findall(r"^(\w+)_bus_sel = (\S+)$", text, re.MULTILINE) == [("wrapped", "1"), ("bare", "1")]
     ignored = re.findall(r"^seq_cosim: p1 rose again at (\S+) ns, (\S+) ns after", text, re.MULTILINE)
     assert ignored == [("2010.300", "3.000")]

@@ -79,3 +79,35 @@ def test_trim_range(flow):
     assert all(a > b for a, b in zip(q, q[1:]))
     assert q[0] > 5.5 and q[-1] < 4.5
 
+
+
+# ---- correction from the transistor filter ------------------------------------------
+
+def test_correction_on_the_model_lands_on_the_target(flow):
+    units = {name: synthesis.unit_counts(flow["prewarped"])[name] for name in synthesis.MEASURED_UNITS}
+    model = biquad.figures(biquad.goc(synthesis.rounded_set(flow["prewarped"]), synthesis.A0, synthesis.A0))
+    fp, q = model.fp, model.q
+    corrected = synthesis.transistor_correction(flow["prewarped"], units, fp, q)
+    assert synthesis.goc_pole(corrected) == pytest.approx((synthesis.FP, synthesis.Q), rel=1e-9)
+
+
+@pytest.mark.parametrize("fp_error, q_error", [(1.02, 0.9), (0.98, 1.1)])
+def test_correction_moves_against_the_measured_error(flow, fp_error, q_error):
+    units = {name: synthesis.unit_counts(flow["prewarped"])[name] for name in synthesis.MEASURED_UNITS}
+    model = biquad.figures(biquad.goc(synthesis.rounded_set(flow["prewarped"]), synthesis.A0, synthesis.A0))
+    fp, q = model.fp, model.q
+    corrected = synthesis.transistor_correction(flow["prewarped"], units, fp * fp_error, q * q_error)
+    model_fp, model_q = synthesis.goc_pole(corrected)
+
+    # CJ follows the gain after the solve and loads the summing node a little
+    assert model_fp == pytest.approx(synthesis.FP / fp_error, rel=1e-4)
+    assert model_q == pytest.approx(synthesis.Q / q_error, rel=1e-4)
+
+
+def test_correction_refuses_a_garbled_measurement(flow):
+    units = dict(synthesis.MEASURED_UNITS)
+    with pytest.raises(ValueError):
+        synthesis.transistor_correction(flow["prewarped"], units, 0.0, 5.0)
+    del units["CB"]
+    with pytest.raises(ValueError, match="must name"):
+        synthesis.transistor_correction(flow["prewarped"], units, 500e3, 5.0)

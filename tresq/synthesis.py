@@ -186,6 +186,10 @@ def transistor_correction(caps, measured_units=MEASURED_UNITS, measured_fp=MEASU
     for fp, and CA and CC are traded at a fixed product for Q, which keeps CE
     and so the trim span on CE. CJ follows the peak gain.
     """
+    if set(measured_units) != set(MEASURED_UNITS):
+        raise ValueError(f"measured unit counts must name {sorted(MEASURED_UNITS)}")
+    if not (measured_fp > 0 and measured_q > 0):
+        raise ValueError(f"measured fp {measured_fp} and Q {measured_q} must be positive")
     measured = {**rounded_set(caps), **{name: units * UNIT for name, units in measured_units.items()}}
     model = biquad.figures(biquad.goc(measured, a0, a0))
     target = np.log([model.fp * FP / measured_fp, model.q * Q / measured_q])

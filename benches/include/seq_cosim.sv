@@ -53,15 +53,21 @@ module seq_cosim #(
     end
 
     // other pins
+    // A pin that never changes, such as sel tied to vdd, raises no event, so
+    // each one is passed through directly whenever it is known.
     always @(rst_n) if (rst_n === 1'b0 || rst_n === 1'b1) rst_n_known = rst_n;
     always @(test)  if (test === 1'b0 || test === 1'b1) test_known = test;
     always @(sel)   if (sel === 1'b0 || sel === 1'b1) sel_known = sel;
 
+    wire rst_n_clean = (rst_n === 1'b0 || rst_n === 1'b1) ? rst_n : rst_n_known;
+    wire test_clean  = (test === 1'b0 || test === 1'b1) ? test : test_known;
+    wire sel_clean   = (sel === 1'b0 || sel === 1'b1) ? sel : sel_known;
+
     seq core (
         .p1      (clock),
-        .rst_n   (rst_n_known),
-        .test    (test_known),
-        .sel     (sel_known),
+        .rst_n   (rst_n_clean),
+        .test    (test_clean),
+        .sel     (sel_clean),
         .in_en   (in_en),
         .inject  (inject),
         .rst_int (rst_int),

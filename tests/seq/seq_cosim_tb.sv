@@ -38,6 +38,8 @@ module seq_cosim_tb;
         end
         $display("wrapped_reset_periods = %0.2f", (wrapped_fall - wrapped_rise) / PERIOD);
         $display("bare_reset_periods = %0.2f", (bare_fall - bare_rise) / PERIOD);
+        $display("wrapped_bus_sel = %b", bus_sel);
+        $display("bare_bus_sel = %b", bare_bus_sel);
         $finish;
     end
 
