@@ -35,12 +35,18 @@ CODE_MID = 16
 GOC_UNITS = 31                       # Cs1, Ch1, Cs2
 HOLD_KI_UNITS = 168                  # Ch2, phase-2 feedback factor about 0.8
 
-# Transistor ring-down at tt of the set below at mid code (schematic, reltol
-# 2e-3 with xtrtol 1, see doc/notes on the truncation error of the ring-down):
-# the errors that finite gain alone does not give.
-MEASURED_UNITS = {"CA": 169, "CB": 516, "CC": 151, "CD": 511, "CJ": 32, "CE": 104}
-MEASURED_FP = 0.0
-MEASURED_Q = 0.0
+# Transistor ring-downs at tt (schematic, mid code) of the prewarped set and of
+# the set corrected once from it, the second with vcmi settling within each
+# phase: the errors that finite gain alone does not give. Both ran with the
+# truncation-error tolerance at 7 and carry its errors (doc/notes on the
+# truncation error of the ring-down). Their set rings at 499.0 kHz with Q 5.28
+# at xtrtol 1, fp is met at every corner and the trim takes up Q, so it is kept.
+MEASURED_UNITS = {"CA": 163, "CB": 516, "CC": 156, "CD": 511, "CJ": 31, "CE": 104}
+MEASURED_FP = 496.8e3
+MEASURED_Q = 6.0
+SETTLED_UNITS = {"CA": 194, "CB": 515, "CC": 131, "CD": 509, "CJ": 37, "CE": 104}
+SETTLED_FP = 502.8e3
+SETTLED_Q = 4.30
 
 UnitRow = namedtuple("UnitRow", "name target units value error")
 TrimRow = namedtuple("TrimRow", "code units ce_change fp q gain_db")
@@ -221,7 +227,8 @@ def transistor_correction(caps, measured_units=MEASURED_UNITS, measured_fp=MEASU
 
 def built():
     """The set that the unit arrays are typed from."""
-    return transistor_correction(design()[1])
+    first = transistor_correction(design()[1])
+    return transistor_correction(first, SETTLED_UNITS, SETTLED_FP, SETTLED_Q)
 
 
 # ---- design flow ---------------------------------------------------------------------
