@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings tone signoff ci clean layout lvs-netlist layout-png
+.PHONY: netlist rtl build test sim crossings tone extracted signoff ci clean layout lvs-netlist layout-png
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -66,6 +66,11 @@ crossings: build
 # One whole-filter run of about 20 us at one corner, recorded in the datasheet.
 tone: build
 	signoff sim flow/tone/tone.toml tone --corner $(CORNER) --samples 0 --out build/tone/$(CORNER)
+
+# ---- ring-down with the extracted Ki core ----------------------------------------
+# One whole-filter run of about 24 CPU-minutes at one corner, recorded in the README.
+extracted: build layout
+	signoff sim flow/extracted/extracted.toml ringdown --corner $(CORNER) --samples 0 --out build/extracted/$(CORNER)
 
 # ---- whole sign-off ----------------------------------------------------------
 signoff: build

@@ -13,6 +13,10 @@ with other runs beside it.
 | 1 | SPARSE, 22.5 us with 8 reset cycles (first landing) | 521 s |
 | 2 | KLU, 24.2 us with 32 reset cycles | 508 s |
 | 3 | KLU and reltol 2e-3 (an 11 us slice took 211 s against 305 s, and the fit moved by 0.1 % in fp) | 470 s |
+| 4 | KLU, reltol 2e-3 and the truncation-error tolerance back at 1, which the fit needs (note on the truncation error of the ring-down) | 921 s |
+| 5 | attempt 4 with the Ki core extracted (flow/extracted) | 1462 s |
 
-**Open.** The aim is still missed by about 30 %. The next step is fewer clock edges to resolve: the
-clock's 1 ns edges through 50 ohm and the sequencer's bridges each set a breakpoint.
+**Open.** Accuracy comes first, so the aim is now missed by a factor of 2.5, and 4 with the extracted
+core. Attempts 1 to 3 were bought with the truncation error that attempt 4 had to take back. The next
+steps are fewer time points at the clock edges (the clock's 1 ns edges through 50 ohm and the
+sequencer's bridges each set a breakpoint) and a shorter reset in the bench only, neither tried yet.

@@ -21,3 +21,8 @@ prewarped set corrected once from the transistor ring-down at tt (496.8 kHz, Q 6
 scaled together for fp, and CA and CC are traded at a fixed product for Q, which keeps CE and its trim
 span (tresq.synthesis.transistor_correction). CJ follows the peak gain. The correction is taken at tt
 only, so the corners carry the settling differences of their own amplifiers.
+
+The ring-downs behind this correction ran with the truncation-error tolerance at 7 and carry its
+errors (note on the truncation error of the ring-down). The correction was taken once more with vcmi
+settling within each phase (tresq.synthesis, SETTLED_FP and SETTLED_Q), and the resulting set was then
+run at tolerance 1, where it meets fp at every corner; it was kept.

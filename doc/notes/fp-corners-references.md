@@ -43,3 +43,11 @@ extracted core before signoff/tresq.toml takes its layout key.
 A levels change that makes vcmi settle within a phase (1 nF of gate capacitance, a 200 uA standing
 load and a faster error amplifier) was tried outside this landing; it brings the Ki integrator onto the
 stiff-reference case and ss_cold to about 495 kHz (doc/notes/levels-vcmi-settling.md).
+
+**Outcome.** The corner residuals were mostly numerical: the ring-down decks kept the truncation-error
+tolerance at 7 (note on the truncation error of the ring-down). With the tolerance at 1, the sequencer
+behind its d_cosim wrapper and vcmi settling within each phase, the schematic rings at 499.0 kHz (tt),
+499.0 kHz (ss_cold), 502.2 kHz (ss_hot) and 500.4 kHz (ff_hot), with Q 5.28, 5.21, 5.26 and 5.17 and
+fit residuals of 0.02 to 0.08 % (runs build/signoff/c4_rd_CORNER, V2, 2026-12-24). The extracted Ki
+core figures above were also taken at tolerance 7; the extracted core rings at 508.8 kHz with Q 5.80 at
+tt at tolerance 1 (run build/signoff/c4_rdx_tt).

@@ -1,9 +1,9 @@
-# vcmi settling within a phase (tried, not yet in the product)
+# vcmi settling within a phase
 
-**Status.** The levels change below was built and run outside this landing's sign-off, on the
-schematic, and is not in the product yet. It lowers the filter's Q at tt from 4.94 to 4.30, so the
-capacitor correction must be taken again with it, and it leaves the vcmi loop 45.3 degrees of margin at
-ff_hot, 0.3 degrees above its row.
+**Status.** The levels change below is in the product. It leaves the vcmi loop 45.3 degrees of
+margin at ff_hot, 0.3 degrees above its row. The whole-filter ring-downs quoted in this note ran with
+the truncation-error tolerance at 7 and carry several percent of numerical error (note on the
+truncation error of the ring-down); the integrator bench runs at reltol 1e-4 and does not.
 
 **Cause.** Every plate that samples against vcmi returns its signal charge there at the start of
 the phase. A copy of the integrator bench with ammeters in the vcmi branches (tt, schematic, as built)

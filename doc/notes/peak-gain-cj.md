@@ -16,3 +16,7 @@ Q 4.71, and its fit residual rose from 0.7 to 1.1 %, over the fit's 1 % guard, s
 no value. CJ's plates join the Ki sampled net, whose charge reaches vcmi (doc/notes on fp at the
 corners), so CJ is not outside the loop as assumed above. CJ stays at 37 units until vcmi settles
 within a phase, and gain_trimmed stays open at +1.46 dB (trim at tt, code 15).
+
+The ring-downs and tones of this note ran with the truncation-error tolerance at 7 (note on the
+truncation error of the ring-down), so their gains and Q carry that error too. CJ is 32 units in the
+capacitor set now built, which follows from the correction with vcmi settling within each phase.

@@ -8,3 +8,7 @@ sequencer made ngspice lower trtol from 7 to 1, which nearly doubled the time po
 `.options xtrtol=7` keeps trtol for the XSPICE devices. Records are written at the simulator's own
 time points and sampled by interpolation at the end of phase 2, where every node is settled. The
 same 0.3 us stretch went from 7194 to 3552 Newton iterations.
+
+The truncation-error tolerance of 7 later proved to cost the ring-down several percent in fp and Q,
+and the whole-filter decks set it back to 1 (note on the truncation error of the ring-down). The 5 ns
+step argument stays.
