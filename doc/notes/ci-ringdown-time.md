@@ -18,5 +18,5 @@ with other runs beside it.
 
 **Open.** Accuracy comes first, so the aim is now missed by a factor of 2.5, and 4 with the extracted
 core. Attempts 1 to 3 were bought with the truncation error that attempt 4 had to take back. The next
-steps are fewer time points at the clock edges (the clock's 1 ns edges through 50 ohm and the
-sequencer's bridges each set a breakpoint) and a shorter reset in the bench only, neither tried yet.
+step is fewer time points at the clock edges (the clock's 1 ns edges through 50 ohm and the
+sequencer's bridges each set a breakpoint), not tried yet.
