@@ -14,10 +14,10 @@ The signal path and the test path are shown below. Capacitors are MiM unit array
 every unit its own instance).
 
 ```
-            CJ (37)                CB' (515)                       CD' (509)
- vin --[inbranch]--+--S2--[Ki integrator, amp 2]--V2--+--CC (131)--S1--[Nagaraj integrator, amp 1]--V1
+            CJ (32)                CB' (516)                       CD' (511)
+ vin --[inbranch]--+--S2--[Ki integrator, amp 2]--V2--+--CC (151)--S1--[Nagaraj integrator, amp 1]--V1
                    |        (noninverting, p1)        |  CE (88 + trim)      (inverting, p2)          |
-                   +-----------------CA (194) <----------------------------------------------------------+
+                   +-----------------CA (169) <----------------------------------------------------------+
                                                        |
                                            vout = V2 --+--[testbus mux + AC-coupled follower]-- tbus
    clk --[clkgen]-- p1 p1d p2 p2d       vcm, ibias --[levels]-- vcmi, bias lines

@@ -47,24 +47,24 @@ The pins of the IP are listed in the following table.
 ## 4. Capacitors
 
 Every capacitor is a whole number of 5.83 um square MiM units of about 71.5 fF. The set below is the
-Q = 5, 0 dB set after the prewarp of CB and CD and the CE correction, corrected once from the
-transistor ring-down at tt (tresq.synthesis, built set).
+Q = 5, 0 dB set after the prewarp of CB and CD and the CE correction, corrected twice from
+transistor ring-downs at tt (tresq.synthesis, built set).
 
 | capacitor | units | value (pF) | rounding error |
 |---|---|---|---|
-| CA | 194 | 13.875 | +0.221 % |
-| CB' | 515 | 36.833 | +0.075 % |
-| CC | 131 | 9.369 | -0.210 % |
-| CD' | 509 | 36.404 | +0.011 % |
-| CJ | 37 | 2.646 | -1.287 % |
+| CA | 169 | 12.087 | +0.093 % |
+| CB' | 516 | 36.905 | -0.041 % |
+| CC | 151 | 10.800 | +0.329 % |
+| CD' | 511 | 36.547 | +0.093 % |
+| CJ | 32 | 2.289 | -1.366 % |
 | CE at code 16 | 88 + 16 | 7.438 | +0.208 % |
 | Cs1, Ch1, Cs2 | 31 each | 2.217 | |
 | Ch2 | 168 | 12.016 | |
 
 The trim spans CE from -15.4 % to +14.4 % in steps of about 0.96 %. On the charge model at A = 100 this
-set rings with Q 4.94 at code 0, 4.15 at code 16 and 3.60 at code 31. The transistor filter rings
-about 20 % above the model in Q, so the correction set the model's Q low enough for the transistors to
-ring near Q 5 at code 16 (see section 7).
+set rings with Q 5.74 at code 0, 4.82 at code 16 and 4.18 at code 31. The transistor filter (schematic,
+ring-down at tt, run build/signoff/c4_rd_tt) rings at 499.0 kHz with Q 5.28 at code 16, about 10 %
+above the model in Q, and the trim takes that up (see section 7).
 
 ## 5. Integrators
 
