@@ -229,3 +229,58 @@ schematic unless marked.
      - costs phase margin
      - amp_loop measures both amplifiers in both phases in the reset configuration too.
      - amp_loop
+
+4. Review of the corners landing
+================================
+
+The ring-downs at the corners were read again sample by sample, with the sequencer's own view of
+its inputs and the regulators alone. The table gives the cases found, the fix and the run that covers
+each. Figures are from the schematic unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - The whole-filter decks held the truncation-error tolerance at 7 for speed. Samples wandered by
+       0.1 to 1.5 mV a period, fits left 1.6 to 5 % residuals at the corners, and fp and Q moved by
+       up to 2 and 6 %.
+     - every filter figure wrong
+     - The ringdown, tone and release decks set xtrtol to 1, ngspice's own value with XSPICE
+       devices. A slice agrees with reltol 1e-4 within 0.2 % in fp (doc/notes on the truncation
+       error of the ring-down). A ring-down now takes about 900 s of analysis at tt.
+     - ringdown, trim, release
+   * - R25
+     - The sequencer's input bridge gave x while p1 crossed its band, and Icarus counted 0 to x and
+       x to 1 as two rises. Resets ran short, injects came early or, at xtrtol 1, never.
+     - blocks the ring-down and release figures
+     - The benches simulate the sequencer inside a bench-only wrapper that holds each input through
+       x and passes one p1 rise a period. The release and ring-down posts refuse a reset, settle or
+       inject that is not the RTL's count.
+     - release, ringdown; tests/test_seq_cosim.py
+   * - R26
+     - The plates' signal charge kicked vcmi at each phase and the regulator did not settle it
+       within the phase, so the integrators sat 5 to 24 % off their charge model.
+     - moves fp across the corners
+     - About 1 nF of gate on vcmi, a 200 uA standing load on its pass device and the error amplifier
+       at 80 uA (doc/notes on vcmi settling within a phase).
+     - integrator bench (no row); regulators; ringdown
+   * - R27
+     - With R26 the escape of both amplifiers pulls pbias down, the vcmi error amplifier's load
+       passes that into the replica and vcmi sags about 9 mV for 300 ns.
+     - misses escape_recovery (158.6 ns at tt)
+     - Open: M8's current must not follow pbias. A larger pbias capacitor fixes escape but makes
+       start-up exceed 5 us.
+     - escape (signoff/pending)
+   * - R28
+     - With the extracted Ki core the filter rings at 508.8 kHz with Q 5.80 at tt, against 499.0 kHz
+       and Q 5.28 on the schematic.
+     - misses fp on the drawn core
+     - Open: the capacitor correction must be taken from the extracted core, and its ring-down costs
+       1.6 times the schematic's CPU, which the CI budget does not hold yet.
+     - make extracted (signoff/pending)
