@@ -240,3 +240,100 @@ def test_startup_record_missing_or_garbled_fails(tmp_path):
     np.savetxt(tmp_path / "startup.txt", np.ones((100, 4)))
     with pytest.raises(regulators.RegulatorError, match="12 columns"):
         regulators.startup_post(str(tmp_path))
+
+
+# ---- charge kicks ----------------------------------------------------------------------------
+
+KICK_TIME = np.arange(0, 12e-6, 0.5e-9)
+PER_PC = 1e3 / (regulators.KICK_CHARGE * 1e12)
+
+
+def step_record(height=2.5e-3, tau=30e-9, rest=0.95):
+    after = np.clip(KICK_TIME - regulators.KICK_STEP_AT, 0, None)
+    return rest + np.where(KICK_TIME > regulators.KICK_STEP_AT + 1e-12, height * np.exp(-after / tau), 0.0)
+
+
+def train_record(amplitude=0.25e-3, frequency=regulators.KICK_MODULATION, phase=0.4, drift=0.0):
+    # the reading 46 ns after pulse k is amplitude * sin(angle of pulse k + phase)
+    pulse_time = KICK_TIME - regulators.TRAIN_DELAY
+    return 0.95 + drift * KICK_TIME + amplitude * np.sin(2 * math.pi * frequency * pulse_time + phase)
+
+
+def test_step_residuals_of_a_decaying_kick():
+    early, late = regulators.step_residuals(KICK_TIME, step_record())
+    assert early == pytest.approx(math.exp(-45 / 30), rel=1e-3)
+    assert late == pytest.approx(math.exp(-95 / 30), rel=2e-3)
+
+
+def test_step_residuals_keep_the_sign():
+    early, late = regulators.step_residuals(KICK_TIME, step_record(height=-2.5e-3, tau=60e-9))
+    assert early == pytest.approx(-math.exp(-45 / 60), rel=1e-3)
+    assert late == pytest.approx(-math.exp(-95 / 60), rel=2e-3)
+
+
+@pytest.mark.parametrize("signs", [(1, -1), (-1, 1)])
+def test_step_peak_takes_the_larger_excursion_in_both_orders(signs):
+    value = np.full(len(KICK_TIME), 0.95)
+    first = np.argmin(abs(KICK_TIME - regulators.KICK_STEP_AT - 2e-9))
+    second = np.argmin(abs(KICK_TIME - regulators.KICK_STEP_AT - 10e-9))
+    value[first] += signs[0] * 2e-3
+    value[second] += signs[1] * 3e-3
+    assert regulators.step_peak(KICK_TIME, value) == pytest.approx(signs[1] * 3e-3 * PER_PC, rel=1e-6)
+
+
+def test_train_residual_of_a_known_tone():
+    assert regulators.train_residual(KICK_TIME, train_record()) == pytest.approx(0.1, rel=1e-3)
+    assert regulators.train_residual(KICK_TIME, train_record(amplitude=0.5e-3, phase=2.0)) == \
+        pytest.approx(0.2, rel=1e-3)
+
+
+def test_train_residual_ignores_offset_drift_and_other_tones():
+    drifting = train_record(drift=20.0)
+    assert regulators.train_residual(KICK_TIME, drifting) == pytest.approx(0.1, rel=1e-3)
+    other = train_record(frequency=1.5e6)
+    assert regulators.train_residual(KICK_TIME, other) < 0.01
+
+
+def write_kick(path, step, train, time=KICK_TIME):
+    np.savetxt(path, np.column_stack([time, step, time, train]))
+
+
+def test_kick_post_prints_every_figure(tmp_path, capsys):
+    write_kick(tmp_path / "kick.txt", step_record(), train_record())
+    regulators.kick_post(str(tmp_path))
+    text = capsys.readouterr().out
+    assert printed(text, "vcmi_rest_v") == pytest.approx(0.95, abs=1e-4)
+    assert printed(text, "step_peak_mv_pc") == pytest.approx(math.exp(-0.5 / 30), abs=1e-3)
+    assert printed(text, "step_45ns_mv_pc") == pytest.approx(math.exp(-1.5), abs=1e-3)
+    assert printed(text, "train_46ns_mv_pc") == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("quiet", ["step", "train"])
+def test_kick_post_refuses_a_record_without_pulses(tmp_path, quiet):
+    flat = np.full(len(KICK_TIME), 0.95)
+    step = flat if quiet == "step" else step_record()
+    train = flat if quiet == "train" else train_record()
+    write_kick(tmp_path / "kick.txt", step, train)
+    with pytest.raises(regulators.RegulatorError, match=f"the {quiet} moved vcmi"):
+        regulators.kick_post(str(tmp_path))
+
+
+def test_kick_record_missing_garbled_or_short_fails(tmp_path):
+    with pytest.raises(regulators.RegulatorError, match="no record"):
+        regulators.kick_post(str(tmp_path))
+    np.savetxt(tmp_path / "kick.txt", np.ones((100, 6)))
+    with pytest.raises(regulators.RegulatorError, match="4 columns"):
+        regulators.kick_post(str(tmp_path))
+    write_kick(tmp_path / "kick.txt", step_record(), train_record())
+    data = np.loadtxt(tmp_path / "kick.txt")
+    data[:, 2] += 1e-12
+    np.savetxt(tmp_path / "kick.txt", data)
+    with pytest.raises(regulators.RegulatorError, match="one time axis"):
+        regulators.kick_post(str(tmp_path))
+    short = KICK_TIME < 5e-6
+    write_kick(tmp_path / "kick.txt", step_record()[short], train_record()[short], KICK_TIME[short])
+    with pytest.raises(regulators.RegulatorError, match="pulses"):
+        regulators.kick_post(str(tmp_path))
+    late = KICK_TIME > 0.5e-6
+    with pytest.raises(regulators.RegulatorError, match="does not cover"):
+        regulators.step_residuals(KICK_TIME[late], step_record()[late], at=0.6e-6)

@@ -12,6 +12,10 @@ Ti = -I(meter) / (I(meter) + I(injected)), T = (Tv Ti - 1) / (Tv + Ti + 2).
 `python3 -m tresq.regulators startup` reads the supply-ramp record and prints
 the time after the ramp starts at which the last level is last outside 1 % of
 its final value.
+
+`python3 -m tresq.regulators kick` reads vcmi after one charge step and during
+a train of charge pulses whose size follows a 500 kHz sine, and prints the
+residual per picocoulomb at fixed delays after the pulse.
 """
 
 import math
@@ -32,6 +36,17 @@ RAMP_START = 0.0
 FINAL_WINDOW = 1e-6
 TOLERANCE = 0.01
 MIN_LEVEL = 0.05                     # V, a final value below this has no 1 % band
+
+KICK_CHARGE = 2.5e-12                # C, as benches/vcmi_kick.sp
+KICK_STEP_AT = 1e-6
+KICK_TRAIN_AT = 2e-6
+KICK_PERIOD = 100e-9
+KICK_MODULATION = 500e3
+KICK_REST = 200e-9                   # s of quiet record before each start
+STEP_DELAYS = (45e-9, 95e-9)
+TRAIN_DELAY = 46e-9
+TRAIN_FIT_PERIODS = 2                # whole modulation periods at the end of the record
+KICK_MIN_PEAK = 0.1                  # mV/pC, less means the pulses never reached vcmi
 
 
 class RegulatorError(ValueError):
@@ -178,10 +193,79 @@ def startup_post(folder):
     print(f"settle_us = {latest * 1e6:.3f}")
 
 
+# ---- charge kicks ---------------------------------------------------------------------
+
+def mean_over(time, value, start, stop):
+    """Time average of `value` over [start, stop]."""
+    if start < time[0] or stop > time[-1]:
+        raise RegulatorError(f"the record ({time[0] * 1e6:.3g} to {time[-1] * 1e6:.3g} us) does not "
+                             f"cover {start * 1e6:.3g} to {stop * 1e6:.3g} us")
+    grid = np.linspace(start, stop, 401)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def step_residuals(time, value, at=KICK_STEP_AT, charge=KICK_CHARGE, delays=STEP_DELAYS):
+    """Residual in mV/pC at each delay after one charge step, against the level before it."""
+    rest = mean_over(time, value, at - KICK_REST, at)
+    for delay in delays:
+        if at + delay > time[-1]:
+            raise RegulatorError(f"the record ends before {delay * 1e9:.0f} ns after the step")
+    return [(float(np.interp(at + delay, time, value)) - rest) * 1e3 / (charge * 1e12) for delay in delays]
+
+
+def step_peak(time, value, at=KICK_STEP_AT, charge=KICK_CHARGE, window=STEP_DELAYS[0]):
+    """Largest excursion in mV/pC within `window` after the step, with its sign."""
+    rest = mean_over(time, value, at - KICK_REST, at)
+    inside = (time >= at) & (time <= at + window)
+    if np.count_nonzero(inside) < 2:
+        raise RegulatorError("the record holds no points within the step's window")
+    excursion = value[inside] - rest
+    return float(excursion[np.argmax(np.abs(excursion))]) * 1e3 / (charge * 1e12)
+
+
+def train_residual(time, value, at=KICK_TRAIN_AT, charge=KICK_CHARGE, period=KICK_PERIOD,
+                   modulation=KICK_MODULATION, delay=TRAIN_DELAY, periods=TRAIN_FIT_PERIODS):
+    """Amplitude in mV/pC of the modulation tone in vcmi read `delay` after each pulse.
+
+    The readings of the last `periods` whole modulation periods are fitted with
+    the tone, an offset and a slope, so a slow drift does not enter the figure.
+    """
+    per_period = round(1 / (modulation * period))
+    count = int((time[-1] - delay - at) / period + 1e-6) + 1
+    used = periods * per_period
+    if count < used + per_period:
+        raise RegulatorError(f"the record holds {count} pulses, {used + per_period} are needed")
+    index = np.arange(count - used, count)
+    reading = np.interp(at + index * period + delay, time, value)
+    angle = 2 * math.pi * modulation * period * index
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(used), index - index.mean()])
+    coefficients = np.linalg.lstsq(basis, reading, rcond=None)[0]
+    return float(math.hypot(coefficients[0], coefficients[1])) * 1e3 / (charge * 1e12)
+
+
+def kick_post(folder):
+    data = load_table(os.path.join(folder, "kick.txt"), 4)
+    time = data[:, 0]
+    if not np.array_equal(data[:, 2], time):
+        raise RegulatorError("the two records are not on one time axis")
+    peak = step_peak(time, data[:, 1])
+    train_peak = step_peak(time, data[:, 3], at=KICK_TRAIN_AT, window=time[-1] - KICK_TRAIN_AT)
+    for name, value in (("step", peak), ("train", train_peak)):
+        if abs(value) < KICK_MIN_PEAK:
+            raise RegulatorError(f"the {name} moved vcmi by {value:.3g} mV/pC at most, "
+                                 f"so its pulses did not reach vcmi")
+    early, late = step_residuals(time, data[:, 1])
+    print(f"vcmi_rest_v = {mean_over(time, data[:, 1], KICK_STEP_AT - KICK_REST, KICK_STEP_AT):.4f}")
+    print(f"step_peak_mv_pc = {peak:.3f}")
+    print(f"step_45ns_mv_pc = {early:.3f}")
+    print(f"step_95ns_mv_pc = {late:.3f}")
+    print(f"train_46ns_mv_pc = {train_residual(time, data[:, 3]):.3f}")
+
+
 def main(arguments):
-    commands = {"loop": loop_post, "startup": startup_post}
+    commands = {"loop": loop_post, "startup": startup_post, "kick": kick_post}
     if len(arguments) != 1 or arguments[0] not in commands:
-        print("usage: python3 -m tresq.regulators loop|startup", file=sys.stderr)
+        print("usage: python3 -m tresq.regulators loop|startup|kick", file=sys.stderr)
         return 2
     try:
         commands[arguments[0]](os.environ.get("SIGNOFF_DIR", "."))
