@@ -57,6 +57,7 @@ reset
 save v(out1) v(inn1) v(out2) v(inn2) v(vcmi)
 tran 0.1n 1500n
 wrdata escape.txt v(out1) v(inn1) v(out2) v(inn2) v(vcmi)
+rusage
 let start_overdrive_mv = (v(inn1)[0] - v(vcmi)[0]) * 1000
 print start_overdrive_mv
 .endc

@@ -114,5 +114,6 @@ wrdata ret_p1.txt      v(dv1) v(bv1) i(vai1)
 wrdata ret_p2.txt      v(dv2) v(bv2) i(vai2)
 wrdata ret_p3.txt      v(dv3) v(bv3) i(vai3)
 wrdata ret_p4.txt      v(dv4) v(bv4) i(vai4)
+rusage
 .endc
 .end

@@ -31,6 +31,7 @@ Xf2     out2 inn2 vcma vcm vcm_src amp_divider cf_w=135.3 cin_w=108.25 cl_w=29.0
 save v(vcmi) v(nbias) v(pbias) v(retbias) v(xa1.ret) v(xa2.ret) v(out1) v(out2) v(inn1) v(vcma)
 tran 2n 15u 0 2n
 wrdata startup.txt v(vcmi) v(nbias) v(pbias) v(retbias) v(xa1.ret) v(xa2.ret)
+rusage
 meas tran out1_final avg v(out1) from=14u to=15u
 meas tran out2_final avg v(out2) from=14u to=15u
 .endc
