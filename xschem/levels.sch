@@ -69,6 +69,12 @@ pbias dips for 1 us when the
 amplifiers leave the rail, and
 M10 would pass that into M9 and
 starve M8, sagging vcmi} 2540 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 140 0 0 {name=C8 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 110 0 0 {name=l111 lab=pbias_local}
+C {lab_pin.sym} 3000 170 0 0 {name=l112 lab=vdd}
+T {10 pF, makes pbias_local as quiet
+as pbias at the vcmi crossover. At
+5 pF the ff_hot margin lost 0.1 deg} 2940 190 0 0 0.2 0.2 {}
 T {vcmi} -400 530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -200 640 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 610 0 0 {name=l20 lab=vcm}
