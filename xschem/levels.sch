@@ -52,29 +52,29 @@ C {lab_pin.sym} 1800 110 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 1800 170 0 0 {name=l19 lab=vss}
 T {5 pF, holds nbias against the
 tail Cgd} 1740 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 140 0 0 {name=M20 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 140 0 0 {name=M20 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 110 0 1 {name=l103 lab=pbias_local}
 C {lab_pin.sym} 2180 140 0 0 {name=l104 lab=ibias}
 C {lab_pin.sym} 2220 170 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 2220 140 0 1 {name=l106 lab=vss}
-T {10 uA into a PMOS diode of
-the vcmi loop's own} 2140 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 140 0 0 {name=M21 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {20 uA into a PMOS diode of
+the vcmi loop's own, as M2} 2140 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 140 0 0 {name=M21 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 170 0 1 {name=l107 lab=pbias_local}
 C {lab_pin.sym} 2580 140 0 0 {name=l108 lab=pbias_local}
 C {lab_pin.sym} 2620 110 0 1 {name=l109 lab=vdd}
 C {lab_pin.sym} 2620 140 0 1 {name=l110 lab=vdd}
-T {M3's density for M6 and M10.
-pbias dips for 1 us when the
-amplifiers leave the rail, and
-M10 would pass that into M9 and
-starve M8, sagging vcmi} 2540 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 140 0 0 {name=C8 model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+T {copy of M3 for M6 and M10. pbias
+dips for 1 us when the amplifiers
+leave the rail, and M10 would pass
+that into M9 and starve M8, sagging
+vcmi. W 10 moved the vcmi loop gain} 2540 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 140 0 0 {name=C8 model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3000 110 0 0 {name=l111 lab=pbias_local}
 C {lab_pin.sym} 3000 170 0 0 {name=l112 lab=vdd}
-T {10 pF, makes pbias_local as quiet
-as pbias at the vcmi crossover. At
-5 pF the ff_hot margin lost 0.1 deg} 2940 190 0 0 0.2 0.2 {}
+T {20 pF, makes pbias_local as stiff
+as pbias at the vcmi crossover,
+where 5 pF cost 0.1 deg at ff_hot} 2940 190 0 0 0.2 0.2 {}
 T {vcmi} -400 530 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -200 640 0 0 {name=R1 W=1 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 610 0 0 {name=l20 lab=vcm}
