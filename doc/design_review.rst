@@ -273,10 +273,11 @@ each. Figures are from the schematic unless marked.
    * - R27
      - With R26 the escape of both amplifiers pulls pbias down, the vcmi error amplifier's load
        passes that into the replica and vcmi sags about 9 mV for 300 ns.
-     - misses escape_recovery (158.6 ns at tt)
-     - Open: M8's current must not follow pbias. A larger pbias capacitor fixes escape but makes
-       start-up exceed 5 us.
-     - escape (signoff/pending)
+     - misses escape_recovery (134 to 205 ns)
+     - The error amplifier's load and the replica's feed take their gate from pbias_local, a copy of
+       the pbias diode that no amplifier loads (20 uA, 20 pF). Escape recovers in 26.7 to 50.6 ns and
+       the vcmi loop keeps its margins (doc/notes on escape recovery slowed by pbias).
+     - escape (row escape_recovery); regulators; vcmi_kick (no row)
    * - R28
      - With the extracted Ki core the filter rings at 508.8 kHz with Q 5.80 at tt, against 499.0 kHz
        and Q 5.28 on the schematic.
