@@ -62,77 +62,59 @@ is compared with each corner's own vdd in section 3.
 
 ## 3. Results
 
-All figures below come from the one `make crossings` run on the schematic (transistors with estimated
-wire loads). No block is drawn, so no figure is extracted. The judged figures are given in the following
-table.
+All figures below come from one `make crossings` run on the schematic (2026-12-24, after the vcmi
+levels with the 1 nF gate bank and the pbias_local copy were built). The Ki core is drawn, but the
+crossing benches hold no Ki core, so no figure is extracted. The target exited non-zero at fs_cold and
+ff_passive_high, where amp_gain missed. The summary it wrote (build/crossings/summary.md) is copied
+below.
 
-| row | ff_low_hot | sf_cold | fs_cold | ss_passive_low | ff_passive_high |
-|---|---|---|---|---|---|
-| amp_gain (V/V) | 102.26 met | 96.34 met | no figure | 96.56 met | 97.84 met |
-| escape_recovery (ns) | 38.70 met | 28.15 met | 28.21 met | 26.42 met | 41.22 met |
-| regulator_pm_vcmi (deg) | 66.71 met | 66.12 met | 63.29 met | 65.11 met | 66.41 met |
-| regulator_pm_ret (deg) | 68.11 met | 61.22 met | 65.89 met | 61.05 met | 68.41 met |
-| startup_settle (us) | 10.24 missed | 10.74 missed | 9.84 missed | 8.47 missed | 11.28 missed |
-| sw_ron_0p00 (ohm) | 19.75 met | 12.57 met | 13.40 met | 14.93 met | 17.67 met |
-| sw_ron_0p25 (ohm) | 24.58 met | 15.67 met | 17.24 met | 19.57 met | 19.45 met |
-| sw_ron_0p45 (ohm) | 33.64 met | 22.08 met | 26.29 met | 29.83 met | 22.09 met |
-| sw_ron_0p65 (ohm) | 64.69 met | 49.94 met | 89.08 met | 95.38 met | 27.24 met |
-| swb_held (V), vdd | 1.620, 1.62 met | 1.620, 1.62 met | 1.620, 1.62 met | 1.620, 1.62 met | 1.980, 1.98 met |
-| clk_nonoverlap (ns) | 2.40 met | 2.94 met | 2.43 met | 2.98 met | 1.66 met |
-| clk_dead (ns) | 2.18 met | 2.75 met | 2.26 met | 2.78 met | 1.48 met |
-| clk_p1d_delay (ns) | 1.49 met | 1.72 met | 1.47 met | 1.76 met | 1.06 met |
-| clk_p2d_delay (ns) | 1.49 met | 1.73 met | 1.47 met | 1.76 met | 1.06 met |
-| clk_p1_width (ns) | 46.07 met | 45.47 met | 46.09 met | 45.33 met | 47.27 met |
-| clk_p2_width (ns) | 46.16 met | 45.20 met | 46.11 met | 45.20 met | 47.28 met |
-
-The printed figures of the same run are given in the following table.
-
-| figure | ff_low_hot | sf_cold | fs_cold | ss_passive_low | ff_passive_high |
-|---|---:|---:|---:|---:|---:|
-| amp_idd, levels and two amplifiers (mA) | 3.38 | 3.22 | no figure | 3.27 | 3.48 |
-| swb on-resistance at 0.90 V (ohm) | 150.4 | 119.7 | 133.1 | 141.3 | 124.9 |
-| swb on-resistance at 0.99 V (ohm) | 151.6 | 121.0 | 134.9 | 143.3 | 125.5 |
-| swb gate-source voltage while on (V) | 1.521 | 1.528 | 1.522 | 1.513 | 1.876 |
-| swb peak voltage, edges included (V) | 1.678 | 1.717 | 1.788 | 1.757 | 2.047 |
-| p1d rising after p1 (ns) | 1.25 | 1.37 | 1.23 | 1.45 | 0.90 |
-| slowest clock edge (ns) | 0.40 | 0.55 | 0.41 | 0.52 | 0.36 |
-| clock period (ns) | 100.0 | 100.0 | 100.0 | 100.0 | 100.0 |
+| row | limit | unit | ff_low_hot | sf_cold | fs_cold | ss_passive_low | ff_passive_high |
+|---|---|---|---|---|---|---|---|
+| amp_gain | at least 92, at most 108 | V/V | 101.29 met | 96.279 met | 109.63 MISSED | 101.08 met | 113.98 MISSED |
+| amp_idd | no limit | mA | 3.6214 | 3.4689 | 3.5245 | 3.5183 | 3.7301 |
+| escape_recovery | at most 100 | ns | 43.53 met | 29.73 met | 28.57 met | 27.68 met | 52.66 met |
+| regulator_pm_vcmi | at least 45 | deg | 51.52 met | 76.63 met | 56.44 met | 77 met | 52.44 met |
+| regulator_pm_ret | at least 45 | deg | 68.05 met | 60.72 met | 65.78 met | 60.72 met | 68.37 met |
+| startup_settle | at most 5 | us | 3.698 met | 3.736 met | 3.607 met | 3.436 met | 3.884 met |
+| sw_ron_0p00 | at most 181 | ohm | 19.747 met | 12.57 met | 13.404 met | 14.927 met | 17.672 met |
+| sw_ron_0p25 | at most 181 | ohm | 24.577 met | 15.667 met | 17.237 met | 19.571 met | 19.451 met |
+| sw_ron_0p45 | at most 181 | ohm | 33.643 met | 22.078 met | 26.286 met | 29.826 met | 22.087 met |
+| sw_ron_0p65 | at most 181 | ohm | 64.685 met | 49.939 met | 89.078 met | 95.378 met | 27.241 met |
+| swb_ron_0p90 | no limit | ohm | 150.43 | 119.69 | 133.09 | 141.28 | 124.91 |
+| swb_ron_0p93 | no limit | ohm | 150.85 | 120.13 | 133.68 | 141.97 | 125.11 |
+| swb_ron_0p99 | no limit | ohm | 151.67 | 120.99 | 134.86 | 143.36 | 125.5 |
+| swb_vgs_on | no limit | V | 1.5203 | 1.528 | 1.5218 | 1.5129 | 1.8761 |
+| swb_held | at most 1.99 | V | 1.62 met | 1.62 met | 1.62 met | 1.62 met | 1.98 met |
+| swb_peak | no limit | V | 1.6803 | 1.7143 | 1.7688 | 1.7589 | 2.0396 |
+| clk_nonoverlap | at least 0 | ns | 2.3957 met | 2.9383 met | 2.4319 met | 2.9771 met | 1.6658 met |
+| clk_dead | at least 0 | ns | 2.1832 met | 2.7532 met | 2.2586 met | 2.7756 met | 1.4755 met |
+| clk_p1d_delay | at least 1, at most 2 | ns | 1.4882 met | 1.7205 met | 1.4678 met | 1.7555 met | 1.0586 met |
+| clk_p2d_delay | at least 1, at most 2 | ns | 1.4895 met | 1.7237 met | 1.4679 met | 1.7586 met | 1.0582 met |
+| clk_p1d_rise_delay | no limit | ns | 1.2476 | 1.3751 | 1.2314 | 1.4507 | 0.9017 |
+| clk_p1_width | at least 45 | ns | 46.073 met | 45.474 met | 46.085 met | 45.329 met | 47.267 met |
+| clk_p2_width | at least 45 | ns | 46.157 met | 45.203 met | 46.114 met | 45.203 met | 47.285 met |
+| clk_edge | no limit | ns | 0.4034 | 0.545 | 0.4053 | 0.5159 | 0.3582 |
+| clk_period | no limit | ns | 100 | 100 | 100 | 100 | 100 |
 
 ## 4. Misses
 
-### 4.1 Start-up settling, every crossing
+### 4.1 Amplifier gain at fs_cold and ff_passive_high
 
-The start-up testbench misses its 5 us at all five crossings, with 8.47 to 11.28 us, and ret1 and ret2
-settle last everywhere. The cause is in the amplifier and not in the crossings. Runs of the same bench at
-tt and ss_cold with signoff/tresq.toml gave 9.99 and 11.06 us, whereas doc/regulators.md gives 3.8 to 4.3
-us from before the amplifier's filtered bleed gate line `pbl` was added. The supply ramp carries `pbl` up
-with vdd through C2, and the line then returns through R2 (about 100 kohm, with some 24 pF on the line)
-into `pbias` with a time constant of about 2.4 us. That current lifts `pbias`, and retbias, vcmi and both
-ret nodes follow it. The passive corners bracket the range (8.47 us with res and cap low, 11.28 us with
-both high), as a poly-resistor and MiM time constant would. The analysis and the trial with R2 cut to a
-tenth are in doc/notes/startup-pbl-filter.md. The block to mend is `amp` (its `pbl` filter), and the
-startup_settle row of signoff/tresq.toml will fail in CI until it is mended.
+amp_dc gives 109.6 V/V at fs_cold and 114.0 V/V at ff_passive_high, over the 108 V/V limit. At the CI
+corners the gain spans 98.2 to 104.4 V/V, and ff_hot with low passives gives 98.2, so high passives
+at the fast corner add about 16 % to a gain that should follow device ratios alone. The amplifier is
+not mended yet, and the case stands in signoff/pending. The start-up miss and the missing fs_cold
+gain figure of the previous crossing run are gone: the start-up settles within 3.44 to 3.88 us, and the
+fs_cold sweep converged.
 
-### 4.2 Amplifier gain at fs_cold, no figure
+### 4.2 Margins inside the limits
 
-amp_dc printed no gain at fs_cold, so the target exits non-zero. Under signoff's sky130 start-up file the
-operating points of the first and last sweep points fail to converge and fall back to a transient
-operating point that leaves the bench servos at their limit, and the slope divides by zero. The middle
-point converged with the amplifier at its balance. A copy of the same deck run by plain ngspice without
-the hsa compatibility mode converged and gave 97.86 V/V, which is not a row figure. The amplifier is
-therefore likely to meet its gain there, and the bench's sweep must converge before the row can be judged
-(doc/notes/amp-dc-convergence.md).
+The vcmi loop keeps 51.5 and 52.4 degrees at ff_low_hot and ff_passive_high, above its 45-degree row
+and above the 45.3 degrees of ff_hot. Both phases stay 45.20 ns wide at sf_cold and ss_passive_low,
+0.20 ns above the settling window. The falling lag of the late phases is 1.06 ns at ff_passive_high,
+0.06 ns above its lower bound.
 
-## 5. Margins inside the limits
-
-Both phases stay 45.20 ns wide at sf_cold and ss_passive_low, 0.20 ns above the settling window. The
-falling lag of the late phases is 1.06 ns at ff_passive_high, 0.06 ns above its lower bound, and the rising
-lag is 0.90 ns there, as at ff_hot in doc/switches.md. The largest `sw` on-resistance is 95.4 ohm at
-0.65 V (ss_passive_low), the same as at ss_cold, because the switch has no passives. The swb devices hold
-exactly vdd in both steady states at every crossing, and the clock edges lift the peak to 0.06 to 0.17 V
-above the supply, as described for the CI corners in doc/switches.md, section 4.
-
-## 6. Not run
+## 5. Not run
 
 Only each block's shortest bench ran at the crossings. amp_loop, amp_stab, release, ringdown, trim and
 the tone were not run there, and no mismatch sample was drawn. ss with low passives at 85 C was not run.
