@@ -100,12 +100,12 @@ below.
 
 ### 4.1 Amplifier gain at fs_cold and ff_passive_high
 
-amp_dc gives 109.6 V/V at fs_cold and 114.0 V/V at ff_passive_high, over the 108 V/V limit. At the CI
-corners the gain spans 98.2 to 104.4 V/V, and ff_hot with low passives gives 98.2, so high passives
-at the fast corner add about 16 % to a gain that should follow device ratios alone. The amplifier is
-not mended yet, and the case stands in signoff/pending. The start-up miss and the missing fs_cold
-gain figure of the previous crossing run are gone: the start-up settles within 3.44 to 3.88 us, and the
-fs_cold sweep converged.
+amp_dc gives 109.6 V/V at fs_cold and 114.0 V/V at ff_passive_high, over the 108 V/V limit. The
+previous crossing run, before the vcmi levels gained the gate bank, the standing load and the
+pbias_local copy, gave 97.84 V/V at ff_passive_high and no figure at fs_cold, and ff_hot gives 98.45 V/V
+with the current levels (run build/signoff/c6_ampdc_ff_hot). The cause of the rise at the crossings is
+not found yet and the amplifier is not mended, so the case stands in signoff/pending. The start-up
+miss of the previous crossing run is gone: the start-up settles within 3.44 to 3.88 us.
 
 ### 4.2 Margins inside the limits
 
