@@ -73,11 +73,12 @@ extracted: build layout
 	signoff sim flow/extracted/extracted.toml ringdown --corner $(CORNER) --samples 0 --out build/extracted/$(CORNER)
 
 # ---- whole sign-off ----------------------------------------------------------
+# Every configuration runs, and the target fails at the end if any failed.
 signoff: build
-	@for config in signoff/*.toml; do \
+	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # ---- the test command of CI --------------------------------------------------
 ci: build

@@ -58,7 +58,9 @@ def phase_pwl(name, inverted):
     first = name.startswith("p1")
     high, low = ("0", "{vdd}") if inverted else ("{vdd}", "0")
     held = "{held*vdd}" if first != inverted else "{(1-held)*vdd}"
-    points = [(0.0, low)]
+    # Start from the dc level, which the transient's operating point takes, and
+    # ramp to the clocked level: a step at time zero stops the run at ss_hot and ff_hot.
+    points = [(0.0, held), (EDGE, low)]
     cycles = RESET_CYCLES + NORMAL_CYCLES
     for cycle in range(cycles):
         begin = cycle * PERIOD
@@ -157,8 +159,8 @@ xcma2   vcma 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- reset gating ------------------------------------------------------------------
 * rst gates the phase-2 switches and moves in phase 1; rst_late gates the
 * phase-1 switches and moves in phase 2, so no switch changes phase while closed.
-Vrst    rst      0      dc {{reset*vdd}} pwl(0 {{vdd}} {RESET_END * 1e9:.0f}n {{vdd}} {RESET_END * 1e9 + 0.5:g}n {{reset*vdd}})
-Vrstl   rst_late 0      dc {{reset*vdd}} pwl(0 {{vdd}} {LATE_END * 1e9:.0f}n {{vdd}} {LATE_END * 1e9 + 0.5:g}n {{reset*vdd}})
+Vrst    rst      0      dc {{reset*vdd}} pwl(0 {{reset*vdd}} 1n {{vdd}} {RESET_END * 1e9:.0f}n {{vdd}} {RESET_END * 1e9 + 0.5:g}n {{reset*vdd}})
+Vrstl   rst_late 0      dc {{reset*vdd}} pwl(0 {{reset*vdd}} 1n {{vdd}} {LATE_END * 1e9:.0f}n {{vdd}} {LATE_END * 1e9 + 0.5:g}n {{reset*vdd}})
 Bp2r    p2_run   0      V = v(p2) * (1 - v(rst) / v(vdd))
 Bp2rb   p2_runb  0      V = v(vdd) - v(p2_run)
 Bp2s    p2_rst   0      V = v(p2) * v(rst) / v(vdd)
@@ -216,6 +218,11 @@ Lsrv2   srv2    xdut.n2 1G
 * the floating nets from the driven ones, and the post refuses a run in which
 * leakage moved a floating net by more than its limit.
 {keepers(KEPT)}
+
+* ---- solver --------------------------------------------------------------------
+* 1 Tohm from every net to ground. At ss_hot and ff_hot the transient stopped at
+* its first step from the operating point without it.
+.options rshunt=1e12
 
 .control
 {blocks}

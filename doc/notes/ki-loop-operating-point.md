@@ -24,3 +24,6 @@ degrees and 21 MHz at tt. Through 1 Gohm keepers the leakage at 85 C had carried
 The keepers now follow amp_loop (note on amp_loop at ff_hot and its keepers): 1 Mohm on boosted nodes
 and 100 kohm on plates, only for the .op and .ac, because 10 Mohm to 0 V through the clocked run also
 drained the boosted gates.
+
+Later the deck took `.options rshunt=1e12`, and with it KLU converges again at every corner and SPARSE
+stopped at ff_hot (note on ki_loop stopping in its clocked run), so the configuration sets klu again.
