@@ -29,6 +29,11 @@ Voffset target  vcm     0
 Bservo  inn     vcmi    V = 0.05 * tanh({servo_gain} * (v(out) - v(target)) / 0.05)
 Bservo2 inn2    vcmi    V = 0.05 * tanh({servo_gain} * (v(out2) - v(vcm)) / 0.05)
 
+* The configuration's relative tolerance (2e-3 of about 0.9 V) is far larger
+* than the tens of microvolts that inn moves by across the sweep, which read
+* the gain as 25 at tt, so this deck sets its own.
+.options reltol=1e-5 vntol=1e-7
+
 * ---- slope at vcm -----------------------------------------------------------
 .control
 dc Voffset -2m 2m 2m
