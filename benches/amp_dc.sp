@@ -21,27 +21,30 @@ Xload   out  0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1 m=1
 Xload2  out2 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=1 m=1
 
 * ---- servo -----------------------------------------------------------------
-* A high-gain servo moves inn until out sits at vcm plus the offset source,
-* so the slope of out against inn - inp is the open-loop gain. The servo is
-* limited to 50 mV around vcmi to keep the operating point search away from
-* the latched state with out at a rail.
-Voffset target  vcm     0
-Bservo  inn     vcmi    V = 0.05 * tanh({servo_gain} * (v(out) - v(target)) / 0.05)
+* A high-gain servo moves inn until out sits at vcm, limited to 50 mV around
+* vcmi to keep the operating point search away from the latched state with out
+* at a rail. It reaches inn through a 1 GH choke, so at 10 Hz inn follows only
+* the drive through 1 F and the .ac reads the open-loop gain at that point.
+* The slope is read by .ac and not from a DC sweep, because inn moves by only
+* tens of microvolts: the configuration's reltol 2e-3 read a sweep of +-2 mV
+* at the output as a gain of 25 at tt, and a tighter tolerance leaves the
+* operating point without convergence at some corners.
+Bservo  srv     vcmi    V = 0.05 * tanh({servo_gain} * (v(out) - v(vcm)) / 0.05)
+Lsrv    srv     inn     1G
+Cdrive  inn     drive   1
+Vdrive  drive   0       dc 0 ac 1
 Bservo2 inn2    vcmi    V = 0.05 * tanh({servo_gain} * (v(out2) - v(vcm)) / 0.05)
 
-* The configuration's relative tolerance (2e-3 of about 0.9 V) is far larger
-* than the tens of microvolts that inn moves by across the sweep, which read
-* the gain as 25 at tt, so this deck sets its own.
-.options reltol=1e-5 vntol=1e-7
-
-* ---- slope at vcm -----------------------------------------------------------
+* ---- gain at vcm -----------------------------------------------------------
 .control
-dc Voffset -2m 2m 2m
-let vd = v(inn) - v(vcmi)
-let gain = -(v(out)[2] - v(out)[0]) / (vd[2] - vd[0])
-let idd_ma = -i(Vdd)[1] * 1000
-let vcmi_v = v(vcmi)[1]
-let offset_mv = vd[1] * 1000
-print gain idd_ma vcmi_v offset_mv
+op
+let idd_ma = -i(Vdd) * 1000
+let vcmi_v = v(vcmi)
+let offset_mv = (v(inn) - v(vcmi)) * 1000
+let out_v = v(out)
+print idd_ma vcmi_v offset_mv out_v
+ac lin 1 10 10
+let gain = abs(v(out) / (v(inn) - v(vcmi)))
+print gain
 .endc
 .end

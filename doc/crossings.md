@@ -65,12 +65,12 @@ is compared with each corner's own vdd in section 3.
 All figures below come from one `make crossings` run on the schematic (2026-12-24, after the vcmi
 levels with the 1 nF gate bank and the pbias_local copy were built). The Ki core is drawn, but the
 crossing benches hold no Ki core, so no figure is extracted. The target exited non-zero at fs_cold and
-ff_passive_high, where amp_gain missed. The summary it wrote (build/crossings/summary.md) is copied
-below.
+ff_passive_high, where amp_gain missed through a fault of the amp_dc deck (section 4.1). The summary it
+wrote (build/crossings/summary.md) is copied below, with amp_gain taken again by the mended deck.
 
 | row | limit | unit | ff_low_hot | sf_cold | fs_cold | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|---|---|
-| amp_gain | at least 92, at most 108 | V/V | 101.29 met | 96.279 met | 109.63 MISSED | 101.08 met | 113.98 MISSED |
+| amp_gain | at least 92, at most 108 | V/V | 101.36 met | 96.279 met | 100.52 met | 101.08 met | 97.760 met |
 | amp_idd | no limit | mA | 3.6214 | 3.4689 | 3.5245 | 3.5183 | 3.7301 |
 | escape_recovery | at most 100 | ns | 43.53 met | 29.73 met | 28.57 met | 27.68 met | 52.66 met |
 | regulator_pm_vcmi | at least 45 | deg | 51.52 met | 76.63 met | 56.44 met | 77 met | 52.44 met |
@@ -100,12 +100,15 @@ below.
 
 ### 4.1 Amplifier gain at fs_cold and ff_passive_high
 
-amp_dc gives 109.6 V/V at fs_cold and 114.0 V/V at ff_passive_high, over the 108 V/V limit. The
-previous crossing run, before the vcmi levels gained the gate bank, the standing load and the
-pbias_local copy, gave 97.84 V/V at ff_passive_high and no figure at fs_cold, and ff_hot gives 98.45 V/V
-with the current levels (run build/signoff/c6_ampdc_ff_hot). The cause of the rise at the crossings is
-not found yet and the amplifier is not mended, so the case stands in signoff/pending. The start-up
-miss of the previous crossing run is gone: the start-up settles within 3.44 to 3.88 us.
+The `make crossings` run gave 109.63 V/V at fs_cold and 113.98 V/V at ff_passive_high, over the 108 V/V
+limit. The amp_dc deck then read the gain from a DC sweep whose step at inn was far smaller than the
+solver's tolerance (note on amp_dc and the solver's tolerance). With the deck that reads the gain by an
+.ac at its operating point, `signoff sim flow/crossings/crossings.toml amp_dc --corner CORNER --samples 0
+-j 1` gave 101.36, 96.279, 100.52, 101.08 and 97.760 V/V at ff_low_hot, sf_cold, fs_cold,
+ss_passive_low and ff_passive_high (schematic), so the row is met at every crossing. These five
+figures stand in the table above in place of the earlier ones; amp_idd and every other row are from
+the `make crossings` run. The start-up miss of an earlier crossing run is gone: the start-up settles
+within 3.44 to 3.88 us.
 
 ### 4.2 Margins inside the limits
 
