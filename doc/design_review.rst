@@ -169,9 +169,9 @@ schematic unless marked.
      - costs CI time
      - KLU in the configuration, the decks of a command bench run one after another, and each long
        deck prints ngspice's own analysis time. A 24.2 us ring-down took 508 s of analysis at tt,
-       over the 6 CPU-min aim (three attempts are recorded in doc/notes/ci-ringdown-time.md). The
-       clean-clone CI run of 2026-12-24 took 36.9 min on 8 cores, with ring-downs of 8.5 to 12.5
-       CPU-min.
+       over the 6 CPU-min aim (five attempts are recorded in doc/notes/ci-ringdown-time.md). The
+       clean-clone CI run at commit 4eae246 took 105.7 min on 8 cores, over the 45-min budget,
+       with five other ngspice runs beside it for about 50 min.
      - README CI table
    * - R15
      - The fit accepted 150 samples.

@@ -27,50 +27,61 @@ every unit its own instance).
 ## 2. Results
 
 The table gives each locked row and each row of the project's own configuration at every corner. The
-figures come from one `signoff run` of signoff/tresq.toml and signoff/ki_core.toml through `.ci/run` on
-a clean clone (2026-12-24, 8 cores, exit 0, SIGNOFF PASS for ki_core and SIGNOFF OPEN for tresq). Every
-figure of signoff/tresq.toml comes from the schematic with estimated wire loads, because that
-configuration does not yet take the Ki core's layout. The ki_pm figures come from the extracted Ki core.
-No figure comes from the model, which is not built. A row not met stands in signoff/pending with its
-reason; where the ring-down fit refused a record for its residual, the figure in brackets is the fit of
-that record with the guard lifted (V1 and V2), read from the same run.
+figures come from one run of `.ci/run` on a clean clone at commit 4eae246 (2026-12-24, 8 cores, exit
+0), which ended in SIGNOFF PASS for signoff/ki_core.toml and SIGNOFF OPEN for signoff/tresq.toml, open
+only on model_fp. Every figure of signoff/tresq.toml comes from the schematic with estimated wire
+loads, because that configuration does not yet take the Ki core's layout. The ki_pm figures come from
+the extracted Ki core. The model rows come from separate runs of the model bench (section 2.1).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical, fp (kHz) | 495 to 505 | 501.15 | (517.0, 517.5) | (494.3, 494.7) | (488.5, 489.7) | tt met; fp open |
-| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | (494.2 to 507.0), 6 of 8 over the fit guard | | | | open |
-| q_untrimmed (stretch) | printed | 4.954 | (4.67, 4.47) | (4.99, 5.11) | (3.55, 3.78) | printed |
-| supply_current (mA) | 5 or less | 4.16 | | | | met |
-| q_trimmed, stretch (code) | 4.75 to 5.25, 4.9 to 5.1 | 5.075 (15) | no value | no value | no value | tt met; open |
-| gain_trimmed (dB) | -0.5 to 0.5 | 1.460 | no value | no value | no value | open |
-| amp_gain (V/V) | 92 to 108 | 100.7 | 100.7 | 104.4 | 98.16 | met |
-| amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 96.08 to 103.7 | | | | met |
-| amp_pm (deg) | 55 or more | 63.24 | 64.08 | 61.98 | 63.38 | met |
-| ki_pm (deg), extracted Ki core | 55 or more | 65.17 | 67.38 | 65.15 | 63.36 | met |
-| model_fp, thd_stretch | 0.3 %, -50 dBc | not built | | | | open |
+| function_typical, fp (kHz) | 495 to 505 | 498.91 | 499.10 | 502.29 | 500.52 | met |
+| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | 498.72 to 499.27 | | | | met |
+| q_untrimmed (stretch) | printed | 5.286 | 5.236 | 5.285 | 5.185 | printed |
+| supply_current (mA) | 5 or less | 4.453 | | | | met |
+| trim code chosen | | 21 | 20 | 21 | 20 | |
+| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.996 | 4.995 | 4.992 | 4.969 | met |
+| fp at the chosen code (kHz) | | 499.32 | 499.59 | 502.80 | 501.01 | |
+| gain_trimmed (dB) | -0.5 to 0.5 | 0.296 | 0.291 | 0.225 | 0.174 | met |
+| amp_gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | met |
+| amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 98.00 to 104.39 | | | | met |
+| amp_pm (deg) | 55 or more | 62.33 | 64.29 | 62.29 | 61.29 | met |
+| ki_pm (deg), extracted Ki core | 55 or more | 63.21 | 65.22 | 63.63 | 61.39 | met |
 | seq_failures, seq_reset_unknowns | 0 | 0, 0 | | | | met |
 | seq_route_violations | 0 | 0 | | | | met |
 | seq_setup_slack, seq_hold_slack (ns) | 0 or more | 36.05, 0.199 | | | | met |
-| escape_recovery (ns) | 100 or less | 43.08 | 33.78 | 67.78 | 46.57 | met |
-| release_balance (mV) | 40 or less | 26.06 | no value | 21.29 | 32.76 | open at ss_cold |
-| release_vcm (mV) | 5 or less | 3.32 | no value | 3.22 | 2.20 | open at ss_cold |
-| regulator_pm_vcmi (deg) | 45 or more | 64.58 | 64.97 | 68.38 | 64.40 | met |
-| regulator_pm_ret (deg) | 45 or more | 66.46 | 60.98 | 66.50 | 68.47 | met |
-| startup_settle (us) | 5 or less | 3.589 | 3.832 | 3.853 | 3.319 | met |
-| testbus_flatness (%) | 0.1 or less | 0.0306 | 0.0172 | 0.0271 | 0.0486 | met |
+| escape_recovery (ns) | 100 or less | 34.56 | 30.70 | 50.57 | 40.18 | met |
+| release_balance (mV) | 40 or less | 20.83 | 21.51 | 21.23 | 24.82 | met |
+| release_vcm (mV) | 5 or less | 3.09 | 3.13 | 3.17 | 2.04 | met |
+| regulator_pm_vcmi (deg) | 45 or more | 50.49 | 63.68 | 53.82 | 45.32 | met |
+| regulator_pm_ret (deg) | 45 or more | 66.35 | 60.69 | 66.43 | 68.39 | met |
+| startup_settle (us) | 5 or less | 3.671 | 3.916 | 3.936 | 3.396 | met |
+| testbus_flatness (%) | 0.1 or less | 0.0307 | 0.0172 | 0.0270 | 0.0487 | met |
 
-The ki_pm figures come from the extracted netlist in the same CI run. The Ki core is drawn in Magic by
-layout/ki_core.tcl (0.204 mm2, DRC clean, LVS match) and described in doc/ki_core_layout.md. All three
-planted faults were caught: the amplifier load typed twice as wide (amp_gain), an inject of two periods
-(seq_failures) and a CB unit wired into the CC array (lvs).
+The Ki core is drawn in Magic by layout/ki_core.tcl (0.204 mm2, DRC clean, LVS match) and described in
+doc/ki_core_layout.md. All three planted faults of that run were caught: the amplifier load typed
+twice as wide (amp_gain, 52.3 to 55.1 V/V), an inject of two periods (seq_failures) and a CB unit wired
+into the CC array (lvs).
 
-The filter meets fp at tt, where its capacitor set was corrected from the transistors, and misses it
-at the other corners and over mismatch. The integrator bench (benches/integrator.sp, `make sim
-BENCH=integrator`, not run in CI because it holds no row) traced the spread to the signal charge that
-the plates put on vcmi within each phase and to its low-pass vcma, which the offset storage does not
-cancel (doc/notes/fp-corners-references.md). The same path gives the Q excess that makes the peak gain
-1.46 dB high after trim. At ss_cold the release bench saw the sequencer count repeated p1 edges from
-d_cosim (doc/notes/release-double-edge.md).
+Every row of the specification on transistors is met at the four corners and over mismatch on the
+schematic. The regulator of vcmi keeps 45.32 degrees at ff_hot, 0.32 degrees above its row. With the
+extracted Ki core in place of its schematic the ring-down leaves the fp limit (`make extracted`, see
+signoff/pending), so the specification's fp row with the core extracted is not met yet.
+
+### 2.1 Model
+
+The model bench (`signoff sim signoff/tresq.toml model --corner CORNER --samples 0 -j 1`, schematic,
+run one corner at a time beside that CI run) gave the following figures. The whole CI has not yet been
+run with the model bench in it.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| model_fp (%) | 0.3 or less | 0.543 | 0.425 | 1.107 | 0.191 | open |
+| model fp (kHz), Q | | 501.62, 4.774 | 501.22, 4.796 | 496.73, 5.442 | 501.48, 4.794 | |
+| thd_stretch (dBc), model | -50 or less | -51.46 | -50.13 | -51.31 | -52.00 | printed |
+
+The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 3.01 % at tt. The model,
+its known answers and the attempts on model_fp are in doc/model.md and doc/notes/model-fp-agreement.md.
 
 ## 3. Getting started
 
@@ -107,17 +118,22 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-The sign-off run above took 36.9 minutes of wall time on 8 cores (2212 s from clone to verdict, with
-one other ngspice run on the machine), under the 45-minute budget and over the 30-minute aim. The
-table gives the runs of each bench and their CPU time, read from the "Total analysis time" in each
-run's own log. amp_loop's log prints the time of its last analyses only.
+The CI run of section 2 took 105.7 minutes of wall time on 8 cores (6341 s from clone to verdict),
+under the 120-minute stop and over the 45-minute budget and the 30-minute aim. For about 50 minutes of
+it five other ngspice runs (the model bench) shared the machine, so the load stood near 13 and every
+figure below is inflated by it. The table gives the runs of each bench and their time, read from the
+"Total analysis time" in each run's own log. A ring-down took 890 to 930 s on a quiet machine
+(signoff/pending, row ci_time).
 
-| bench | runs | CPU minutes each | CPU minutes in all |
+| bench | runs | analysis minutes each | analysis minutes in all |
 |---|---|---|---|
-| ringdown | 4 corners and 8 mismatch samples | 8.3 to 12.5 | 117.8 |
-| trim | 4 corners (3 decks at tt, 1 at the others, which stop at the fit) | 4.5 to 13.2 | 55.5 |
-| release | 4 corners, 2 decks each (1 at ss_cold, which stopped) | 3.0 to 4.8 | 24.4 |
-| amp_loop | 4 corners | 1.6 to 2.5 | 6.6 |
-| ki_loop (signoff/ki_core.toml) | 4 corners | about 1 | about 4 |
-| amp_dc, escape, regulators, startup, testbus | 4 corners each, amp_dc also 16 samples | under 1 | |
+| ringdown | 4 corners and 8 mismatch samples | 20.5 to 38.1 | 321.6 |
+| trim | 4 corners, 3 decks each | 68.6 to 77.8 | 290.3 |
+| release | 4 corners, 2 decks each | 16.6 to 19.0 | 70.4 |
+| amp_loop | 4 corners | 1.7 to 2.3 | 8.1 |
+| ki_loop (signoff/ki_core.toml) | 4 corners | 1.0 to 1.5 | 4.7 |
+| model (run beside CI, not in it) | 4 corners, 6 decks each | 38.4 to 42.5 | 162.2 |
+| amp_dc, escape, regulators, startup, testbus | 4 corners each, amp_dc also 16 samples | under 0.2 | 1.0 |
 | seq_bench, seq_flow, faults | 1 each | under 2 | |
+
+The integrator, vcmi_kick and headroom benches hold no row, so `signoff run` does not run them.

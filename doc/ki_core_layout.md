@@ -33,16 +33,16 @@ instance. The units of each capacitor are listed in the following table.
 
 | capacitor | top plate | bottom plate | units |
 |---|---|---|---|
-| CB | d2 | v2 | 515 |
+| CB | d2 | v2 | 516 |
 | Ch2 | h2 | v2 | 168 |
-| CA | at | ab | 194 |
-| CC | cct | ccb | 131 |
+| CA | at | ab | 169 |
+| CC | cct | ccb | 151 |
 | Cs2 | n2 | s2 | 31 |
-| dummy | vss | vss | 270 |
+| dummy | vss | vss | 274 |
 
 Slots are paired through the centre of the array, nearest pairs first, and each pair goes to the
 capacitor furthest behind its share, so every capacitor has its centroid at the centre. The odd units
-of CB, CC and Cs2 take the centre slot and the nearest pair. Unused slots and the ring are dummies with
+of CA, CC and Cs2 take the centre slot and the nearest pair. Unused slots and the ring are dummies with
 both plates on vss, which LVS drops as shorted devices.
 
 Unit rows face each other in pairs across a shared channel, and the upper row of each pair is mirrored
@@ -52,27 +52,27 @@ and the metal3 plates of rows placed back to back keep 1.34 um from every MiM to
 
 ## 3. Verification
 
-The following results come from `signoff run signoff/ki_core.toml` at commit 5835bff, which ended in
+The following results come from `signoff run signoff/ki_core.toml` at commit 4eae246 (clean-clone CI), which ended in
 SIGNOFF PASS. The phase margins are simulated on the extracted netlist.
 
 | check | result |
 |---|---|
 | size | 710.7 um x 287.0 um, 0.204 mm2 |
 | DRC | no violation (kit's KLayout deck and Magic's full rules) |
-| LVS | 1131 devices and 24 ports match |
-| extraction | 15.33 pF of wiring capacitance, 6 s |
+| LVS | 1127 devices and 24 ports match |
+| extraction | 15.35 pF of wiring capacitance, 12 s |
 | planted fault | one CB unit wired to CC, caught by LVS |
 
 The phase margin of amplifier 2 (row ki_pm, 55 degrees or more) is given in the following table for each
 held configuration, with the crossover frequency in parentheses, from the extracted netlist in the
-clean-clone CI run of 2026-12-24.
+clean-clone CI run of 2026-12-24 at commit 4eae246 (KLU, with the deck's rshunt).
 
 | corner | phase 1 | phase 2 | phase 1, reset | phase 2, reset | least |
 |---|---|---|---|---|---|
-| tt | 75.66 (20.97 MHz) | 65.17 (31.78 MHz) | 75.12 (32.34 MHz) | 68.20 (38.89 MHz) | 65.17 |
-| ss_cold | 77.47 (21.89 MHz) | 67.38 (32.53 MHz) | 77.20 (34.26 MHz) | 70.85 (39.58 MHz) | 67.38 |
-| ss_hot | 74.41 (16.02 MHz) | 65.15 (24.52 MHz) | 75.25 (25.08 MHz) | 68.95 (29.27 MHz) | 65.15 |
-| ff_hot | 75.56 (20.61 MHz) | 63.36 (32.20 MHz) | 73.68 (31.70 MHz) | 65.98 (39.26 MHz) | 63.36 |
+| tt | 68.33 (23.52 MHz) | 67.03 (33.12 MHz) | 68.66 (32.50 MHz) | 63.21 (38.79 MHz) | 63.21 |
+| ss_cold | 71.35 (24.05 MHz) | 69.39 (33.99 MHz) | 71.87 (34.12 MHz) | 65.22 (39.55 MHz) | 65.22 |
+| ss_hot | 68.71 (17.98 MHz) | 67.42 (25.52 MHz) | 69.90 (25.37 MHz) | 63.63 (29.37 MHz) | 63.63 |
+| ff_hot | 66.85 (23.52 MHz) | 64.84 (33.48 MHz) | 66.47 (32.00 MHz) | 61.39 (39.11 MHz) | 61.39 |
 
 Each unit carries about 3.9 fF between its plates in the extraction beyond the kit's model (4.0 fF on
 CB, 4.1 fF on Ch2, 3.9 fF on CA and 3.7 fF on CC), so each large capacitor grows by 5.2 to 5.7 % and
