@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings tone extracted signoff ci clean layout lvs-netlist layout-png
+.PHONY: netlist rtl build test sim crossings tone trim-codes extracted signoff ci clean layout lvs-netlist layout-png
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -66,6 +66,20 @@ crossings: build
 # One whole-filter run of about 20 us at one corner, recorded in the datasheet.
 tone: build
 	signoff sim flow/tone/tone.toml tone --corner $(CORNER) --samples 0 --out build/tone/$(CORNER)
+
+# ---- ring-downs at trim codes 0, 16 and 31 -----------------------------------------
+# Three whole-filter runs of about 15 CPU-minutes each at tt, one core each,
+# side by side. Recorded in the datasheet.
+TRIM_CODES := 0 16 31
+
+trim-codes: build
+	@rm -rf build/trim-codes && mkdir -p build/trim-codes
+	@for code in $(TRIM_CODES); do \
+	  ( signoff sim flow/trim/trim.toml code --corner tt_code$$code --samples 0 -j 1 \
+	      --out build/trim-codes/code$$code > build/trim-codes/code$$code.log 2>&1; \
+	    echo "code $$code: signoff sim exit $$?" ) & \
+	done; wait
+	@grep -h '^code tt_code' build/trim-codes/code*.log
 
 # ---- ring-down with the extracted Ki core ----------------------------------------
 # One whole-filter run of about 24 CPU-minutes at one corner, recorded in the README.

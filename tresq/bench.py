@@ -358,10 +358,29 @@ def tone_bench():
     print(f"gain_db = {gain_db:.4f}")
 
 
+def code_bench():
+    """One 200-cycle ring-down at the code of the corner's parameter, read at vout."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None:
+        raise BenchError("SIGNOFF_CODE is not set: give the corner a code parameter")
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_CODE {text!r} is not a trim code") from None
+    if code not in synthesis.CODES:
+        raise BenchError(f"trim code {code} is outside 0 to {len(synthesis.CODES) - 1}")
+
+    folder, log_text = run_deck(f"code{code}", "ringdown.sp", {"code": code, "select": 1}, TRIM_STOP)
+    result, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
+    print(f"code = {code}")
+    print(f"fp_khz = {result.fp / 1e3:.4f}")
+    print(f"q = {result.q:.4f}")
+
+
 def main(arguments):
-    commands = {"ringdown": ringdown_post, "trim": trim_bench, "tone": tone_bench}
+    commands = {"ringdown": ringdown_post, "trim": trim_bench, "tone": tone_bench, "code": code_bench}
     if len(arguments) != 1 or arguments[0] not in commands:
-        print("usage: python3 -m tresq.bench ringdown|trim|tone", file=sys.stderr)
+        print("usage: python3 -m tresq.bench ringdown|trim|tone|code", file=sys.stderr)
         return 2
     try:
         commands[arguments[0]]()
