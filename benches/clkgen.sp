@@ -87,6 +87,12 @@ let p2d_rise_delay_ns = (p2d_up - p2_up) * 1e9
 let gap12 = (p2_up - p1d_down) * 1e9
 let gap21 = (p1_up2 - p2d_down) * 1e9
 let nonoverlap_ns = (gap12 + gap21 - abs(gap12 - gap21)) / 2
+let gap12_ns = gap12
+let gap21_ns = gap21
+
+* ---- p1 against the clock input ---------------------------------------------
+meas tran clk_up    when v(clk)=$&half  rise=2
+let clk_to_p1_ns = (p1_up1 - clk_up) * 1e9
 
 * Dead time: the falling phase is below 10 % before the rising one passes 10 %.
 meas tran p1d_off   when v(p1d)=$&low  fall=2
@@ -138,6 +144,7 @@ let edge_ns = edge * 1e9
 print period_ns p1_width_ns p2_width_ns
 print p1d_delay_ns p2d_delay_ns p1d_rise_delay_ns p2d_rise_delay_ns
 print nonoverlap_ns dead_ns edge_ns
+print gap12_ns gap21_ns clk_to_p1_ns
 print p1b_lead_ns p1b_lag_ns p1db_lead_ns p1db_lag_ns
 .endc
 
