@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings tone trim-codes extracted signoff ci clean layout lvs-netlist layout-png
+.PHONY: netlist rtl build test sim crossings tone trim-codes extracted signoff ci clean layout lvs-netlist layout-png plots
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -128,3 +128,20 @@ layout-png: doc/ki_core_layout.png
 
 doc/ki_core_layout.png: build/layout/ki_core.gds layout/ki_core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/ki_core_png.py
+
+# ---- datasheet curves from a sign-off run ---------------------------------------
+# Needs matplotlib (pip install '.[plots]'). The trim bench's own tone marks the
+# response unless TONE_RUN names the folder of `make tone`. build/trim-codes is
+# marked on the trim curve when it exists, and PARAMETERS (JSON) replaces the
+# model's nominal parameters.
+RUN        ?= build/signoff/tresq
+FIGURES    ?= ringdown,response,trim,loop_gain
+CODES_RUN  ?= $(wildcard build/trim-codes)
+TONE_RUN   ?=
+PARAMETERS ?=
+
+plots:
+	$(PYTHON) tools/datasheet_plots.py --out doc --figures $(FIGURES) \
+	  --ringdown $(RUN)/spec/ringdown/tt --loop $(RUN)/spec/amp_loop/tt --trim $(RUN)/spec/trim/tt \
+	  $(if $(CODES_RUN),--codes $(CODES_RUN)) $(if $(TONE_RUN),--tone $(TONE_RUN)) \
+	  $(if $(PARAMETERS),--parameters $(PARAMETERS))

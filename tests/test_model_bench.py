@@ -380,7 +380,8 @@ def test_model_bench_fills_the_model(tmp_path, monkeypatch, capsys):
         setattr(module, name, getattr(stand_in, name))
     monkeypatch.setitem(sys.modules, "tresq.model", module)
     monkeypatch.setattr(tresq, "model", module, raising=False)
-    for name, value in (("SIGNOFF_TEMP", "27"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_NETLIST", "ki_core.spice")):
+    for name, value in (("SIGNOFF_TEMP", "27"), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_NETLIST", "ki_core.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path))):
         monkeypatch.setenv(name, value)
     monkeypatch.delenv(mb.CYCLES_VARIABLE, raising=False)
 
@@ -408,6 +409,7 @@ def test_model_bench_fills_the_model(tmp_path, monkeypatch, capsys):
         return records[name]
 
     monkeypatch.setattr(mb, "run_block", run_block)
+    monkeypatch.setattr(mb, "write_parameters", lambda parameters, folder: parameters_given.update(written=parameters))
     monkeypatch.setattr(mb.bench, "analyse_ringdown",
                         lambda folder, text, selected, count: (types.SimpleNamespace(fp=500e3, q=5.1), 1.0, 1.0))
     mb.model_bench()
@@ -436,3 +438,15 @@ def test_model_bench_fills_the_model(tmp_path, monkeypatch, capsys):
     assert set(stand_in.noise_given) == set(mb.CAPACITORS)
     assert parameters_given["amp_ac"][0]["n_ce"] == 104
     assert parameters_given["ringdown"] == ({"code": 16, "select": 1}, "24.2u")
+
+
+def test_parameters_are_written_and_read_back(tmp_path):
+    import json
+
+    from tresq import model
+    parameters = model.nominal()
+    path = mb.write_parameters(parameters, str(tmp_path))
+    data = json.loads(open(path).read())
+    assert data["units"]["CB"] == parameters.units["CB"]
+    assert data["amplifiers"][1]["gbw_hz"] == list(parameters.amplifiers[1].gbw_hz)
+    assert data["clock"]["edges"]["p2d"] == list(parameters.clock.edges["p2d"])

@@ -1,6 +1,8 @@
 # -----------------------------------------------------------------------------
 # model_bench.py : z-domain model from block benches against a ring-down
 # -----------------------------------------------------------------------------
+import dataclasses
+import json
 import math
 import os
 import re
@@ -14,6 +16,7 @@ from tresq import bench
 BOLTZMANN = 1.380649e-23
 CODE = 16
 CYCLES_VARIABLE = "TRESQ_RING_CYCLES"
+PARAMETERS_FILE = "model_parameters.json"
 
 CLOCK_SOURCE_DELAY = 0.5e-9                  # ring-down clk crosses half supply 0.5 ns into the period
 CLOSURE_TOLERANCE = 0.05e-9                  # s, edges against the period
@@ -376,6 +379,14 @@ def show(name, value, digits=4):
 
 # ---- bench ---------------------------------------------------------------------------
 
+def write_parameters(parameters, folder):
+    """The corner's model parameters as JSON, from which the datasheet's curves are drawn."""
+    path = os.path.join(folder, PARAMETERS_FILE)
+    with open(path, "w") as handle:
+        json.dump(dataclasses.asdict(parameters), handle, indent=1)
+    return path
+
+
 def model_bench():
     from tresq import model
 
@@ -422,6 +433,7 @@ def model_bench():
         clock=model.ClockParameters(period=period, edges=edges), ron=ron, plate_load=top_load,
         bottom_load=bottom_load - top_load, code=CODE, corner=corner,
         trim_units=counts["trim_units"], read_at=read_at)
+    write_parameters(parameters, os.environ["SIGNOFF_DIR"])
     built = model.Model(parameters)
     model_fp, model_q = built.pole()
     distortion = built.thd(amplitude_vpp=0.4, frequency=model_fp)
