@@ -244,16 +244,62 @@ place of the .noise variances. It is an estimate.
 The offset capacitors dominate, because the noise that each stores shifts its whole summing node in the
 next phase and so reaches every capacitor on it.
 
-## 5. Limitations
+## 5. Agreement with the transistors
+
+The model bench (`model` in signoff/tresq.toml, tresq.model_bench) builds the model at each corner from
+that corner's block benches and compares it with one 200-cycle transistor ring-down of the whole IP at
+code 16, fitted as in the ringdown bench. Its block figures at the four corners are given in the
+following table (`signoff sim signoff/tresq.toml model --corner CORNER --samples 0 -j 1`, schematic,
+2026-12-24). GBW and the second pole are those of the Nagaraj amplifier in phase 2 and of the Ki
+amplifier in phase 1, the phases in which each integrates.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| amplifier gain at vcm (V/V) | 100.73 | 100.66 | 104.37 | 98.45 |
+| mean gain to -0.3 V, to +0.3 V (V/V) | 57.0, 206.1 | 57.8, 239.1 | 55.4, 197.2 | 52.7, 183.4 |
+| offset (mV) | -11.72 | -9.98 | -12.88 | -13.44 |
+| input capacitance (fF) | 408.8 | 419.7 | 413.3 | 403.4 |
+| Nagaraj GBW, second pole (MHz) | 59.5, 47.2 | 58.3, 51.6 | 46.0, 38.7 | 62.6, 45.2 |
+| Ki GBW, second pole (MHz) | 60.5, 54.0 | 59.4, 59.4 | 46.8, 44.4 | 63.6, 51.3 |
+| sw, swb on-resistance (ohm) | 21.9, 130.7 | 29.8, 138.7 | 36.9, 186.4 | 22.1, 126.3 |
+
+The model and the transistors are compared in the following table. The row model_fp (0.3 % or less)
+is met at ff_hot only. The attempts to close it are recorded in doc/notes/model-fp-agreement.md, and
+the row stands in signoff/pending.
+
+| corner | model fp, Q | transistor fp, Q | fp_error_pct | THD, model (dBc) | V2 noise, estimate |
+|---|---|---|---|---|---|
+| tt | 501.62 kHz, 4.774 | 498.91 kHz, 5.286 | 0.543 | -51.46 | 114.0 uV |
+| ss_cold | 501.22 kHz, 4.796 | 499.10 kHz, 5.236 | 0.425 | -50.13 | 93.6 uV |
+| ss_hot | 496.73 kHz, 5.442 | 502.29 kHz, 5.285 | 1.107 | -51.31 | 123.1 uV |
+| ff_hot | 501.48 kHz, 4.794 | 500.52 kHz, 5.185 | 0.191 | -52.00 | 135.0 uV |
+
+The THD of a 0.4 Vpp tone at fp is the stretch row thd_stretch (below -50 dBc) and comes from the
+model with the amplifier's DC curve from amp_curve, whose gain runs from about 55 at 0.3 V below vcm to
+about 200 at 0.3 V above it. The noise is the kT/C estimate of section 4.5 with the sampled variances
+from the .noise deck (0.80 to 0.82 of kT/C for every capacitor at tt), and it is an estimate.
+
+The planted fault that puts CE's V2-side switch on p1d in place of p2d left the model at 501.62 kHz,
+because the model keeps the switches on their intended phases, while the transistor filter rang at
+517.20 kHz with Q 20.6, so fp_error_pct rose to 3.01 at tt (same command on the patched copy).
+
+The planted amplifier fault types the output stage's diode load twice as wide. With its return held by
+the regulator, the wide load carries twice the current at the same gate-source voltage, so its gm
+doubles and the second stage's gain gm5/gm9 halves: amp_dc gave 52.27 to 55.05 V/V at the four corners
+(schematic). The model at A = 53.86 (the tt figure) and otherwise nominal parameters rings at
+495.47 kHz with Q 5.211, against 499.67 kHz and Q 4.990 at A = 100.73 (`python3 -c` on
+tresq.model.with_gain and nominal()), so the prewarp, set for a gain of 100, leaves fp 0.8 % low.
+
+## 6. Limitations
 
 The model does not carry charge injection or clock feedthrough of the switches, the signal charge that
-the plates put on vcmi within each phase, the resistance of the static trim switches, the finite edges of
+the plates put on vcmi within each phase (vcmi and vcma are ideal), the resistance of the static trim switches, the finite edges of
 the clocks, or any nonlinearity other than the amplifier's DC curve. An amplifier output is an ideal
 source behind its two poles, so its load counts only through the GBW and second pole given for the phase.
 The noise is an estimate from sampled variances and does not include the amplifiers' own noise between
 samples.
 
-## 6. Verification
+## 7. Verification
 
 The tests in tests/test_model.py run in about 2 s. They check the published conventional errors, the
 GOC errors against gain on both sets, the first-order Q error of the published prewarp, the settled
