@@ -9,7 +9,7 @@ NETDIR  := build/netlist
 LEAVES  := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: netlist rtl build test sim crossings tone extracted signoff ci clean layout lvs-netlist layout-png
+.PHONY: netlist rtl build test sim crossings tone trim-codes extracted signoff ci clean layout lvs-netlist layout-png plots
 
 # ---- netlists from xschem -------------------------------------------------
 netlist: $(addprefix $(NETDIR)/,$(addsuffix .spice,$(LEAVES))) $(NETDIR)/levels_probe.spice $(NETDIR)/amp_probe.spice
@@ -67,6 +67,20 @@ crossings: build
 tone: build
 	signoff sim flow/tone/tone.toml tone --corner $(CORNER) --samples 0 --out build/tone/$(CORNER)
 
+# ---- ring-downs at trim codes 0, 16 and 31 -----------------------------------------
+# Three whole-filter runs of about 15 CPU-minutes each at tt, one core each,
+# side by side. Recorded in the datasheet.
+TRIM_CODES := 0 16 31
+
+trim-codes: build
+	@rm -rf build/trim-codes && mkdir -p build/trim-codes
+	@for code in $(TRIM_CODES); do \
+	  ( signoff sim flow/trim/trim.toml code --corner tt_code$$code --samples 0 -j 1 \
+	      --out build/trim-codes/code$$code > build/trim-codes/code$$code.log 2>&1; \
+	    echo "code $$code: signoff sim exit $$?" ) & \
+	done; wait
+	@grep -h '^code tt_code' build/trim-codes/code*.log
+
 # ---- ring-down with the extracted Ki core ----------------------------------------
 # One whole-filter run of about 24 CPU-minutes at one corner, recorded in the README.
 extracted: build layout
@@ -114,3 +128,20 @@ layout-png: doc/ki_core_layout.png
 
 doc/ki_core_layout.png: build/layout/ki_core.gds layout/ki_core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/ki_core_png.py
+
+# ---- datasheet curves from a sign-off run ---------------------------------------
+# Needs matplotlib (pip install '.[plots]'). The trim bench's own tone marks the
+# response unless TONE_RUN names the folder of `make tone`. build/trim-codes is
+# marked on the trim curve when it exists, and PARAMETERS (JSON) replaces the
+# model's nominal parameters.
+RUN        ?= build/signoff/tresq
+FIGURES    ?= ringdown,response,trim,loop_gain
+CODES_RUN  ?= $(wildcard build/trim-codes)
+TONE_RUN   ?=
+PARAMETERS ?=
+
+plots:
+	$(PYTHON) tools/datasheet_plots.py --out doc --figures $(FIGURES) \
+	  --ringdown $(RUN)/spec/ringdown/tt --loop $(RUN)/spec/amp_loop/tt --trim $(RUN)/spec/trim/tt \
+	  $(if $(CODES_RUN),--codes $(CODES_RUN)) $(if $(TONE_RUN),--tone $(TONE_RUN)) \
+	  $(if $(PARAMETERS),--parameters $(PARAMETERS))
