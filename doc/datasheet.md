@@ -5,27 +5,28 @@
 TRESQ is a switched-capacitor bandpass biquad centred at 500 kHz with a Q of 5 and 0 dB peak gain,
 sampled at 10 MHz, for the low-IF channel of a receiver on SKY130. It is the Fleischer-Laker E-type
 biquad with a Nagaraj inverting integrator and a Ki noninverting integrator, both gain- and
-offset-compensated. The amplifiers have a DC gain of 100 set by device ratios, so the integrating
-capacitors are prewarped for that gain and CE is corrected for Q on the project's own charge model
-of the integrators as built. A 5-bit array trims CE, and a test sequencer rings the filter for
-production test. Every figure quoted in this datasheet is listed in the README results table with the
-run that made it.
+offset-compensated, around two-stage amplifiers whose DC gain of 100 is set by device ratios. The
+integrating capacitors are prewarped for that gain and CE is corrected for Q. A 5-bit array trims CE,
+and a test sequencer rings the filter from a charge step for production test. The block diagram is
+shown below.
 
-## 2. Operating conditions
+```
+            CJ (32)                CB' (516)                       CD' (511)
+ vin --[inbranch]--+--S2--[Ki integrator, amp 2]--V2--+--CC (151)--S1--[Nagaraj integrator, amp 1]--V1
+                   |        (noninverting, p1)        |  CE (88 + trim)      (inverting, p2)          |
+                   +-----------------CA (169) <----------------------------------------------------------+
+                                                       |
+                                           vout = V2 --+--[testbus mux + AC-coupled follower]-- tbus
+   clk --[clkgen]-- p1 p1d p2 p2d       vcm, ibias --[levels]-- vcmi, bias lines
+   rst_n test sel --[seq (RTL)]-- in_en inject rst_int bus_en bus_sel ring       trim[4:0] --[ce_trim]
+```
 
-The filter is specified over the following conditions.
+Figures in this datasheet name their run and their source. "CI" is the clean-clone run of `.ci/run`
+at commit 4eae246 on 2026-12-24 (schematic, except ki_pm on the extracted Ki core). "Model bench" is
+`signoff sim signoff/tresq.toml model --corner CORNER --samples 0 -j 1` on the same day (block benches
+on the schematic, figures marked model from tresq.model).
 
-| quantity | value |
-|---|---|
-| supply vdd | 1.62 to 1.98 V |
-| temperature | -40 to 85 C |
-| clock clk | 10 MHz, 50 % duty |
-| signal reference vcm | 0.45 V, from the system through 50 ohm or less |
-| bias current ibias | 10 uA into the pin |
-| output load on vout | the input branch of the next section |
-| test-bus load on tbus | 10 pF |
-
-## 3. Pins
+## 2. Pins
 
 The pins of the IP are listed in the following table.
 
@@ -44,7 +45,68 @@ The pins of the IP are listed in the following table.
 | tbus | output | selected integrator output through the test buffer |
 | ring | output | high while the filter rings in test |
 
-## 4. Capacitors
+## 3. Operating conditions
+
+The filter is specified over the following conditions.
+
+| quantity | value |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| clock clk | 10 MHz, 50 % duty |
+| signal reference vcm | 0.45 V, from the system through 50 ohm or less |
+| bias current ibias | 10 uA into the pin |
+| output load on vout | the input branch of the next section |
+| test-bus load on tbus | 10 pF |
+
+## 4. Electrical characteristics
+
+The rows of the specification are given in the following table at each corner: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, passives high), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C,
+passives low).
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | run, source |
+|---|---|---|---|---|---|---|
+| fp, untrimmed (kHz) | 495 to 505 | 498.91 | 499.10 | 502.29 | 500.52 | CI, schematic |
+| fp over 8 mismatch samples (kHz) | 495 to 505 | 498.72 to 499.27 | | | | CI, schematic |
+| fp with the Ki core extracted (kHz) | 495 to 505 | 508.8 | | 519.2 | 510.9 | `make extracted`, extracted, not met |
+| Q untrimmed, printed | | 5.286 | 5.236 | 5.285 | 5.185 | CI, schematic |
+| Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.996 | 4.995 | 4.992 | 4.969 | CI, schematic |
+| peak gain after trim (dB) | -0.5 to 0.5 | 0.296 | 0.291 | 0.225 | 0.174 | CI, schematic |
+| amplifier DC gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | CI, schematic |
+| amplifier DC gain over 16 mismatch samples (V/V) | 92 to 108 | 98.00 to 104.39 | | | | CI, schematic |
+| amplifier phase margin (deg) | 55 or more | 62.33 | 64.29 | 62.29 | 61.29 | CI, schematic |
+| amplifier 2 phase margin, Ki core extracted (deg) | 55 or more | 63.21 | 65.22 | 63.63 | 61.39 | CI, extracted |
+| supply current (mA) | 5 or less | 4.453 | | | | CI, schematic |
+| model against transistors on fp (%) | 0.3 or less | 0.543 | 0.425 | 1.107 | 0.191 | model bench, not met |
+| THD, 0.4 Vpp tone at fp (dBc), stretch | -50 or less | -51.46 | -50.13 | -51.31 | -52.00 | model bench, model |
+
+The project's own rows, which guard the reset, the regulators and the test path, are given in the
+following table, all from CI on the schematic.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| release from either rail (mV) | 40 or less | 20.83 | 21.51 | 21.23 | 24.82 |
+| vcm move through reset (mV) | 5 or less | 3.09 | 3.13 | 3.17 | 2.04 |
+| escape from a railed output (ns) | 100 or less | 34.56 | 30.70 | 50.57 | 40.18 |
+| vcmi regulator phase margin (deg) | 45 or more | 50.49 | 63.68 | 53.82 | 45.32 |
+| output-return regulator phase margin (deg) | 45 or more | 66.35 | 60.69 | 66.43 | 68.39 |
+| start-up from a 1 us supply ramp (us) | 5 or less | 3.671 | 3.916 | 3.936 | 3.396 |
+| test-bus gain flatness (%) | 0.1 or less | 0.0307 | 0.0172 | 0.0270 | 0.0487 |
+
+The ring-down at tt and its fit are shown in Figure 1, the model's response with the transistor tone
+point in Figure 2, and the loop gain of both amplifiers in each phase at tt in Figure 3.
+
+![Ring-down at tt with its fit](ringdown.png)
+
+![Response of the model at the trimmed code, with the transistor tone point](response.png)
+
+![Loop gain of each amplifier in each phase at tt](loop_gain.png)
+
+The tone point of Figure 2 (+0.30 dB at 498.93 kHz, code 21) lies about 0.9 dB above the model's peak,
+because the model rings with a lower Q than the transistors (section 5 of the model document).
+
+## 5. Capacitors
 
 Every capacitor is a whole number of 5.83 um square MiM units of about 71.5 fF. The set below is the
 Q = 5, 0 dB set after the prewarp of CB and CD and the CE correction, corrected twice from
@@ -61,43 +123,77 @@ transistor ring-downs at tt (tresq.synthesis, built set).
 | Cs1, Ch1, Cs2 | 31 each | 2.217 | |
 | Ch2 | 168 | 12.016 | |
 
-The trim spans CE from -15.4 % to +14.4 % in steps of about 0.96 %. On the charge model at A = 100 this
-set rings with Q 5.74 at code 0, 4.82 at code 16 and 4.18 at code 31. The transistor filter (schematic,
-ring-down at tt, run build/signoff/c4_rd_tt) rings at 499.0 kHz with Q 5.28 at code 16, about 10 %
-above the model in Q, and the trim takes that up (see section 7).
+## 6. Trim
 
-## 5. Integrators
+The trim code is chosen by the trim bench from the Q of a ring-down at code 16 and confirmed by a
+ring-down at the chosen code. The model's fp and Q against code at each corner are given in the
+following table (model bench parameters of each corner, tresq.model trim_curve).
 
-Each integrator holds its state in its integrating capacitor (CD' or CB'), whose inner plate floats in
-the hold phase. In the hold phase the summing node S is tied to vcmi, so the offset-storage capacitor
-Cs keeps the amplifier's input error (offset included), and the amplifier holds its output through
-Ch. In the integrating phase the inner plate joins S, which then sits at the difference of the two
-input errors. On the charge model the integrator's leak (the error of its pole radius) falls as
-1/A^2, 1e-5 at A = 100. Its gain and phase errors at fp still fall as 1/A (for the Nagaraj
-integrator 0.38 % and -3.6 mrad at A = 100, for the Ki integrator read in its hold phase 1.5 % and
--6.1 mrad), and the prewarp and the CE correction remove them at A = 100. Over A = 92 to 108 the
-rounded set then stays within fp -0.11 % to +0.03 % and Q 4.996 to 5.043. The amplifiers take their
-input level from vcmi through a 1 MHz low-pass (vcma), because vcmi itself carries the charge that CA
-samples onto it.
+| code | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0 | 500.23 kHz, 5.682 | 499.83 kHz, 5.713 | 495.15 kHz, 6.638 | 500.09 kHz, 5.711 |
+| 8 | 500.93 kHz, 5.189 | 500.52 kHz, 5.215 | 495.93 kHz, 5.982 | 500.78 kHz, 5.213 |
+| 16 | 501.62 kHz, 4.774 | 501.22 kHz, 4.796 | 496.73 kHz, 5.442 | 501.48 kHz, 4.794 |
+| 24 | 502.32 kHz, 4.419 | 501.93 kHz, 4.438 | 497.53 kHz, 4.990 | 502.18 kHz, 4.437 |
+| 31 | 502.94 kHz, 4.148 | 502.55 kHz, 4.166 | 498.23 kHz, 4.651 | 502.80 kHz, 4.164 |
 
-## 6. Test mode
+The transistor filter chose codes 21, 20, 21 and 20 at the four corners (CI), where the model would
+choose 11, 12, 24 and 12, because the transistors ring with a higher Q than the model at code 16.
+Figure 4 shows the trim curve of the model at tt with the transistor points.
 
-When test rises (synchronised to p1 in two flops), in_en falls and CJ samples vcm, the bus buffer is
-enabled on the selected output, and both integrators are reset for 32 periods. Reset keeps every
-summing-node switch on its plain phase and steers only signal plates: CC takes V1 in place of V2, so
-V1 decays to vcm, CA takes V2 in place of vcm, so V2 follows V1, and CE's top plate is parked on vcmi.
-Two periods later inject makes CJ sample vss for exactly one period. The filter then rings from a
-charge packet of CJ vcm, and ring stays high until test falls. The ring-down is fitted once per period
-at the end of each output's integrating phase, starting one period after inject, and the trim code is
-chosen from the fitted Q.
+![Q and fp against trim code](trim.png)
 
-## 7. Limitations
+Transistor ring-downs at codes 0, 16 and 31 at tt come from `make trim-codes`, which is built but
+had not finished when this datasheet was written, so no figure from it is given.
 
-The figures of this release come from the schematic with estimated wire loads. The integrators do
-not follow their charge model closely, because the plates' signal charge kicks vcmi and its
-low-pass vcma within each phase (doc/notes on fp at the corners), so fp and Q move with the corner
-and with mismatch, and the capacitor set carries a correction taken at tt. A tone at 500 kHz at code 16
-gave +1.33 dB at tt (`make tone CORNER=tt`, schematic), and the trim bench +1.46 dB at code 15. The Ki core is drawn and
-passes its own sign-off (DRC, LVS and amplifier 2's phase margin on the extracted netlist, see the Ki
-core layout datasheet), but the filter's rows still simulate its schematic. The z-domain model bench
-is not built, and the rows that need it stand in signoff/pending with their reasons.
+## 7. Noise
+
+The kT/C noise is an estimate: ngspice has no periodic noise analysis, so the sampled variance of
+each switch closing onto each capacitor is taken from .noise (0.80 to 0.82 of kT/C at tt) and carried
+to V2 by the model. The estimate of the V2 noise over the Nyquist band is 114.0 uV rms at tt, 93.6 uV
+at ss_cold, 123.1 uV at ss_hot and 135.0 uV at ff_hot (model bench, model). The offset-storage
+capacitors Cs1 and Cs2 carry most of it, because the noise each stores moves its whole summing node in
+the next phase. The amplifiers' own noise between samples is not in the estimate.
+
+## 8. Supply current
+
+The mean supply current of the whole IP in test mode with the bus buffer on is 4.453 mA at tt (CI,
+schematic, from the ring-down's transient), against 5 mA. Over the corners the ring-down gave 4.21
+mA at ss_cold, 4.34 mA at ss_hot and 4.65 mA at ff_hot. The amp_dc bench, which holds two amplifiers
+and one levels block, draws 3.51 to 3.74 mA (model bench and crossing runs, schematic).
+
+## 9. Production test
+
+The sequencer runs on p1. Its sequence is given in the following table, in periods of 100 ns.
+
+| step | periods | state of the filter |
+|---|---|---|
+| test rises | 2 | synchronised in two flops; in_en falls and CJ samples vcm, bus_en rises with bus_sel = sel |
+| reset | 32 | rst_int high: CC takes V1, CA takes V2, CE parked on vcmi, every amplifier in its loop |
+| settle | 2 | normal clocking, input held |
+| inject | 1 | CJ samples vss once, a packet of CJ vcm |
+| ring | until test falls | ring high; the fit reads 200 periods from one period after inject |
+
+The whole test takes about 3.7 us to the packet and 20 us of ring-down, and the fit returns fp, Q and
+the trim code. The sequencer's self-checking bench and reset test pass in Icarus, and its routed
+layout has 36.05 ns of setup and 0.199 ns of hold slack at the slow and fast corners (CI).
+
+## 10. Area
+
+The drawn Ki core measures 710.7 um by 287.0 um, 0.204 mm2, with 1035 MiM units in a 17 by 77 array
+ringed by dummies (CI, signoff/ki_core.toml). Its layout is shown in Figure 5. The rest of the IP is
+not drawn.
+
+![Layout of the Ki core](ki_core_layout.png)
+
+## 11. Not yet met
+
+The following items stand in signoff/pending with their reasons.
+
+| item | reason |
+|---|---|
+| fp with the Ki core extracted | the capacitor correction was taken on the schematic, and the extracted units carry about 3.9 fF more each; signoff/tresq.toml still simulates the core's schematic |
+| model against transistors on fp | met at ff_hot only; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
+| CI time | 105.7 min on 8 cores against the 45-min budget; a ring-down takes about 15 minutes of analysis |
+| integrator rows | the integrator bench holds no row |
+| trim codes 0, 16 and 31 on transistors | `make trim-codes` not finished |
