@@ -109,9 +109,9 @@ The project is laid out by view, as the following table shows.
 | layout/ | Magic script of the drawn Ki core and its picture script |
 | rtl/ | the test sequencer in SystemVerilog |
 | benches/ | ngspice decks and command benches |
-| tresq/ | Python: charge model, capacitor synthesis, ring-down fit, bench measurements |
-| tools/ | generators of the regular schematics and arrays (each output says it is generated) |
-| flow/ | OpenROAD flow set-up of the sequencer (seq/), and the configurations of `make crossings` (crossings/) and `make tone` (tone/), which CI does not run |
+| tresq/ | Python: charge solver, z-domain model (model.py) and its bench, capacitor synthesis, ring-down fit, bench measurements |
+| tools/ | generators of the regular schematics and arrays (each output says it is generated), and the datasheet's plot script (`make plots`) |
+| flow/ | OpenROAD flow set-up of the sequencer (seq/), and the configurations of `make crossings` (crossings/), `make tone` (tone/) and `make trim-codes` (trim/), which CI does not run |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | Python tests, the sequencer testbench, planted faults |
 | doc/ | datasheet, design review, headroom and switch tables, design notes |
