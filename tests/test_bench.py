@@ -255,3 +255,32 @@ def test_design_pole_refuses_no_resonance():
         bench.design_pole(500e3, 0.4)
     with pytest.raises(ValueError):
         bench.design_pole(-1.0, 5.0)
+
+
+# ---- trim-code ring-down ------------------------------------------------------
+
+def test_code_bench_runs_the_corner_code(monkeypatch, capsys):
+    calls = []
+
+    def run_deck(name, template, parameters, stop=None, edit=None):
+        calls.append((name, template, parameters))
+        return "folder", "log"
+
+    result = type("Fit", (), {"fp": 498.94e3, "q": 5.268})()
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "analyse_ringdown", lambda *args, **kwargs: (result, 1.0, 1.0))
+    monkeypatch.setenv("SIGNOFF_CODE", "31")
+    bench.code_bench()
+    assert calls == [("code31", "ringdown.sp", {"code": 31, "select": 1})]
+    assert "fp_khz = 498.9400\nq = 5.2680\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [None, "sixteen", "16.5", "32", "-1"])
+def test_code_bench_refuses_a_missing_or_bad_code(monkeypatch, text):
+    monkeypatch.setattr(bench, "run_deck", lambda *args, **kwargs: pytest.fail("a deck ran"))
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(bench.BenchError):
+        bench.code_bench()

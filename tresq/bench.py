@@ -258,14 +258,19 @@ def deck_text(template, parameters, header, netlist, stop=None, extra=()):
             f".param vdd={os.environ['SIGNOFF_VDD']}\n.temp {os.environ['SIGNOFF_TEMP']}\n{body}\n")
 
 
-def start_deck(name, template, parameters, stop=None):
-    """Start one deck in its own folder under SIGNOFF_DIR; returns the folder and process."""
+def start_deck(name, template, parameters, stop=None, edit=None):
+    """Start one deck in its own folder under SIGNOFF_DIR; returns the folder and process.
+
+    `edit`, where given, takes the finished deck text and returns the text to run.
+    """
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    text = deck_text(template, parameters, os.environ["SIGNOFF_HEADER"], netlist, stop, outside_cells(netlist))
+    if edit is not None:
+        text = edit(text)
     with open(os.path.join(folder, "run.sp"), "w") as handle:
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        handle.write(deck_text(template, parameters, os.environ["SIGNOFF_HEADER"], netlist, stop,
-                               outside_cells(netlist)))
+        handle.write(text)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     log = open(os.path.join(folder, "run.log"), "w")
@@ -285,8 +290,8 @@ def finish_deck(name, folder, process):
     return log_text
 
 
-def run_deck(name, template, parameters, stop=None):
-    folder, process = start_deck(name, template, parameters, stop)
+def run_deck(name, template, parameters, stop=None, edit=None):
+    folder, process = start_deck(name, template, parameters, stop, edit)
     return folder, finish_deck(name, folder, process)
 
 
@@ -364,9 +369,12 @@ def code_bench():
     if text is None:
         raise BenchError("SIGNOFF_CODE is not set: give the corner a code parameter")
     try:
-        code = int(float(text))
+        value = float(text)
     except ValueError:
         raise BenchError(f"SIGNOFF_CODE {text!r} is not a trim code") from None
+    if value != int(value):
+        raise BenchError(f"SIGNOFF_CODE {text!r} is not a whole trim code")
+    code = int(value)
     if code not in synthesis.CODES:
         raise BenchError(f"trim code {code} is outside 0 to {len(synthesis.CODES) - 1}")
 

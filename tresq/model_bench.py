@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -344,20 +343,8 @@ def with_rusage(text, template):
 
 def run_block(name, template, parameters=None, stop=None):
     """One deck in its own folder under SIGNOFF_DIR; returns folder, log and analysis time."""
-    folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
-    os.makedirs(folder, exist_ok=True)
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    text = bench.deck_text(template, parameters or {}, os.environ["SIGNOFF_HEADER"], netlist, stop,
-                           bench.outside_cells(netlist))
-    text = with_rusage(text, template)
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(bench.SPICEINIT)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-    log_text = bench.finish_deck(name, folder, process)
+    folder, log_text = bench.run_deck(name, template, parameters or {}, stop,
+                                      edit=lambda text: with_rusage(text, template))
     return folder, log_text, analysis_seconds(log_text, name)
 
 
