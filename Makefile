@@ -87,11 +87,25 @@ extracted: build layout
 	signoff sim flow/extracted/extracted.toml ringdown --corner $(CORNER) --samples 0 --out build/extracted/$(CORNER)
 
 # ---- whole sign-off ----------------------------------------------------------
-# Every configuration runs, and the target fails at the end if any failed.
+# Every configuration runs, side by side (the Ki core's few short runs beside
+# the filter's long ones), each into its own log, printed in turn once all have
+# ended. The target fails at the end if any failed.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs && rm -f build/logs/signoff_*.rc build/logs/signoff_*.log
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff_$$name.log 2>&1; \
+	    echo $$? > build/logs/signoff_$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config ===="; \
+	  cat build/logs/signoff_$$name.log; \
+	  rc=$$(cat build/logs/signoff_$$name.rc 2>/dev/null || echo missing); \
+	  echo "==== signoff run $$config: exit $$rc ===="; \
+	  [ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
 
 # ---- the test command of CI --------------------------------------------------

@@ -34,7 +34,10 @@ MIN_BUS_CORRELATION = 0.99         # V1 and V2 ring a quarter period apart (abou
 BUS_GAIN_LIMITS = (0.5, 1.1)
 TONE_AMPLITUDE = 0.05            # V peak at vin
 TONE_SETTLE = 6e-6              # power-up ring is fitted, not waited out
-TONE_CYCLES = 140
+# Five tone periods: on the trim records of the clean-clone CI at 4eae246 the
+# gain read over 100 cycles lay within 0.02 dB of the one over 140 at every
+# corner, and tone.sp stops 0.5 us after the last sample.
+TONE_CYCLES = 100
 
 # ---- sequence timing of ringdown.sp and seq.sv, in clock periods
 TEST_AT = 300e-9                 # TEST rises (test_at)
