@@ -56,7 +56,9 @@ xearly2d p2  p2b  vcmi vdd vss  early_load
 .control
 set num_threads=1
 save clk p1 p1b p1d p1db p2 p2b p2d p2db vdd
-tran 20p 320n
+* steps of 100 ps at most: the edges lay within 20 ps, and the model bench's fp
+* within 0.001 kHz, of a run at 20 ps, in a third of the analysis time
+tran 100p 320n
 
 let supply = v(vdd)[0]
 let low    = 0.1 * supply

@@ -85,7 +85,9 @@ xearly2d p2  p2b  vcmi vdd vss early_load
 set num_threads=1
 save p1 p1d i(vb000) i(vb025) i(vb045) i(vb065) i(vb090) i(vb093) i(vb095) i(vb099) i(va093)
 + xswb093.gate xswb093.top xswb093.bottom xswb093.lift xswb093.release a093 b093 p1b vdd
-tran 20p 310n
+* steps of 100 ps at most: the on-resistances lay within 0.03 ohm of a run at
+* 20 ps, in a quarter of the analysis time
+tran 100p 310n
 
 * ---- on-resistance mid-phase -------------------------------------------------
 meas tran i000 find i(vb000) at=245n

@@ -333,7 +333,8 @@ def png_size(path):
 
 
 def test_every_figure_is_drawn(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is not installed (pip install '.[plots]'), drawing skipped")
+    # CI installs '.[plots]'; without matplotlib this test fails, never skips
+    import matplotlib  # noqa: F401
     out = tmp_path / "doc"
     status = plots.main([
         "--ringdown", str(ringdown_folder(tmp_path / "ringdown" / "tt")),
