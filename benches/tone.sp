@@ -34,7 +34,7 @@ Rin     vin_src vin     500
 Xdut vdd 0 vcm ibias clk trim0 trim1 trim2 trim3 trim4 vin vout tbus
 +    in_en inject rst_int bus_en bus_sel ring p1 tresq
 Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
-.include $ROOT/benches/include/next_phases.spice
+Xload vdd 0 vout vcm next_stage
 Ctbus   tbus    0       10p
 
 * ngspice's own truncation-error tolerance with XSPICE devices: at 7 the

@@ -24,13 +24,20 @@ Xb5 b_ring    vss vss vdd vdd ring    sky130_fd_sc_hd__buf_2
 .ends
 
 * ---- next stage: another section's input branch on vout ---------------------
-* Its summing node and vcmi come from a stiff bench level, because the next
-* section's amplifier is not part of this bench. Its phases are the ports p1
-* to p2db, which each deck takes from this filter's own clock generator
-* (next_phases.spice), as a next section on the same clock would see them.
-.subckt next_stage vdd vss vout vcm p1 p1b p1d p1db p2 p2b p2d p2db
+* Its summing node and vcmi come from a stiff bench level, and its phases from
+* bench sources timed like clkgen's, because the next section's amplifier and
+* clock generator are not part of this bench.
+.subckt next_stage vdd vss vout vcm
 Vnext  next_src 0 0.93
 Rnext  next_src vcmi 50
 Rsum   next_src s2 50
+Vp1    p1   0 pulse(0 {vdd}  2n   0.3n 0.3n 46.7n 100n)
+Vp1b   p1b  0 pulse({vdd} 0  2n   0.3n 0.3n 46.7n 100n)
+Vp1d   p1d  0 pulse(0 {vdd}  2n   0.3n 0.3n 48.2n 100n)
+Vp1db  p1db 0 pulse({vdd} 0  2n   0.3n 0.3n 48.2n 100n)
+Vp2    p2   0 pulse(0 {vdd}  52n  0.3n 0.3n 46.7n 100n)
+Vp2b   p2b  0 pulse({vdd} 0  52n  0.3n 0.3n 46.7n 100n)
+Vp2d   p2d  0 pulse(0 {vdd}  52n  0.3n 0.3n 48.2n 100n)
+Vp2db  p2db 0 pulse({vdd} 0  52n  0.3n 0.3n 48.2n 100n)
 Xcj  vout vcm vcmi s2 vdd vss p1 p1b p1d p1db p2 p2b p2d p2db vdd vss inbranch
 .ends

@@ -56,7 +56,7 @@ The filter is specified over the following conditions.
 | clock clk | 10 MHz, 50 % duty |
 | signal reference vcm | 0.45 V, from the system through 50 ohm or less |
 | bias current ibias | 10 uA into the pin |
-| output load on vout | the input branch of the next section |
+| output load on vout | the input branch of the next section, on phases 1 to 2.5 ns behind this filter's own as the benches load it; with the very same phases the ring is disturbed (note on the next stage's phases) |
 | test-bus load on tbus | 10 pF |
 
 ## 4. Electrical characteristics

@@ -20,21 +20,15 @@ with other runs beside it.
 | 8 | attempt 4 with a smooth (tanh) clock and the next stage's phases from E-sources | 1265 s and a fit residual of 7.6 %: rejected |
 | 9 | attempt 4 with method gear; with itl4, rshunt, vntol or abstol changed | gear slower; the others no gain on a slice |
 | 10 | attempt 4 with bypass 1 (device evaluation skipped where its terminals barely move), whole ring-down at tt | 765 s, but the test bus followed V2 with a correlation of 0.983, under the bench's 0.99: rejected |
-| 11 | attempt 4 with the next stage's phases copied from the filter's own clock generator (ideal E-source copies) in place of eight bench pulse sources | 84,552 time points at tt against 103,742; a 2.5 us slice took 106 s against 123 s side by side, 14 % less |
+| 11 | attempt 4 with the next stage's phases copied from the filter's own clock generator (ideal E-source copies) in place of eight bench pulse sources | 84,552 time points at tt against 103,742, and a 2.5 us slice took 106 s against 123 s side by side; but the fit residual rose from 0.19 to 0.26 % to 0.23 to 1.2 %, and 3 of the 8 mismatch samples failed the fit's 1 % guard in the clean-clone CI at 09b41f5: rejected (note on the next stage's phases) |
+| 12 | attempt 4 with the next stage's pulse sources replaced by breakpoint-free smooth (tanh) phases of the same timing | 86,936 time points and a slice 9 % quicker, but fp fell to 497.03 kHz from 498.91 and the fit residual rose to 0.89 % at tt: rejected |
 
 **Where the time goes.** In a period of the tt ring-down, about 380 of 430 time points fall within 8 ns of
 the two clock edges, in steps of 1 to 30 ps through the clock generator's chain of gates; between
 the edges the 5 ns step limit holds. The sequencer's co-simulation costs nothing measurable (a slice
 with its outputs from sources took 93 s against 91 s). The bench pulse sources that gave the next
 stage its phases set twelve breakpoints a period, and after each ngspice starts again from a small
-step: that was attempt 11's gain.
-
-**What attempt 11 moved.** The next section on the same clock sees the filter's own phases; the
-pulse sources ran 1 to 2 ns behind them, so the next stage's CJ left vout later. With the same
-phases the untrimmed Q rose by 0.5 to 2.2 % (tt 5.286 to 5.346, ss_cold 5.236 to 5.310, ss_hot
-5.285 to 5.402, ff_hot 5.185 to 5.210) and fp moved by 0.06 % or less (ringdown bench at each
-corner, schematic, runs of this note). The trim takes the change up; the clean-clone CI gives the
-figures that the README and datasheet state.
+step: that was attempt 11's gain, which the fit could not keep.
 
 **Open.** Accuracy comes first, so the aim is still missed by a factor of about 2.3. The clock
 generator's edges are the design's own, and loosening the truncation-error tolerance that resolves
