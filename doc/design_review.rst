@@ -169,9 +169,10 @@ schematic unless marked.
      - costs CI time
      - KLU in the configuration, the decks of a command bench run one after another, and each long
        deck prints ngspice's own analysis time. A 24.2 us ring-down took 508 s of analysis at tt,
-       over the 6 CPU-min aim (five attempts are recorded in doc/notes/ci-ringdown-time.md). The
-       clean-clone CI run at commit 4eae246 took 105.7 min on 8 cores, over the 45-min budget,
-       with five other ngspice runs beside it for about 50 min.
+       over the 6 CPU-min aim (twelve attempts are recorded in doc/notes/ci-ringdown-time.md). The
+       configurations run side by side and signoff keeps 16 runs going, so that the model fault runs
+       its four corners at once. The clean-clone CI run at commit 237ad14 ran its specification in
+       91.4 min on 8 cores, and the whole run 108.8 min, over the 45-min budget.
      - README CI table
    * - R15
      - The fit accepted 150 samples.

@@ -22,9 +22,10 @@ shown below.
 ```
 
 Figures in this datasheet name their run and their source. "CI" is the clean-clone run of `.ci/run`
-at commit 4eae246 on 2026-12-24 (schematic, except ki_pm on the extracted Ki core). "Model bench" is
-`signoff sim signoff/tresq.toml model --corner CORNER --samples 0 -j 1` on the same day (block benches
-on the schematic, figures marked model from tresq.model).
+at commit 237ad14 on 2026-12-25 (schematic; ki_pm on the extracted Ki core comes from the clean-clone
+run at commit 4eae246, and the Ki core has not changed since). "Model bench" is the model bench in
+that CI run (block benches on the schematic, figures marked model from tresq.model). The curves were
+drawn from the runs at 4eae246, whose ring-downs the run at 237ad14 repeats to the last printed digit.
 
 ## 2. Pins
 
@@ -72,22 +73,22 @@ passives low).
 | fp with the Ki core extracted (kHz) | 495 to 505 | 508.8 | | 519.2 | 510.9 | `make extracted`, extracted, not met |
 | Q untrimmed, printed | | 5.286 | 5.236 | 5.285 | 5.185 | CI, schematic |
 | Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.996 | 4.995 | 4.992 | 4.969 | CI, schematic |
-| peak gain after trim (dB) | -0.5 to 0.5 | 0.296 | 0.291 | 0.225 | 0.174 | CI, schematic |
+| peak gain after trim (dB) | -0.5 to 0.5 | 0.301 | 0.307 | 0.224 | 0.162 | CI, schematic |
 | amplifier DC gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | CI, schematic |
 | amplifier DC gain over 16 mismatch samples (V/V) | 92 to 108 | 98.00 to 104.39 | | | | CI, schematic |
 | amplifier phase margin (deg) | 55 or more | 62.33 | 64.29 | 62.29 | 61.29 | CI, schematic |
-| amplifier 2 phase margin, Ki core extracted (deg) | 55 or more | 63.21 | 65.22 | 63.63 | 61.39 | CI, extracted |
+| amplifier 2 phase margin, Ki core extracted (deg) | 55 or more | 63.21 | 65.22 | 63.63 | 61.39 | CI at 4eae246, extracted |
 | supply current (mA) | 5 or less | 4.453 | | | | CI, schematic |
-| model against transistors on fp (%) | 0.3 or less | 0.543 | 0.425 | 1.107 | 0.191 | model bench, not met |
-| THD, 0.4 Vpp tone at fp (dBc), stretch | -50 or less | -51.46 | -50.13 | -51.31 | -52.00 | model bench, model |
+| model against transistors on fp (%) | 0.3 or less | 0.543 | 0.425 | 1.105 | 0.191 | model bench, not met |
+| THD, 0.4 Vpp tone at fp (dBc), stretch | -50 or less | -51.46 | -50.13 | -51.32 | -51.99 | model bench, model |
 
 The project's own rows, which guard the reset, the regulators and the test path, are given in the
 following table, all from CI on the schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| release from either rail (mV) | 40 or less | 20.83 | 21.51 | 21.23 | 24.82 |
-| vcm move through reset (mV) | 5 or less | 3.09 | 3.13 | 3.17 | 2.04 |
+| release from either rail (mV) | 40 or less | 20.81 | 21.50 | 21.20 | 24.80 |
+| vcm move through reset (mV) | 5 or less | 3.08 | 3.10 | 3.16 | 2.06 |
 | escape from a railed output (ns) | 100 or less | 34.56 | 30.70 | 50.57 | 40.18 |
 | vcmi regulator phase margin (deg) | 45 or more | 50.49 | 63.68 | 53.82 | 45.32 |
 | output-return regulator phase margin (deg) | 45 or more | 66.35 | 60.69 | 66.43 | 68.39 |
@@ -202,5 +203,6 @@ The following items stand in signoff/pending with their reasons.
 |---|---|
 | fp with the Ki core extracted | the capacitor correction was taken on the schematic, and the extracted units carry about 3.9 fF more each; signoff/tresq.toml still simulates the core's schematic |
 | model against transistors on fp | met at ff_hot only; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
-| CI time | 105.7 min on 8 cores against the 45-min budget; a ring-down takes about 15 minutes of analysis |
+| CI time | 108.8 min on 8 cores (clean-clone CI at 237ad14) against the 45-min budget; a ring-down takes 15 to 19 minutes of analysis alone |
+| planted model fault | not counted as caught while model_fp fails without it |
 | integrator rows | the integrator bench holds no row |
