@@ -128,7 +128,9 @@ transistor ring-downs at tt (tresq.synthesis, built set).
 
 The trim code is chosen by the trim bench from the Q of a ring-down at code 16 and confirmed by a
 ring-down at the chosen code. The model's fp and Q against code at each corner are given in the
-following table (model bench parameters of each corner, tresq.model trim_curve).
+following table (tresq.model trim_curve on the parameters of the model bench runs of 2026-12-24, one
+corner at a time before 237ad14, whose block decks stepped at 20 ps; the CI's model at ss_hot rings at
+Q 5.440 at code 16 against 5.442 here).
 
 | code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -160,7 +162,7 @@ corner, and fp moves by 0.55 % from code 0 to code 31.
 The kT/C noise is an estimate: ngspice has no periodic noise analysis, so the sampled variance of
 each switch closing onto each capacitor is taken from .noise (0.80 to 0.82 of kT/C at tt) and carried
 to V2 by the model. The estimate of the V2 noise over the Nyquist band is 114.0 uV rms at tt, 93.6 uV
-at ss_cold, 123.1 uV at ss_hot and 135.0 uV at ff_hot (model bench, model). The offset-storage
+at ss_cold, 123.0 uV at ss_hot and 135.0 uV at ff_hot (model bench, model). The offset-storage
 capacitors Cs1 and Cs2 carry most of it, because the noise each stores moves its whole summing node in
 the next phase. The amplifiers' own noise between samples is not in the estimate.
 
