@@ -82,7 +82,7 @@ trim-codes: build
 	@grep -h '^code tt_code' build/trim-codes/code*.log
 
 # ---- ring-down with the extracted Ki core ----------------------------------------
-# One whole-filter run of about 24 CPU-minutes at one corner, recorded in the README.
+# One whole-filter run of about 14 CPU-minutes at one corner, recorded in the README.
 extracted: build layout
 	signoff sim flow/extracted/extracted.toml ringdown --corner $(CORNER) --samples 0 --out build/extracted/$(CORNER)
 
@@ -126,12 +126,18 @@ clean:
 # ---- ki_core layout ------------------------------------------------------------
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/ki_core.gds $(NETDIR)/ki_core_lvs.spice
+layout: build/layout/ki_core.gds $(NETDIR)/ki_core_lvs.spice build/layout/ki_core_pex.spice
 
 build/layout/ki_core.gds: layout/ki_core.tcl $(NETDIR)/ki_core.spice $(NETDIR)/amp.spice $(NETDIR)/sw.spice $(NETDIR)/swb.spice
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/ki_core.tcl < /dev/null > ki_core.log 2>&1 || { tail -20 ki_core.log; exit 1; }
 	@grep -q '^ki_core:' build/layout/ki_core.log || { tail -20 build/layout/ki_core.log; exit 1; }
+
+# Magic's extraction of the drawn core, with each transistor's fingers merged
+# into one device for the whole-filter benches (layout/ki_core_pex.py).
+build/layout/ki_core_pex.spice: build/layout/ki_core.gds $(NETDIR)/ki_core_lvs.spice layout/ki_core_pex.py
+	signoff extract signoff/ki_core.toml ki_core > build/layout/extract.log 2>&1 || { tail -20 build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/ki_core_pex.py build/extracted/ki_core.spice $@
 
 # LVS reference: the xschem netlist without its estimated wire loads (Cp*),
 # which stand for wiring that the layout draws, followed by the leaf cells.

@@ -8,7 +8,7 @@ TRESQ amplifier open-loop gain under each phase load
 * them from the netlist that it simulates.
 .param n_ca=169 n_cb=516 n_cc=151 n_cd=511 n_ce=104 n_cj=32
 .param n_cs1=31 n_ch1=31 n_cs2=31 n_ch2=168
-.param top_load=1f bottom_load=2.967f
+.param top_load=1f bottom_load=2.967f fringe=4f
 .param input_cap=0
 
 * ---- supplies and bench references ----------------------------------------
@@ -26,13 +26,14 @@ Vgs     gs      0       0.45
 
 * ---- capacitor of n units --------------------------------------------------
 * One MiM device with the area of n units, so that the capacitance follows the
-* kit's corner exactly, and the arrays' plate and wiring estimate on each plate.
+* kit's corner exactly, and the arrays' plate, wiring and fringe estimates.
 .subckt units top bottom vss n=1
 .param dw={sw_cap_mim_dw*1e6}
 .param side={sqrt(n)*(5.83+dw)-dw}
 Xc      top     bottom  sky130_fd_pr__cap_mim_m3_1 W={side} L={side} MF=1
 Ctop    top     vss     {n*top_load}
 Cbottom bottom  vss     {n*bottom_load}
+Cfringe top     bottom  {n*fringe}
 .ends
 
 * ---- amplifier with drive and servo -------------------------------------------

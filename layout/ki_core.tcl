@@ -486,8 +486,8 @@ for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
 }
 
 # Unit rows face each other in pairs across a channel with one metal3 track
-# for each net of the pair. Tracks keep 1.34 um from every MiM top plate
-# (capm.11).
+# for each net of the pair and a vss track on each side of it. Tracks keep
+# 1.34 um from every MiM top plate (capm.11).
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit0 w $unitw l $unitw
 select cell unit0
@@ -512,11 +512,20 @@ for {set r 0} {$r < $rows} {incr r 2} {
         }
     }
     set nets [byclass $nets]
+    # Plate tracks that ran side by side coupled 0.4 to 0.6 pF between the
+    # plates of different capacitors over the array's width.
     set k 0
+    set shields {}
     foreach net $nets {
-        set rowy($net) [expr {$y + $plateclear + $k * $trackpitch}]
-        incr k
+        if {$net eq "vss"} continue
+        lappend shields [expr {$y + $plateclear + $k * $trackpitch}]
+        set rowy($net) [expr {$y + $plateclear + ($k + 1) * $trackpitch}]
+        incr k 2
     }
+    lappend shields [expr {$y + $plateclear + $k * $trackpitch}]
+    incr k
+    set rowy(vss) [lindex $shields 0]
+    if {[lsearch $nets vss] < 0} { lappend nets vss }
     set centres [lrange [list $y [expr {$y + 2 * $plateclear + ($k - 1) * $trackpitch}]] 0 [llength $pair]-1]
     # The upper row is mirrored left to right, so its stubs fall between the
     # lower row's in the shared channel.
@@ -536,7 +545,14 @@ for {set r 0} {$r < $rows} {incr r 2} {
             }
         }
     }
-    foreach net $nets { lappend rowtracks $net $rowy($net) $rowend($net) }
+    set pairend 0.0
+    foreach net $nets {
+        if {[info exists rowend($net)]} { set pairend [expr {max($pairend, $rowend($net))}] }
+    }
+    foreach net $nets {
+        if {$net ne "vss"} { lappend rowtracks $net $rowy($net) $rowend($net) }
+    }
+    foreach shield $shields { lappend rowtracks vss $shield $pairend }
     array unset rowend
     # rows back to back: metal3 plate to the next top plate 1.34 um (capm.11)
     set y [expr {[lindex $centres end] + $unitw + 0.4 + 1.34}]

@@ -34,6 +34,6 @@ def test_arrays_hold_one_unit_per_instance():
         assert len(units) == counts[names[name]]
         assert all(line.endswith("W=5.83 L=5.83 MF=1 m=1") for line in units)
         assert all(line.split()[1:3] == ["top", "bottom"] for line in units)
-        loads = [line.split() for line in body.splitlines() if line.startswith("C")]
-        assert sorted(load[1] for load in loads) == ["bottom", "top"]
+        loads = {line.split()[0]: line.split()[1:3] for line in body.splitlines() if line.startswith("C")}
+        assert loads == {"Ctop": ["top", "vss"], "Cbottom": ["bottom", "vss"], "Cfringe": ["top", "bottom"]}
     assert "CJ" not in names.values()

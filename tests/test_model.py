@@ -279,13 +279,15 @@ def unit_lines(prefix, count, top="t", bottom="b", size="W=5.83 L=5.83 MF=1 m=1"
 
 def write_leaves(folder, ce_bits=(1, 2, 4, 8, 16), cs2="W=5.83 L=5.83 MF=1 m=1"):
     folder.mkdir(exist_ok=True)
-    ki = [".subckt ki_core a b"] + unit_lines("XCA", 169) + unit_lines("XCB", 516)
-    ki += unit_lines("XCC", 151) + unit_lines("XCH", 168) + unit_lines("XCS", 31, size=cs2) + [".ends"]
+    built = synthesis.unit_counts(synthesis.built())
+    ki = [".subckt ki_core a b"] + unit_lines("XCA", built["CA"]) + unit_lines("XCB", built["CB"])
+    ki += unit_lines("XCC", built["CC"]) + unit_lines("XCH", built["Ch2"]) + unit_lines("XCS", 31, size=cs2)
+    ki += [".ends"]
     trim = [".subckt ce_trim a b"] + unit_lines("XCfixed_", 88)
     for bit, count in enumerate(ce_bits):
         trim += unit_lines(f"XCbit{bit}_", count)
     trim += [".ends"]
-    inbranch = [".subckt inbranch a b"] + unit_lines("XC", 32) + [".ends"]
+    inbranch = [".subckt inbranch a b"] + unit_lines("XC", built["CJ"]) + [".ends"]
     for name, lines in (("ki_core", ki), ("ce_trim", trim), ("inbranch", inbranch)):
         (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
     return folder

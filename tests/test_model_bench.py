@@ -252,6 +252,14 @@ def test_sampled_noise_known_ratios(tmp_path):
     assert variances[("swb", "Cs1")] == pytest.approx(expected, rel=3e-3)
 
 
+def test_sampled_noise_counts_the_fringe_in_the_unit(tmp_path):
+    text = write_noise(tmp_path, {}, temperature=27.0)
+    fringe = 0.05 * UNIT
+    unit, _, ratios = mb.sampled_noise(tmp_path, text, COUNTS, 27.0, fringe)
+    assert unit == pytest.approx(1.05 * UNIT)
+    assert ratios[("swb", "CB")] == pytest.approx(0.8 * 1.05, rel=3e-3)
+
+
 def test_sampled_noise_refuses_klu_an_open_switch_or_a_bad_total(tmp_path):
     with pytest.raises(mb.MeasureError, match="SPARSE"):
         mb.sampled_noise(tmp_path, write_noise(tmp_path, {}, solver="KLU"), COUNTS, 27.0)
@@ -290,6 +298,28 @@ def test_plate_loads_must_agree(tmp_path):
         mb.plate_loads(path)
     with pytest.raises(mb.MeasureError, match="no unit arrays"):
         mb.plate_loads(tmp_path / "none.spice")
+
+
+def test_plate_fringe_of_the_project_arrays():
+    fringe = mb.plate_fringe(mb.os.path.join(mb.bench.ROOT, "spice", "arrays.spice"))
+    assert fringe == pytest.approx(4.0e-15, rel=1e-3)
+
+
+def test_plate_fringe_must_agree_and_exist(tmp_path):
+    unit = "XU{} top bottom sky130_fd_pr__cap_mim_m3_1 W=5.83 L=5.83 MF=1 m=1\n"
+    two = ".subckt array_a top bottom vss\n" + unit.format(1) + unit.format(2) + "Cfringe top bottom 8.00f\n.ends\n"
+    one = ".subckt array_b top bottom vss\n" + unit.format(1) + "Cfringe top bottom {}f\n.ends\n"
+    path = tmp_path / "arrays.spice"
+    path.write_text(two + one.format("4.00"))
+    assert mb.plate_fringe(path) == pytest.approx(4.0e-15)
+    path.write_text(one.format("4.00") + two.replace("8.00f", "4.00f"))
+    with pytest.raises(mb.MeasureError, match="different fringes"):
+        mb.plate_fringe(path)
+    path.write_text(two + ".subckt array_b top bottom vss\n" + unit.format(1) + ".ends\n")
+    with pytest.raises(mb.MeasureError, match="no fringe"):
+        mb.plate_fringe(path)
+    with pytest.raises(mb.MeasureError, match="no unit arrays"):
+        mb.plate_fringe(tmp_path / "none.spice")
 
 
 def test_deck_counts_put_ce_at_the_code():

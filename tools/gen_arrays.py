@@ -21,6 +21,10 @@ PLATE_DENSITY = 0.055                                # fF/um2, M3 bottom plate t
 PLATE_AREA = (synthesis.UNIT_SIDE + synthesis.UNIT_EDGE) ** 2
 BOTTOM_LOAD = PLATE_DENSITY * PLATE_AREA             # about 2.0
 WIRE_LOAD = 1.0                                      # each plate
+# Plate to plate, beyond the kit's model, which has no perimeter term: 3.8 to
+# 4.2 fF a unit in the extraction of the drawn Ki core. Every array carries
+# it, so the ratios hold whether a block is drawn or not.
+FRINGE = 4.0
 
 # array, capacitor, node that the top plate faces
 ARRAYS = [
@@ -51,7 +55,8 @@ def render(counts):
         "* and faces the node named in each array's comment.",
         f"* Load estimate per unit: M3 bottom plate {PLATE_DENSITY} fF/um2 over "
         f"{PLATE_AREA:.2f} um2 ({BOTTOM_LOAD:.2f} fF),",
-        f"* and {WIRE_LOAD:.1f} fF of wiring on each plate, lumped to vss at each terminal.",
+        f"* and {WIRE_LOAD:.1f} fF of wiring on each plate, lumped to vss at each terminal,",
+        f"* and {FRINGE:.1f} fF from plate to plate that the kit's model leaves out.",
     ]
 
     for name, capacitor, faces in ARRAYS:
@@ -67,6 +72,7 @@ def render(counts):
         lines += [
             f"Ctop top vss {top_load:.2f}f",
             f"Cbottom bottom vss {bottom_load:.2f}f",
+            f"Cfringe top bottom {units * FRINGE:.2f}f",
             f".ends {name}",
         ]
     return "\n".join(lines) + "\n"

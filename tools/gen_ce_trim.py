@@ -14,7 +14,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from xsch import Schematic  # noqa: E402
 from tresq.synthesis import built, ce_fixed_units  # noqa: E402
-from gen_arrays import BOTTOM_LOAD, WIRE_LOAD  # noqa: E402
+from gen_arrays import BOTTOM_LOAD, FRINGE, WIRE_LOAD  # noqa: E402
 
 BITS = 5
 PHASES = ["join", "joinb", "park", "parkb", "p2d", "p2db"]
@@ -76,6 +76,8 @@ def unit_array(sheet, label, count, top, bottom, x, y, columns=30):
     sheet.instance("capa.sym", f"Cb{label}", x - 100, y + 90, {"p": bottom, "m": "vss"},
                    f"value={count * (WIRE_LOAD + BOTTOM_LOAD) * 1e-15:.4g}",
                    note="estimated bottom plate and wiring")
+    sheet.instance("capa.sym", f"Cf{label}", x - 200, y, {"p": top, "m": bottom},
+                   f"value={count * FRINGE * 1e-15:.4g}", note="estimated plate-to-plate fringe")
     return y + 90 * ((count + columns - 1) // columns) + 150
 
 

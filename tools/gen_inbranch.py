@@ -10,7 +10,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from xsch import Schematic  # noqa: E402
 from tresq.synthesis import built, unit_counts  # noqa: E402
-from gen_arrays import BOTTOM_LOAD, WIRE_LOAD  # noqa: E402
+from gen_arrays import BOTTOM_LOAD, FRINGE, WIRE_LOAD  # noqa: E402
 from gen_ce_trim import SUPPLIES, gated_pair, inverter  # noqa: E402
 
 PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
@@ -57,6 +57,8 @@ def main(path):
     sheet.instance("capa.sym", "Cbottom", 600, 300, {"p": "bottom", "m": "vss"},
                    f"value={units * (WIRE_LOAD + BOTTOM_LOAD) * 1e-15:.4g}",
                    note="estimated bottom plate and wiring")
+    sheet.instance("capa.sym", "Cfringe", 500, 200, {"p": "top", "m": "bottom"},
+                   f"value={units * FRINGE * 1e-15:.4g}", note="estimated plate-to-plate fringe")
     sheet.write(path, "tools/gen_inbranch.py")
 
 

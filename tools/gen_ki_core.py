@@ -10,7 +10,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from xsch import Schematic, symbol_pins  # noqa: E402
 from tresq.synthesis import built, unit_counts  # noqa: E402
-from gen_arrays import BOTTOM_LOAD as BOTTOM_PLATE_FF, WIRE_LOAD as WIRE_FF  # noqa: E402
+from gen_arrays import BOTTOM_LOAD as BOTTOM_PLATE_FF, FRINGE as FRINGE_FF, WIRE_LOAD as WIRE_FF  # noqa: E402
 
 PHASES = ["p1", "p1b", "p2", "p2b", "p2d", "p2db", "p1d_run", "p1d_runb", "p1d_rst", "p1d_rstb"]
 AMP_OWN = {"inp", "inn", "out", "vdd", "vss"}
@@ -90,6 +90,14 @@ def main(path):
     ]
     for index, (net, femto) in enumerate(loads):
         parasitic(sheet, f"Cp{index + 1}", net, femto * 1e-15, -800, 600 + 120 * index)
+
+    # plate-to-plate fringe; named Cp so that the LVS netlist drops it too
+    fringes = [("CB", "d2", "v2"), ("CC", "cct", "ccb"), ("CA", "at", "ab"), ("Cs2", "n2", "s2"),
+               ("Ch2", "h2", "v2")]
+    for index, (name, top, bottom) in enumerate(fringes):
+        sheet.instance("capa.sym", f"Cp{len(loads) + index + 1}", -1000, 600 + 120 * index,
+                       {"p": top, "m": bottom}, f"value={units[name] * FRINGE_FF * 1e-15:.4g}",
+                       note=f"estimated plate-to-plate fringe of {name}")
     sheet.write(path, "tools/gen_ki_core.py")
 
 

@@ -272,11 +272,14 @@ def integrate_density(frequency, density):
     return total
 
 
-def sampled_noise(folder, text, counts, temperature):
-    """Sampled variance of each capacitor with each switch kind, and its ratio to kT/C."""
+def sampled_noise(folder, text, counts, temperature, fringe=0.0):
+    """Sampled variance of each capacitor with each switch kind, and its ratio to kT/C.
+
+    The unit is the kit's device at the corner with the arrays' fringe added.
+    """
     if "Using SPARSE 1.3 as Direct Linear Solver" not in text or "Using KLU" in text:
         raise MeasureError("the noise deck did not run on the SPARSE solver")
-    unit = figure(text, "unit_ff") * 1e-15
+    unit = figure(text, "unit_ff") * 1e-15 + fringe
     if unit <= 0:
         raise MeasureError(f"unit capacitance is {unit}")
     kelvin = temperature + 273.15
@@ -320,6 +323,25 @@ def plate_loads(path):
     if any(abs(t / top - 1) > 1e-3 or abs(b / bottom - 1) > 1e-3 for t, b in loads):
         raise MeasureError(f"{path}: the arrays carry different plate loads per unit")
     return top, bottom
+
+
+def plate_fringe(path):
+    """Per-unit plate-to-plate fringe of the unit arrays, equal in every array."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: no unit arrays")
+    text = open(path).read()
+    fringes = []
+    for name, body in re.findall(r"(?ms)^\.subckt (\S+) top bottom vss\n(.*?)^\.ends", text):
+        units = len(re.findall(r"(?m)^XU\d+ ", body))
+        fringe = re.search(r"(?m)^Cfringe top bottom (\S+)f$", body)
+        if not units or not fringe:
+            raise MeasureError(f"{path}: {name} has no units or no fringe")
+        fringes.append(float(fringe.group(1)) / units * 1e-15)
+    if not fringes:
+        raise MeasureError(f"{path}: no unit array found")
+    if any(abs(f / fringes[0] - 1) > 1e-3 for f in fringes):
+        raise MeasureError(f"{path}: the arrays carry different fringes per unit")
+    return fringes[0]
 
 
 def deck_counts(counts, code=CODE):
@@ -383,8 +405,11 @@ def model_bench():
     netlist = os.environ["SIGNOFF_NETLIST"]
     counts = model.unit_counts(netlist, os.path.join(bench.ROOT, "spice", "arrays.spice"),
                                bench.NETLIST_DIR)
-    top_load, bottom_load = plate_loads(os.path.join(bench.ROOT, "spice", "arrays.spice"))
-    loads = {"top_load": f"{top_load * 1e15:.4g}f", "bottom_load": f"{bottom_load * 1e15:.4g}f"}
+    arrays = os.path.join(bench.ROOT, "spice", "arrays.spice")
+    top_load, bottom_load = plate_loads(arrays)
+    fringe = plate_fringe(arrays)
+    loads = {"top_load": f"{top_load * 1e15:.4g}f", "bottom_load": f"{bottom_load * 1e15:.4g}f",
+             "fringe": f"{fringe * 1e15:.4g}f"}
     if "trim_units" not in counts:
         raise MeasureError("the netlists give no CE trim units")
     counts_ce = dict(counts, CE=counts["CE_fixed"] + CODE)
@@ -405,7 +430,7 @@ def model_bench():
     fits, input_cap = ac_figures(folder, text, curve["gain"])
 
     folder, text, cpu["ktc"] = run_block("ktc", "ktc.sp", dict(deck_counts(counts), **loads))
-    unit, variances, ratios = sampled_noise(folder, text, counts_ce, temperature)
+    unit, variances, ratios = sampled_noise(folder, text, counts_ce, temperature, fringe)
 
     # model
     amplifiers = []

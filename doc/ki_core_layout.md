@@ -47,8 +47,10 @@ both plates on vss, which LVS drops as shorted devices.
 
 Unit rows face each other in pairs across a shared channel, and the upper row of each pair is mirrored
 left to right so that its metal4 stubs fall between those of the lower row. Each channel has one metal3
-track for each net of its pair, ordered as in section 1, and each track ends at its last unit. Tracks
-and the metal3 plates of rows placed back to back keep 1.34 um from every MiM top plate (capm.11).
+track for each net of its pair, ordered as in section 1, with a vss track on each side, and each track
+ends at its last unit. Without the vss tracks the plates of different capacitors were coupled by 0.4 to
+0.6 pF along the channels (note on the array's track coupling). Tracks and the metal3 plates of rows
+placed back to back keep 1.34 um from every MiM top plate (capm.11).
 
 ## 3. Verification
 
