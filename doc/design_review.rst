@@ -283,6 +283,9 @@ each. Figures are from the schematic unless marked.
      - With the extracted Ki core the filter rings at 508.8 kHz with Q 5.80 at tt, against 499.0 kHz
        and Q 5.28 on the schematic.
      - misses fp on the drawn core
-     - Open: the capacitor correction must be taken from the extracted core, and its ring-down costs
-       1.6 times the schematic's CPU, which the CI budget does not hold yet.
+     - The array's plate tracks have vss tracks beside them, every array carries the drawn units'
+       plate fringe (4.0 fF a unit), and the extracted core is simulated with its fingers merged, as
+       fast as the schematic. It then rings at 494.10 kHz with Q 5.76 at tt. A correction taken from
+       it centred tt but left ss_hot at 512.99 kHz and was withdrawn. Open: the summing-side plates
+       carry 0.8 to 1.4 pF to vss (doc/notes on the array's track coupling).
      - make extracted (signoff/pending)

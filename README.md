@@ -27,49 +27,51 @@ every unit its own instance).
 ## 2. Results
 
 The table gives each locked row and each row of the project's own configuration at every corner. The
-figures come from one run of `.ci/run` on a clean clone at commit 237ad14 (2026-12-25, 8 cores), whose
-specification phase ended OPEN for signoff/tresq.toml (21 of 22 items, open only on model_fp) and
-whose signoff/ki_core.toml ended in SIGNOFF PASS; its end is in section 5. Every figure of
-signoff/tresq.toml comes from the schematic with estimated wire loads, because that configuration does
-not yet take the Ki core's layout. The ki_pm figures come from the extracted Ki core (clean-clone CI at
-4eae246, signoff/ki_core.toml, unchanged since).
+figures come from one run of `.ci/run` on a clean clone at commit e6c03e7 (2026-12-25, 8 cores); its
+end is in section 5. Every figure of signoff/tresq.toml comes from the schematic with estimated wire
+loads (every array with the drawn units' plate fringe of 4.0 fF a unit), because that configuration
+does not take the Ki core's layout. The ki_pm figures come from the extracted Ki core
+(signoff/ki_core.toml in the same run).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical, fp (kHz) | 495 to 505 | 498.91 | 499.10 | 502.29 | 500.52 | met |
-| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | 498.72 to 499.27 | | | | met |
-| q_untrimmed (stretch) | printed | 5.286 | 5.236 | 5.285 | 5.185 | printed |
+| function_typical, fp (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | met |
+| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | 497.93 to 499.28 | | | | met |
+| q_untrimmed (stretch) | printed | 5.334 | 5.269 | 5.273 | 5.223 | printed |
 | supply_current (mA) | 5 or less | 4.453 | | | | met |
-| trim code chosen | | 21 | 20 | 21 | 20 | |
-| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.996 | 4.995 | 4.992 | 4.969 | met |
-| fp at the chosen code (kHz) | | 499.32 | 499.59 | 502.80 | 501.01 | |
-| gain_trimmed (dB) | -0.5 to 0.5 | 0.301 | 0.307 | 0.224 | 0.162 | met |
+| trim code chosen | | 23 | 21 | 21 | 20 | |
+| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.946 | 4.988 | 4.976 | 4.980 | met |
+| fp at the chosen code (kHz) | | 499.09 | 499.36 | 503.55 | 500.27 | |
+| gain_trimmed (dB) | -0.5 to 0.5 | 0.222 | 0.271 | 0.193 | 0.274 | met |
 | amp_gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | met |
 | amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 98.00 to 104.39 | | | | met |
-| amp_pm (deg) | 55 or more | 62.33 | 64.29 | 62.29 | 61.29 | met |
-| ki_pm (deg), extracted Ki core | 55 or more | 63.21 | 65.22 | 63.63 | 61.39 | met |
+| amp_pm (deg) | 55 or more | 61.96 | 64.05 | 62.05 | 60.79 | met |
+| ki_pm (deg), extracted Ki core | 55 or more | 61.82 | 63.45 | 62.04 | 60.25 | met |
 | seq_failures, seq_reset_unknowns | 0 | 0, 0 | | | | met |
 | seq_route_violations | 0 | 0 | | | | met |
 | seq_setup_slack, seq_hold_slack (ns) | 0 or more | 36.05, 0.199 | | | | met |
 | escape_recovery (ns) | 100 or less | 34.56 | 30.70 | 50.57 | 40.18 | met |
-| release_balance (mV) | 40 or less | 20.81 | 21.50 | 21.20 | 24.80 | met |
-| release_vcm (mV) | 5 or less | 3.08 | 3.10 | 3.16 | 2.06 | met |
+| release_balance (mV) | 40 or less | 20.14 | 20.99 | 20.78 | 23.80 | met |
+| release_vcm (mV) | 5 or less | 3.22 | 3.22 | 3.29 | 2.18 | met |
 | regulator_pm_vcmi (deg) | 45 or more | 50.49 | 63.68 | 53.82 | 45.32 | met |
 | regulator_pm_ret (deg) | 45 or more | 66.35 | 60.69 | 66.43 | 68.39 | met |
 | startup_settle (us) | 5 or less | 3.671 | 3.916 | 3.936 | 3.396 | met |
 | testbus_flatness (%) | 0.1 or less | 0.0307 | 0.0172 | 0.0270 | 0.0487 | met |
 
-The Ki core is drawn in Magic by layout/ki_core.tcl (0.204 mm2, DRC clean, LVS match) and described in
+The Ki core is drawn in Magic by layout/ki_core.tcl (0.250 mm2, DRC clean, LVS match) and described in
 doc/ki_core_layout.md. Of the four planted faults of that run, three were caught: the amplifier load
 typed twice as wide (amp_gain), an inject of two periods (seq_failures) and a CB unit wired into the CC
-array (lvs). CE's V2-side switch on p1d moved the model bench's fp_error_pct to 3.01 % at tt, 2.74 % at
-ss_hot and 3.41 % at ff_hot, but model_fp fails without it too, so signoff counts it as not caught
+array (lvs). CE's V2-side switch on p1d moved the model bench's fp_error_pct to 2.90 % at tt, 2.91 % at
+ss_hot and 3.27 % at ff_hot, but model_fp fails without it too, so signoff counts it as not caught
 (signoff/pending).
 
 Every row of the specification on transistors is met at the four corners and over mismatch on the
 schematic. The regulator of vcmi keeps 45.32 degrees at ff_hot, 0.32 degrees above its row. With the
-extracted Ki core in place of its schematic the ring-down leaves the fp limit (`make extracted`, see
-signoff/pending), so the specification's fp row with the core extracted is not met yet.
+extracted Ki core in place of its schematic the filter rings at 494.10 kHz with Q 5.759 at tt
+(`signoff sim flow/extracted/extracted.toml ringdown --corner tt`, 2026-12-25, extracted), under the fp
+row. A capacitor correction taken from that run centred the extracted filter at tt (499.71 kHz) but
+left it at 512.99 kHz at ss_hot, so it was withdrawn (doc/notes/ki-core-track-coupling.md and
+signoff/pending). The specification's fp row with the core extracted is not met yet.
 
 ### 2.1 Model
 
@@ -78,11 +80,11 @@ model figures from tresq.model) gave the following figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| model_fp (%) | 0.3 or less | 0.543 | 0.425 | 1.105 | 0.191 | open |
-| model fp (kHz), Q | | 501.62, 4.774 | 501.22, 4.796 | 496.73, 5.440 | 501.48, 4.794 | |
-| thd_stretch (dBc), model | -50 or less | -51.46 | -50.13 | -51.32 | -51.99 | printed |
+| model_fp (%) | 0.3 or less | 0.636 | 0.457 | 1.384 | 0.365 | open |
+| model fp (kHz), Q | | 501.73, 4.753 | 501.13, 4.796 | 496.07, 5.575 | 501.70, 4.766 | |
+| thd_stretch (dBc), model | -50 or less | -51.63 | -50.25 | -51.02 | -52.20 | printed |
 
-The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 3.01 % at tt. The model,
+The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 2.90 % at tt. The model,
 its known answers and the attempts on model_fp are in doc/model.md and doc/notes/model-fp-agreement.md.
 
 ## 3. Getting started
@@ -120,31 +122,34 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-The last clean-clone run of `.ci/run` (commit 237ad14, 2026-12-25, 8 cores) is the run of section 2.
-It took 108.8 minutes of wall time (6528 s from clone to verdict), under the 120-minute stop, and failed on one item: signoff could not count the planted model fault as caught, because model_fp fails without it too; that fault now stands in signoff/pending beside model_fp. The 45-minute budget and the 30-minute aim are not met (signoff/pending, row ci_time).
+The last clean-clone run of `.ci/run` (commit e6c03e7, 2026-12-25, 8 cores) is the run of section 2.
+It took 89.4 minutes of wall time (5366 s from clone to verdict), under the 120-minute stop, and exited
+0: signoff/ki_core.toml ended in SIGNOFF PASS and signoff/tresq.toml in SIGNOFF OPEN, whose
+specification phase took 75.0 minutes and whose only open items are model_fp and the planted model
+fault, both in signoff/pending. The 45-minute budget and the 30-minute aim are not met (signoff/pending,
+row ci_time).
 The table gives the runs of each bench and their time, read from the "Total analysis time" in each
 run's own log, which counts wall time: signoff kept 16 runs going on the 8 cores, so each figure is
-about twice what the same run takes alone (a ring-down alone: 920 to 1150 s at the four corners).
+about two and a half times what the same run takes alone (a ring-down alone: 800 to 1150 s at the
+four corners).
 
 | bench | runs | analysis minutes each | analysis minutes in all |
 |---|---|---|---|
-| ringdown | 4 corners and 8 mismatch samples | 46.2 to 52.5 | 576.7 |
-| trim | 4 corners, 3 decks each | 86.2 to 91.1 | 351.1 |
-| model | 4 corners, 6 decks each | 30.2 to 32.6 | 125.1 |
-| release | 4 corners, 2 decks each | 24.6 to 29.2 | 108.8 |
-| amp_loop | 4 corners | 2.8 to 4.3 | 14.0 |
-| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 3.5 to 4.1 | 15.7 |
-| escape, regulators, startup | 4 corners each | under 0.4 | 2.0 |
+| ringdown | 4 corners and 8 mismatch samples | 37.3 to 43.2 | 467.3 |
+| trim | 4 corners, 3 decks each | 70.9 to 74.8 | 288.9 |
+| model | 4 corners, 6 decks each | 24.5 to 26.6 | 100.9 |
+| release | 4 corners, 2 decks each | 19.1 to 22.3 | 83.9 |
+| amp_loop | 4 corners | 2.7 to 2.9 | 11.2 |
+| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 2.5 to 3.2 | 11.7 |
+| escape, regulators, startup | 4 corners each | under 0.3 | 1.6 |
 | amp_dc, testbus, seq_bench, seq_flow | 4 corners each, amp_dc also 16 samples; 1 each | not printed by their decks | |
 
-The integrator, vcmi_kick and headroom benches hold no row, so `signoff run` does not run them.
+The planted faults of signoff/tresq.toml took 13.9 minutes after the specification's runs, the model
+fault's four corners at once. The integrator, vcmi_kick and headroom benches hold no row, so
+`signoff run` does not run them.
 
 The work is about 550 minutes of a single quiet core, 210 of them in the ringdown bench's twelve
 ring-downs, 190 in the trim chains, 76 in the model bench and 60 in the release bench, and the
-machine gives about six quiet cores' worth when all eight are busy. With signoff's default of 8 runs
-at once the three planted faults of signoff/tresq.toml shared them after the specification's runs,
-and the model fault ran its four corners two at a time (run at 09b41f5); with 16 it ran all four at
-once (this run), which is why `make signoff` asks for 16. The run
-before it (commit 09b41f5, the next stage on the filter's own phases) finished its specification
-phase in 74.6 minutes, errored on fp_mismatch (note on the next stage's phases) and was stopped by
-hand in its faults.
+machine gives about six quiet cores' worth when all eight are busy. Where a ring-down spends its time
+is in doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and the clock
+generator's chain of gates sets about 40 % of the time points.

@@ -22,10 +22,11 @@ shown below.
 ```
 
 Figures in this datasheet name their run and their source. "CI" is the clean-clone run of `.ci/run`
-at commit 237ad14 on 2026-12-25 (schematic; ki_pm on the extracted Ki core comes from the clean-clone
-run at commit 4eae246, and the Ki core has not changed since). "Model bench" is the model bench in
-that CI run (block benches on the schematic, figures marked model from tresq.model). The curves were
-drawn from the runs at 4eae246, whose ring-downs the run at 237ad14 repeats to the last printed digit.
+at commit e6c03e7 on 2026-12-25 (schematic, with every array carrying the drawn units' plate fringe;
+ki_pm on the extracted Ki core from signoff/ki_core.toml in the same run). "Model bench" is the model
+bench in that CI run (block benches on the schematic, figures marked model from tresq.model). The
+curves were drawn from the runs at commit 4eae246, before the plate fringe was estimated, which rang
+0.07 % higher and with a Q 0.9 % lower at tt.
 
 ## 2. Pins
 
@@ -68,27 +69,27 @@ passives low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run, source |
 |---|---|---|---|---|---|---|
-| fp, untrimmed (kHz) | 495 to 505 | 498.91 | 499.10 | 502.29 | 500.52 | CI, schematic |
-| fp over 8 mismatch samples (kHz) | 495 to 505 | 498.72 to 499.27 | | | | CI, schematic |
-| fp with the Ki core extracted (kHz) | 495 to 505 | 508.8 | | 519.2 | 510.9 | `make extracted`, extracted, not met |
-| Q untrimmed, printed | | 5.286 | 5.236 | 5.285 | 5.185 | CI, schematic |
-| Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.996 | 4.995 | 4.992 | 4.969 | CI, schematic |
-| peak gain after trim (dB) | -0.5 to 0.5 | 0.301 | 0.307 | 0.224 | 0.162 | CI, schematic |
+| fp, untrimmed (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | CI, schematic |
+| fp over 8 mismatch samples (kHz) | 495 to 505 | 497.93 to 499.28 | | | | CI, schematic |
+| fp with the Ki core extracted (kHz) | 495 to 505 | 494.10 | | | | `make extracted` at e6c03e7, extracted, not met |
+| Q untrimmed, printed | | 5.334 | 5.269 | 5.273 | 5.223 | CI, schematic |
+| Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.946 | 4.988 | 4.976 | 4.980 | CI, schematic |
+| peak gain after trim (dB) | -0.5 to 0.5 | 0.222 | 0.271 | 0.193 | 0.274 | CI, schematic |
 | amplifier DC gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | CI, schematic |
 | amplifier DC gain over 16 mismatch samples (V/V) | 92 to 108 | 98.00 to 104.39 | | | | CI, schematic |
-| amplifier phase margin (deg) | 55 or more | 62.33 | 64.29 | 62.29 | 61.29 | CI, schematic |
-| amplifier 2 phase margin, Ki core extracted (deg) | 55 or more | 63.21 | 65.22 | 63.63 | 61.39 | CI at 4eae246, extracted |
+| amplifier phase margin (deg) | 55 or more | 61.96 | 64.05 | 62.05 | 60.79 | CI, schematic |
+| amplifier 2 phase margin, Ki core extracted (deg) | 55 or more | 61.82 | 63.45 | 62.04 | 60.25 | CI, extracted |
 | supply current (mA) | 5 or less | 4.453 | | | | CI, schematic |
-| model against transistors on fp (%) | 0.3 or less | 0.543 | 0.425 | 1.105 | 0.191 | model bench, not met |
-| THD, 0.4 Vpp tone at fp (dBc), stretch | -50 or less | -51.46 | -50.13 | -51.32 | -51.99 | model bench, model |
+| model against transistors on fp (%) | 0.3 or less | 0.636 | 0.457 | 1.384 | 0.365 | model bench, not met |
+| THD, 0.4 Vpp tone at fp (dBc), stretch | -50 or less | -51.63 | -50.25 | -51.02 | -52.20 | model bench, model |
 
 The project's own rows, which guard the reset, the regulators and the test path, are given in the
 following table, all from CI on the schematic.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| release from either rail (mV) | 40 or less | 20.81 | 21.50 | 21.20 | 24.80 |
-| vcm move through reset (mV) | 5 or less | 3.08 | 3.10 | 3.16 | 2.06 |
+| release from either rail (mV) | 40 or less | 20.14 | 20.99 | 20.78 | 23.80 |
+| vcm move through reset (mV) | 5 or less | 3.22 | 3.22 | 3.29 | 2.18 |
 | escape from a railed output (ns) | 100 or less | 34.56 | 30.70 | 50.57 | 40.18 |
 | vcmi regulator phase margin (deg) | 45 or more | 50.49 | 63.68 | 53.82 | 45.32 |
 | output-return regulator phase margin (deg) | 45 or more | 66.35 | 60.69 | 66.43 | 68.39 |
@@ -109,7 +110,9 @@ because the model rings with a lower Q than the transistors (section 5 of the mo
 
 ## 5. Capacitors
 
-Every capacitor is a whole number of 5.83 um square MiM units of about 71.5 fF. The set below is the
+Every capacitor is a whole number of 5.83 um square MiM units of about 71.5 fF in the kit's model, and
+each unit carries about 4.0 fF more from plate to plate in the extraction of the drawn Ki core, which
+scales every capacitor alike and is estimated on every array. The set below is the
 Q = 5, 0 dB set after the prewarp of CB and CD and the CE correction, corrected twice from
 transistor ring-downs at tt (tresq.synthesis, built set).
 
@@ -129,8 +132,8 @@ transistor ring-downs at tt (tresq.synthesis, built set).
 The trim code is chosen by the trim bench from the Q of a ring-down at code 16 and confirmed by a
 ring-down at the chosen code. The model's fp and Q against code at each corner are given in the
 following table (tresq.model trim_curve on the parameters of the model bench runs of 2026-12-24, one
-corner at a time before 237ad14, whose block decks stepped at 20 ps; the CI's model at ss_hot rings at
-Q 5.440 at code 16 against 5.442 here).
+corner at a time before the plate fringe was estimated; the CI's model, which carries it, rings at
+501.73 kHz and Q 4.753 at tt at code 16).
 
 | code | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -140,7 +143,7 @@ Q 5.440 at code 16 against 5.442 here).
 | 24 | 502.32 kHz, 4.419 | 501.93 kHz, 4.438 | 497.53 kHz, 4.990 | 502.18 kHz, 4.437 |
 | 31 | 502.94 kHz, 4.148 | 502.55 kHz, 4.166 | 498.23 kHz, 4.651 | 502.80 kHz, 4.164 |
 
-The transistor filter chose codes 21, 20, 21 and 20 at the four corners (CI), where the model would
+The transistor filter chose codes 23, 21, 21 and 20 at the four corners (CI), where the model would
 choose 11, 12, 24 and 12, because the transistors ring with a higher Q than the model at code 16.
 Figure 4 shows the trim curve of the model at tt with the transistor points.
 
@@ -160,9 +163,9 @@ corner, and fp moves by 0.55 % from code 0 to code 31.
 ## 7. Noise
 
 The kT/C noise is an estimate: ngspice has no periodic noise analysis, so the sampled variance of
-each switch closing onto each capacitor is taken from .noise (0.80 to 0.82 of kT/C at tt) and carried
-to V2 by the model. The estimate of the V2 noise over the Nyquist band is 114.0 uV rms at tt, 93.6 uV
-at ss_cold, 123.0 uV at ss_hot and 135.0 uV at ff_hot (model bench, model). The offset-storage
+each switch closing onto each capacitor is taken from .noise (0.81 to 0.82 of kT/C at tt) and carried
+to V2 by the model. The estimate of the V2 noise over the Nyquist band is 110.7 uV rms at tt, 91.4 uV
+at ss_cold, 121.2 uV at ss_hot and 130.6 uV at ff_hot (model bench, model). The offset-storage
 capacitors Cs1 and Cs2 carry most of it, because the noise each stores moves its whole summing node in
 the next phase. The amplifiers' own noise between samples is not in the estimate.
 
@@ -203,8 +206,8 @@ The following items stand in signoff/pending with their reasons.
 
 | item | reason |
 |---|---|
-| fp with the Ki core extracted | the capacitor correction was taken on the schematic, and the extracted units carry about 3.9 fF more each; signoff/tresq.toml still simulates the core's schematic |
-| model against transistors on fp | met at ff_hot only; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
-| CI time | 108.8 min on 8 cores (clean-clone CI at 237ad14) against the 45-min budget; a ring-down takes 15 to 19 minutes of analysis alone |
+| fp with the Ki core extracted | 494.10 kHz at tt; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; signoff/tresq.toml still simulates the core's schematic |
+| model against transistors on fp | met at no corner; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
+| CI time | 89.4 min on 8 cores (clean-clone CI at e6c03e7) against the 45-min budget; a ring-down takes 13 to 19 minutes of analysis alone |
 | planted model fault | not counted as caught while model_fp fails without it |
 | integrator rows | the integrator bench holds no row |

@@ -54,32 +54,36 @@ placed back to back keep 1.34 um from every MiM top plate (capm.11).
 
 ## 3. Verification
 
-The following results come from `signoff run signoff/ki_core.toml` at commit 4eae246 (clean-clone CI), which ended in
-SIGNOFF PASS. The phase margins are simulated on the extracted netlist.
+The following results come from `signoff run signoff/ki_core.toml` in the clean-clone CI at commit
+e6c03e7 (2026-12-25), which ended in SIGNOFF PASS. The phase margins are simulated on the extracted
+netlist.
 
 | check | result |
 |---|---|
-| size | 710.7 um x 287.0 um, 0.204 mm2 |
+| size | 710.7 um x 351.8 um, 0.250 mm2 |
 | DRC | no violation (kit's KLayout deck and Magic's full rules) |
 | LVS | 1127 devices and 24 ports match |
-| extraction | 15.35 pF of wiring capacitance, 12 s |
+| extraction | 20.19 pF of wiring capacitance |
 | planted fault | one CB unit wired to CC, caught by LVS |
 
 The phase margin of amplifier 2 (row ki_pm, 55 degrees or more) is given in the following table for each
-held configuration, with the crossover frequency in parentheses, from the extracted netlist in the
-clean-clone CI run of 2026-12-24 at commit 4eae246 (KLU, with the deck's rshunt).
+held configuration, with the crossover frequency in parentheses, from the same run (KLU, with the deck's
+rshunt).
 
 | corner | phase 1 | phase 2 | phase 1, reset | phase 2, reset | least |
 |---|---|---|---|---|---|
-| tt | 68.33 (23.52 MHz) | 67.03 (33.12 MHz) | 68.66 (32.50 MHz) | 63.21 (38.79 MHz) | 63.21 |
-| ss_cold | 71.35 (24.05 MHz) | 69.39 (33.99 MHz) | 71.87 (34.12 MHz) | 65.22 (39.55 MHz) | 65.22 |
-| ss_hot | 68.71 (17.98 MHz) | 67.42 (25.52 MHz) | 69.90 (25.37 MHz) | 63.63 (29.37 MHz) | 63.63 |
-| ff_hot | 66.85 (23.52 MHz) | 64.84 (33.48 MHz) | 66.47 (32.00 MHz) | 61.39 (39.11 MHz) | 61.39 |
+| tt | 65.78 (20.37 MHz) | 63.55 (30.33 MHz) | 65.46 (27.65 MHz) | 61.82 (35.36 MHz) | 61.82 |
+| ss_cold | 67.38 (21.03 MHz) | 65.96 (31.43 MHz) | 67.50 (29.22 MHz) | 63.45 (36.49 MHz) | 63.45 |
+| ss_hot | 64.97 (15.78 MHz) | 64.12 (23.64 MHz) | 65.78 (21.79 MHz) | 62.04 (27.15 MHz) | 62.04 |
+| ff_hot | 65.10 (20.02 MHz) | 61.29 (30.31 MHz) | 64.10 (26.80 MHz) | 60.25 (35.22 MHz) | 60.25 |
 
-Each unit carries about 3.9 fF between its plates in the extraction beyond the kit's model (4.0 fF on
-CB, 4.1 fF on Ch2, 3.9 fF on CA and 3.7 fF on CC), so each large capacitor grows by 5.2 to 5.7 % and
-their ratios move by up to 0.5 %. Cs2 carries 16 fF a unit, because n2 and s2 run side
-by side in the channel.
+The vss tracks beside the plate tracks added 4.8 pF of wiring capacitance. The crossover in phase 1 fell by
+12 to 13 % against the unshielded array (23.52 MHz at tt and 17.98 MHz at ss_hot in the CI at
+4eae246), because the summing-side plates now carry 0.8 to 1.4 pF to vss.
+
+Each unit carries 3.8 to 4.2 fF between its plates in the extraction beyond the kit's model (4.1 fF on
+CB, 4.2 fF on Ch2, 3.8 fF on CA and CC, 5.0 fF on Cs2), so each capacitor grows by 5.2 to 7 %. Every
+array of the schematic carries 4.0 fF a unit for it (tools/gen_arrays.py).
 
 ![Drawn layout of ki_core](ki_core_layout.png)
 

@@ -274,6 +274,10 @@ the row stands in signoff/pending.
 | ss_hot | 496.73 kHz, 5.442 | 502.29 kHz, 5.285 | 1.107 | -51.31 | 123.1 uV |
 | ff_hot | 501.48 kHz, 4.794 | 500.52 kHz, 5.185 | 0.191 | -52.00 | 135.0 uV |
 
+In the clean-clone CI at commit e6c03e7, where every array and the model's unit carry the plate fringe
+of the drawn units (4.0 fF a unit), the bench gave 0.636, 0.457, 1.384 and 0.365 % at the four corners,
+with the model at 501.73 kHz and Q 4.753 and the transistors at 498.56 kHz and Q 5.334 at tt.
+
 The THD of a 0.4 Vpp tone at fp is the stretch row thd_stretch (below -50 dBc) and comes from the
 model with the amplifier's DC curve from amp_curve, whose gain runs from about 55 at 0.3 V below vcm to
 about 200 at 0.3 V above it. The noise is the kT/C estimate of section 4.5 with the sampled variances

@@ -22,8 +22,15 @@ with other runs beside it.
 | 10 | attempt 4 with bypass 1 (device evaluation skipped where its terminals barely move), whole ring-down at tt | 765 s, but the test bus followed V2 with a correlation of 0.983, under the bench's 0.99: rejected |
 | 11 | attempt 4 with the next stage's phases copied from the filter's own clock generator (ideal E-source copies) in place of eight bench pulse sources | 84,552 time points at tt against 103,742, and a 2.5 us slice took 106 s against 123 s side by side; but the fit residual rose from 0.19 to 0.26 % to 0.23 to 1.2 %, and 3 of the 8 mismatch samples failed the fit's 1 % guard in the clean-clone CI at 09b41f5: rejected (note on the next stage's phases) |
 | 12 | attempt 4 with the next stage's pulse sources replaced by breakpoint-free smooth (tanh) phases of the same timing | 86,936 time points and a slice 9 % quicker, but fp fell to 497.03 kHz from 498.91 and the fit residual rose to 0.89 % at tt: rejected |
+| 13 | attempt 4 with xmu 0.45 (trapezoidal integration damped), or with a 20 ns step limit in place of 5 ns, on a 2 us slice at tt | 11,943 and 12,053 time points against 12,064: no gain |
+| 14 | the Ki core extracted as Magic writes it (every finger its own device) against the same with the fingers merged into one device each (layout/ki_core_pex.py) | 1462 s against 839 s for a whole ring-down at tt: the merged netlist is kept for every extracted run |
 
-**Where the time goes.** In a period of the tt ring-down, about 380 of 430 time points fall within 8 ns of
+**Where the time goes.** ngspice's own account of a 2 us slice at tt (`rusage all`, schematic at commit 7cb61f4): 12,064
+time points, 3,182 of them rejected, 47,220 Newton iterations, and 3,381 equations, because the kit's
+transistors carry body-resistor and diffusion-resistor nodes. Loading the matrix, which is the device
+evaluation, took 71 % of the 78.7 s, factoring 12 % and solving 4 %. The same slice with the clock
+generator replaced by pulse sources, run only to locate the time and never in a bench, took 48.0 s
+with 8,588 time points, so the clock generator's gates cost about 40 % of a ring-down. In a period of the tt ring-down, about 380 of 430 time points fall within 8 ns of
 the two clock edges, in steps of 1 to 30 ps through the clock generator's chain of gates; between
 the edges the 5 ns step limit holds. The sequencer's co-simulation costs nothing measurable (a slice
 with its outputs from sources took 93 s against 91 s). The bench pulse sources that gave the next
@@ -32,4 +39,6 @@ step: that was attempt 11's gain, which the fit could not keep.
 
 **Open.** Accuracy comes first, so the aim is still missed by a factor of about 2.3. The clock
 generator's edges are the design's own, and loosening the truncation-error tolerance that resolves
-them (attempts 1 to 3, 6) or smoothing them (attempt 8) cost the fit its accuracy.
+them (attempts 1 to 3, 6) or smoothing them (attempt 8) cost the fit its accuracy. The next place to
+look is the clock generator itself: each clock edge passes about 22 gates one after another, and a
+chain with fewer stages for the same phase widths and non-overlap would take fewer time points.
