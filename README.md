@@ -67,9 +67,10 @@ ss_hot and 3.27 % at ff_hot, but model_fp fails without it too, so signoff count
 
 Every row of the specification on transistors is met at the four corners and over mismatch on the
 schematic. The regulator of vcmi keeps 45.32 degrees at ff_hot, 0.32 degrees above its row. With the
-extracted Ki core in place of its schematic the filter rings at 494.10 kHz with Q 5.759 at tt
-(`signoff sim flow/extracted/extracted.toml ringdown --corner tt`, 2026-12-25, extracted), under the fp
-row. A capacitor correction taken from that run centred the extracted filter at tt (499.71 kHz) but
+extracted Ki core in place of its schematic the filter rings at 494.10 kHz with Q 5.759 at tt, 494.80
+kHz and 5.512 at ss_cold, 508.35 kHz and 4.711 at ss_hot and 494.25 kHz and 5.666 at ff_hot (the
+ring-down of `make extracted`, 2026-12-25, on the netlists of commit e6c03e7, extracted), a spread of 2.9 % that the fp row's 2 %
+cannot hold. A capacitor correction taken from that run centred the extracted filter at tt (499.71 kHz) but
 left it at 512.99 kHz at ss_hot, so it was withdrawn (doc/notes/ki-core-track-coupling.md and
 signoff/pending). The specification's fp row with the core extracted is not met yet.
 

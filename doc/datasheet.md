@@ -71,7 +71,7 @@ passives low).
 |---|---|---|---|---|---|---|
 | fp, untrimmed (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | CI, schematic |
 | fp over 8 mismatch samples (kHz) | 495 to 505 | 497.93 to 499.28 | | | | CI, schematic |
-| fp with the Ki core extracted (kHz) | 495 to 505 | 494.10 | | | | `make extracted` at e6c03e7, extracted, not met |
+| fp with the Ki core extracted (kHz) | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | `make extracted` on the netlists of e6c03e7, extracted, not met |
 | Q untrimmed, printed | | 5.334 | 5.269 | 5.273 | 5.223 | CI, schematic |
 | Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.946 | 4.988 | 4.976 | 4.980 | CI, schematic |
 | peak gain after trim (dB) | -0.5 to 0.5 | 0.222 | 0.271 | 0.193 | 0.274 | CI, schematic |
@@ -206,7 +206,7 @@ The following items stand in signoff/pending with their reasons.
 
 | item | reason |
 |---|---|
-| fp with the Ki core extracted | 494.10 kHz at tt; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; signoff/tresq.toml still simulates the core's schematic |
+| fp with the Ki core extracted | 494.10 to 508.35 kHz over the corners, a spread of 2.9 %; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; signoff/tresq.toml still simulates the core's schematic |
 | model against transistors on fp | met at no corner; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
 | CI time | 89.4 min on 8 cores (clean-clone CI at e6c03e7) against the 45-min budget; a ring-down takes 13 to 19 minutes of analysis alone |
 | planted model fault | not counted as caught while model_fp fails without it |

@@ -22,7 +22,10 @@ fingers of each transistor of Magic's netlist into one device, and signoff/tresq
 netlist: a whole ring-down at tt took 839 s of analysis, as on the schematic.
 
 With those three changes the ring-down at tt gave 494.10 kHz and Q 5.759 on the extracted core
-and 498.56 kHz and Q 5.334 on the schematic (runs of 2026-12-25 with `signoff sim`, code 16). The drawn
+and 498.56 kHz and Q 5.334 on the schematic (runs of 2026-12-25 with `signoff sim`, code 16). At the
+other corners the extracted core rang at 494.80 kHz and Q 5.512 (ss_cold), 508.35 kHz and 4.711
+(ss_hot) and 494.25 kHz and 5.666 (ff_hot) (`make extracted` at commit e6c03e7), against 498.85,
+503.03 and 499.88 kHz on the schematic. The drawn
 units of CA and CC carry 3.8 fF of fringe, less than the 4.0 fF estimate on CD, which accounts for
 0.4 % of the fp difference, and the remaining couplings of 50 to 100 fF into the floating plate d2 and
 the summing-side plates at and cct account for the rest and for Q.
@@ -39,6 +42,9 @@ at ss_hot, so the spread from tt to ss_hot grew from 0.7 % on the schematic to 2
 that the fp row leaves. The set was withdrawn, signoff/tresq.toml keeps the Ki core's schematic, and
 the row stays in signoff/pending.
 
-**Open.** The summing-side plate loads of the array must come down (tracks spaced rather than shielded
-where a plate's neighbour is its own capacitor's other plate or a driven plate), or the Ki amplifier
-must settle with more margin at ss_hot, before the correction is taken from the extracted core again.
+**Open.** The summing-side plate loads of the array must come down, or the Ki amplifier must settle
+with more margin at ss_hot, before the correction is taken from the extracted core again. An extraction
+of the same script with the array's track pitch at 1.35 um in place of 0.9 um (run outside the
+project, no simulation) lowered the summing-side plates' load to vss by 15 to 25 % (n2 810 to 604 fF,
+at 1127 to 906 fF) and raised the core to 416.6 um, while the couplings of 50 to 220 fF between the
+plates of different capacitors did not fall, so they do not come from the channels' tracks.
