@@ -42,6 +42,14 @@ at ss_hot, so the spread from tt to ss_hot grew from 0.7 % on the schematic to 2
 that the fp row leaves. The set was withdrawn, signoff/tresq.toml keeps the Ki core's schematic, and
 the row stays in signoff/pending.
 
+**Where the spread comes from.** Two copies of the extracted netlist, each with one group of wiring
+capacitance removed, were run at tt and ss_hot (`signoff sim` on configurations outside the project,
+2026-12-25). Without the summing-side plates' wiring to vss the filter rang at 495.19 kHz and Q 5.750
+at tt and 504.46 kHz and 5.262 at ss_hot, a spread of 1.9 % against 2.9 %. Without the couplings
+between the plates of different capacitors it rang at 494.76 kHz and 5.455 at tt and 508.18 kHz and
+4.607 at ss_hot: those couplings raise Q by 5.6 % and barely move the spread. The schematic spreads by
+0.9 % (498.56 to 503.03 kHz).
+
 **Open.** The summing-side plate loads of the array must come down, or the Ki amplifier must settle
 with more margin at ss_hot, before the correction is taken from the extracted core again. An extraction
 of the same script with the array's track pitch at 1.35 um in place of 0.9 um (run outside the
