@@ -525,7 +525,6 @@ for {set r 0} {$r < $rows} {incr r 2} {
     lappend shields [expr {$y + $plateclear + $k * $trackpitch}]
     incr k
     set rowy(vss) [lindex $shields 0]
-    if {[lsearch $nets vss] < 0} { lappend nets vss }
     set centres [lrange [list $y [expr {$y + 2 * $plateclear + ($k - 1) * $trackpitch}]] 0 [llength $pair]-1]
     # The upper row is mirrored left to right, so its stubs fall between the
     # lower row's in the shared channel.

@@ -304,44 +304,34 @@ def sampled_noise(folder, text, counts, temperature, fringe=0.0):
 
 # ---- netlist counts and plate loads ---------------------------------------------------
 
-def plate_loads(path):
-    """Per-unit top and bottom plate loads of the unit arrays, equal in every array."""
+def per_unit(path, elements, what):
+    """Per-unit value of each named capacitor of the unit arrays, equal in every array."""
     if not os.path.exists(path):
         raise MeasureError(f"{path}: no unit arrays")
     text = open(path).read()
-    loads = []
+    values = []
     for name, body in re.findall(r"(?ms)^\.subckt (\S+) top bottom vss\n(.*?)^\.ends", text):
         units = len(re.findall(r"(?m)^XU\d+ ", body))
-        top = re.search(r"(?m)^Ctop top vss (\S+)f$", body)
-        bottom = re.search(r"(?m)^Cbottom bottom vss (\S+)f$", body)
-        if not units or not top or not bottom:
-            raise MeasureError(f"{path}: {name} has no units or no plate load")
-        loads.append((float(top.group(1)) / units * 1e-15, float(bottom.group(1)) / units * 1e-15))
-    if not loads:
+        found = [re.search(rf"(?m)^{element} (\S+)f$", body) for element in elements]
+        if not units or not all(found):
+            raise MeasureError(f"{path}: {name} has no units or no {what}")
+        values.append([float(match.group(1)) / units * 1e-15 for match in found])
+    if not values:
         raise MeasureError(f"{path}: no unit array found")
-    top, bottom = loads[0]
-    if any(abs(t / top - 1) > 1e-3 or abs(b / bottom - 1) > 1e-3 for t, b in loads):
-        raise MeasureError(f"{path}: the arrays carry different plate loads per unit")
+    if any(abs(v / first - 1) > 1e-3 for row in values for v, first in zip(row, values[0])):
+        raise MeasureError(f"{path}: the arrays carry different {what}s per unit")
+    return values[0]
+
+
+def plate_loads(path):
+    """Per-unit top and bottom plate loads of the unit arrays."""
+    top, bottom = per_unit(path, ("Ctop top vss", "Cbottom bottom vss"), "plate load")
     return top, bottom
 
 
 def plate_fringe(path):
-    """Per-unit plate-to-plate fringe of the unit arrays, equal in every array."""
-    if not os.path.exists(path):
-        raise MeasureError(f"{path}: no unit arrays")
-    text = open(path).read()
-    fringes = []
-    for name, body in re.findall(r"(?ms)^\.subckt (\S+) top bottom vss\n(.*?)^\.ends", text):
-        units = len(re.findall(r"(?m)^XU\d+ ", body))
-        fringe = re.search(r"(?m)^Cfringe top bottom (\S+)f$", body)
-        if not units or not fringe:
-            raise MeasureError(f"{path}: {name} has no units or no fringe")
-        fringes.append(float(fringe.group(1)) / units * 1e-15)
-    if not fringes:
-        raise MeasureError(f"{path}: no unit array found")
-    if any(abs(f / fringes[0] - 1) > 1e-3 for f in fringes):
-        raise MeasureError(f"{path}: the arrays carry different fringes per unit")
-    return fringes[0]
+    """Per-unit plate-to-plate fringe of the unit arrays."""
+    return per_unit(path, ("Cfringe top bottom",), "fringe")[0]
 
 
 def deck_counts(counts, code=CODE):
@@ -403,9 +393,8 @@ def model_bench():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ["SIGNOFF_TEMP"])
     netlist = os.environ["SIGNOFF_NETLIST"]
-    counts = model.unit_counts(netlist, os.path.join(bench.ROOT, "spice", "arrays.spice"),
-                               bench.NETLIST_DIR)
     arrays = os.path.join(bench.ROOT, "spice", "arrays.spice")
+    counts = model.unit_counts(netlist, arrays, bench.NETLIST_DIR)
     top_load, bottom_load = plate_loads(arrays)
     fringe = plate_fringe(arrays)
     loads = {"top_load": f"{top_load * 1e15:.4g}f", "bottom_load": f"{bottom_load * 1e15:.4g}f",
