@@ -91,17 +91,20 @@ extracted: build layout
 # the filter's long ones), each into its own log, printed in turn once all have
 # ended. The target fails at the end if any failed.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Runs that signoff keeps going at once. With 8 the faults shared them, and the
-# model fault ran its four corners two at a time after the specification's runs
-# (clean-clone CI at 09b41f5); 16 lets it run all four at once, and lets the
-# trim chains start beside the first ring-downs instead of after them.
+# Runs that signoff keeps going at once, for the filter and for the Ki core.
+# Each run has one thread. The filter gets sixteen, so that the four
+# trim chains, its longest runs after the ring-downs, start beside them instead
+# of after them. signoff gives each of the three planted faults a third, which
+# lets the model fault run its four corners at once.
 SIGNOFF_JOBS ?= 16
+SIGNOFF_JOBS_KI_CORE ?= 1
 
 signoff: build
 	@mkdir -p build/logs && rm -f build/logs/signoff_*.rc build/logs/signoff_*.log
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff_$$name.log 2>&1; \
+	  jobs=$(SIGNOFF_JOBS); [ "$$name" = ki_core ] && jobs=$(SIGNOFF_JOBS_KI_CORE); \
+	  ( signoff run -j $$jobs $$config > build/logs/signoff_$$name.log 2>&1; \
 	    echo $$? > build/logs/signoff_$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \

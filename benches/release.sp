@@ -45,11 +45,11 @@ Ctbus   tbus    0       10p
 * ngspice's own truncation-error tolerance with XSPICE devices: at 7 the
 * ring-down at ff_hot was off by 2 % in fp and 6 % in Q
 .options xtrtol=1
-* release near 3.7 us, then the 60 cycles that release.py fits for the balance
-* and two to spare
+* release near 3.7 us, then the 30 cycles that release.py fits for the balance
+* and three to spare
 .control
 save v(xdut.v1) v(vout) v(vcm) v(rst_int) v(inject)
-tran 5n 10.2u
+tran 5n 7.2u
 meas tran t_reset when v(rst_int)=0.9 rise=1
 meas tran t_release when v(rst_int)=0.9 fall=1
 meas tran inject_max max v(inject)

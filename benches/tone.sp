@@ -40,10 +40,10 @@ Ctbus   tbus    0       10p
 * ngspice's own truncation-error tolerance with XSPICE devices: at 7 the
 * ring-down at ff_hot was off by 2 % in fp and 6 % in Q
 .options xtrtol=1
-* 6 us of power-up, then the 100 cycles that bench.tone_gain fits, and 0.5 us
+* 5 us of power-up, then the 60 cycles that bench.tone_gain fits, and 0.5 us
 .control
 save v(vin) v(vout)
-tran 5n 16.5u
+tran 5n 11.5u
 wrdata tone.txt v(vin) v(vout)
 rusage
 .endc

@@ -149,6 +149,17 @@ def test_tone_gain_with_a_decaying_ring(tmp_path):
     gain = bench.tone_gain(str(tmp_path), frequency, pole)
     assert gain == pytest.approx(20 * math.log10(0.0446 / 0.05), abs=0.01)
     assert gain < 0
+    # the same record read over 40 cycles from 12 us, as the confirming run reads it
+    late = bench.tone_gain(str(tmp_path), frequency, pole, start=12e-6, cycles=40)
+    assert late == pytest.approx(20 * math.log10(0.0446 / 0.05), abs=0.01)
+
+
+def test_tone_gain_refuses_a_record_that_ends_before_its_window(tmp_path):
+    tone = [lambda t: 0.45 + 0.05 * np.sin(2 * math.pi * 500e3 * t)] * 2
+    write_record(tmp_path / "tone.txt", tone, period=1e-9, count=12000)
+    assert bench.tone_gain(str(tmp_path), 500e3, 0.95 + 0.3j, start=5e-6) == pytest.approx(0, abs=0.01)
+    with pytest.raises(bench.BenchError, match="shorter"):
+        bench.tone_gain(str(tmp_path), 500e3, 0.95 + 0.3j, start=6.1e-6)
 
 
 def test_tone_gain_refuses_a_missing_tone(tmp_path):
@@ -205,8 +216,8 @@ def test_ringdown_stop_counts_the_sequence():
     # 300 ns + (2 sync + 32 reset + 2 settle + 1 inject + 200 samples + 2) periods
     assert bench.ringdown_stop(200) == pytest.approx(24.2e-6, abs=1e-12)
     assert bench.ringdown_stop(150) == pytest.approx(19.2e-6, abs=1e-12)
-    assert bench.TRIM_SAMPLES == bench.RING_SAMPLES == 200
-    assert bench.TRIM_STOP == bench.RING_STOP == "24.2u"
+    assert bench.RING_SAMPLES == 200 and bench.RING_STOP == "24.2u"
+    assert bench.TRIM_SAMPLES == 30 and bench.TRIM_STOP == "7.2u"
 
 
 def test_late_test_edge_still_gives_200_samples():
@@ -284,3 +295,51 @@ def test_code_bench_refuses_a_missing_or_bad_code(monkeypatch, text):
         monkeypatch.setenv("SIGNOFF_CODE", text)
     with pytest.raises(bench.BenchError):
         bench.code_bench()
+
+
+# ---- trim bench ---------------------------------------------------------------------------
+
+def test_trim_bench_runs_short_ringdowns_then_the_tone(monkeypatch, capsys):
+    calls, counts, tones = [], [], []
+    logs = {"code16": "", "confirm": "t_input = 7.5e-06\n"}
+
+    def run_deck(name, template, parameters, stop=None, edit=None):
+        calls.append((name, template, parameters, stop))
+        return name, logs[name]
+
+    fits = {"code16": type("Fit", (), {"fp": 499.0e3, "q": 5.30, "pole": 0.95 + 0.3j})(),
+            "confirm": type("Fit", (), {"fp": 499.5e3, "q": 4.97, "pole": 0.95 + 0.3j})()}
+
+    def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=bench.RING_SAMPLES):
+        counts.append(count)
+        return fits[folder], 0.98, 1.0
+
+    def tone_gain(folder, frequency, pole, start=bench.TONE_SETTLE, cycles=bench.TONE_CYCLES):
+        tones.append((folder, frequency, start, cycles))
+        return 0.25
+
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    monkeypatch.setattr(bench, "analyse_ringdown", analyse_ringdown)
+    monkeypatch.setattr(bench, "tone_gain", tone_gain)
+    bench.trim_bench()
+    printed = capsys.readouterr().out
+
+    code = int(re.search(r"^code = (\d+)$", printed, re.MULTILINE).group(1))
+    assert code > 16
+    assert calls[0] == ("code16", "ringdown.sp", {"code": 16, "select": 0}, bench.TRIM_STOP)
+    assert calls[1] == ("confirm", "confirm.sp", {"code": code, "test_drop": "7.2u", "tone_hz": "499000.0"},
+                        "12.7u")
+    assert len(calls) == 2
+    assert counts == [bench.TRIM_SAMPLES, bench.TRIM_SAMPLES]
+    assert tones == [("confirm", 499.0e3, pytest.approx(8.2e-6), 40)]
+    assert "q = 4.9700\n" in printed and "gain_db = 0.2500\n" in printed
+
+
+@pytest.mark.parametrize("log_text", ["t_input = 7.1e-06\n", "t_input = 8.15e-06\n", ""])
+def test_trim_bench_refuses_an_input_that_never_came_back_in_time(monkeypatch, log_text):
+    fit_result = type("Fit", (), {"fp": 499.0e3, "q": 5.30, "pole": 0.95 + 0.3j})()
+    monkeypatch.setattr(bench, "run_deck", lambda name, *args, **kwargs: (name, log_text))
+    monkeypatch.setattr(bench, "analyse_ringdown", lambda *args, **kwargs: (fit_result, 0.98, 1.0))
+    monkeypatch.setattr(bench, "tone_gain", lambda *args, **kwargs: pytest.fail("a tone was read"))
+    with pytest.raises(bench.BenchError):
+        bench.trim_bench()

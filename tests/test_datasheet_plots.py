@@ -172,12 +172,13 @@ def test_trim_curve_runs_every_code_in_order():
 # ---- tone and trim runs --------------------------------------------------------
 
 def trim_bench_folder(folder, code=15, deck_code=None, log_extra=""):
-    (folder / "tone").mkdir(parents=True)
+    (folder / "confirm").mkdir(parents=True)
     cells(folder, "trim")
     (folder / "command.log").write_text(f"q_code16 = 5.2800\nbus_gain_v1 = 0.9000\ncode = {code}\n"
                                         f"fp_khz = 501.1500\nq = 5.0750\n{log_extra}")
     deck_code = code if deck_code is None else deck_code
-    (folder / "tone" / "run.sp").write_text(f"TRESQ tone\n.param code={deck_code} tone_hz=499012.3 amplitude=0.05\n")
+    (folder / "confirm" / "run.sp").write_text(f"TRESQ confirm\n.param code={deck_code} test_at=300n "
+                                               f"test_drop=7.2u tone_hz=499012.3 amplitude=0.05\n")
     return folder
 
 
@@ -199,6 +200,12 @@ def test_tone_point_of_the_trim_bench_and_of_make_tone(tmp_path):
 def test_tone_point_refusals(tmp_path):
     with pytest.raises(plots.PlotError, match="no such folder"):
         plots.tone_point(str(tmp_path / "absent"))
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    cells(empty, "trim")
+    (empty / "command.log").write_text("code = 15\ngain_db = 1.4\n")
+    with pytest.raises(plots.PlotError, match="tone/run.sp"):
+        plots.tone_point(str(empty))
     with pytest.raises(bench.BenchError, match="no gain_db"):
         plots.tone_point(str(trim_bench_folder(tmp_path / "nogain")))
     with pytest.raises(plots.PlotError, match="chose code 15, the tone deck ran code 16"):

@@ -98,6 +98,18 @@ def test_fit_needs_the_whole_ringdown():
     assert result.q == pytest.approx(5.0, rel=5e-3)
 
 
+@pytest.mark.parametrize("fp, q", [(497e3, 4.6), (503e3, 5.4)])
+def test_short_ringdown_of_the_trim_and_model_benches(fp, q):
+    record = ringdown(fp, q, count=fit.SHORT_SAMPLES)
+    result = fit.fit_ringdown(record, min_samples=fit.SHORT_SAMPLES)
+    assert result.fp == pytest.approx(fp, rel=5e-4)
+    assert result.q == pytest.approx(q, rel=5e-3)
+    with pytest.raises(fit.RecordError, match="only 29 samples, at least 30 needed"):
+        fit.fit_ringdown(record[:29], min_samples=fit.SHORT_SAMPLES)
+    with pytest.raises(fit.RecordError, match="at least 200 needed"):
+        fit.fit_ringdown(record)
+
+
 # ---- trim code ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("order", [(5.3, 4.7), (4.7, 5.3)])

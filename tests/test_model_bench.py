@@ -350,7 +350,7 @@ def test_with_rusage():
 
 def test_ring_cycles(monkeypatch):
     monkeypatch.delenv(mb.CYCLES_VARIABLE, raising=False)
-    assert mb.ring_cycles() == 200
+    assert mb.ring_cycles() == 30
     monkeypatch.setenv(mb.CYCLES_VARIABLE, "20")
     assert mb.ring_cycles() == 20
     for text in ("abc", "0", "201"):
@@ -467,7 +467,7 @@ def test_model_bench_fills_the_model(tmp_path, monkeypatch, capsys):
     assert stand_in.noise_given["CJ"] == pytest.approx(0.9 * BOLTZMANN * kelvin / (32 * UNIT), rel=3e-3)
     assert set(stand_in.noise_given) == set(mb.CAPACITORS)
     assert parameters_given["amp_ac"][0]["n_ce"] == 104
-    assert parameters_given["ringdown"] == ({"code": 16, "select": 1}, "24.2u")
+    assert parameters_given["ringdown"] == ({"code": 16, "select": 1}, "7.2u")
 
 
 def test_parameters_are_written_and_read_back(tmp_path):

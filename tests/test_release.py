@@ -59,14 +59,14 @@ def test_vcm_move_counts_both_signs():
 
 
 def test_short_or_misplaced_records_fail():
-    time, v1, v2, vcm, t_reset, t_release = record(0.02, 0.02, cycles=80)
+    time, v1, v2, vcm, t_reset, t_release = record(0.02, 0.02, cycles=70)
     with pytest.raises(release.ReleaseError):
         release.analyse(time, v1, v2, vcm, t_reset, t_release)
     time, v1, v2, vcm, t_reset, t_release = record(0.02, 0.02)
     with pytest.raises(release.ReleaseError):
         release.analyse(time, v1, v2, vcm, t_release, t_reset)
     with pytest.raises(release.ReleaseError):
-        release.balance(np.full(30, 0.45))
+        release.balance(np.full(29, 0.45))
 
 
 def test_a_garbled_record_fails(tmp_path):

@@ -210,11 +210,13 @@ class TonePoint:
 
 
 def tone_point(folder):
-    """Tone of the trim bench (at its chosen code) or of `make tone` (code 16)."""
+    """Tone of the trim bench (its confirming run, at the chosen code) or of `make tone` (code 16)."""
     check_folder(folder, "tone")
     view = netlist_view(folder)
     log_text = read_text(os.path.join(folder, "command.log"))
-    deck_path = os.path.join(folder, "tone", "run.sp")
+    deck_path = os.path.join(folder, "confirm", "run.sp")
+    if not os.path.exists(deck_path):
+        deck_path = os.path.join(folder, "tone", "run.sp")
     deck = read_text(deck_path)
     frequency = deck_parameter(deck, "tone_hz", deck_path)
     code = deck_parameter(deck, "code", deck_path)

@@ -10,9 +10,16 @@ sys.path.insert(0, os.path.dirname(HERE))
 from tresq.loop import AMPLIFIERS, CONFIGURATIONS, SWEEP  # noqa: E402
 
 PERIOD = 100e-9
-RESET_CYCLES = 20
-NORMAL_CYCLES = 10
+# Twelve reset cycles are over three of the lossy reset's time constants; at tt
+# 12 and 6 moved the least margin by 0.1 degrees from 20 and 10 and cut the
+# run by a quarter.
+RESET_CYCLES = 12
+NORMAL_CYCLES = 6
 HOLD = 150e-9
+# Without a step limit of its own ngspice takes the saved 20 ns over 50 as one,
+# which held the whole clocked run to 0.4 ns steps. Every edge still gets the
+# steps that its truncation error asks for.
+STEP_LIMIT = 5e-9
 
 # ---- nets without a DC path in some held phase -------------------------------
 # Bootstrapped switches: the gate of a closed one floats on its boost
@@ -120,7 +127,7 @@ def control_block(name, held, reset):
     lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset"]
     lines += release_keepers(KEPT)
     lines += [f"save {SAVED}",
-              f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
+              f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n {STEP_LIMIT * 1e9:g}n",
               "let last = length(time) - 1"]
     lines += hold_levels(KEPT, PLATES, f"loop_{name}_op.txt",
                          "v(a1) v(a2) v(vcm) v(xdut.vcmi) v(p1) v(xdut.p2) v(xdut.rst_late)",

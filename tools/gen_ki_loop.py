@@ -8,7 +8,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
-from gen_amp_loop import (HOLD, KEEPERS, NORMAL_CYCLES, PERIOD, RESET_CYCLES,  # noqa: E402
+from gen_amp_loop import (HOLD, KEEPERS, NORMAL_CYCLES, PERIOD, RESET_CYCLES, STEP_LIMIT,  # noqa: E402
                           hold_levels, keepers, release_keepers)
 from tresq.loop import CONFIGURATIONS, SWEEP  # noqa: E402
 
@@ -91,7 +91,7 @@ def control_block(name, held, reset):
     lines = [f"* ---- {name}", f"alterparam held = {held}", f"alterparam reset = {reset}", "reset"]
     lines += release_keepers(KEPT)
     lines += [f"save {SAVED}",
-              f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n",
+              f"tran 0.5n {stop * 1e9:.0f}n {stop * 1e9 - 20:.0f}n {STEP_LIMIT * 1e9:g}n",
               "let last = length(time) - 1"]
     lines += hold_levels(KEPT, PLATES, f"loop_{name}_op.txt",
                          "v(v1) v(a2) v(vcm) v(vcmi) v(p1) v(p2) v(rst_late)")

@@ -6,8 +6,9 @@
 `python3 -m tresq.bench ringdown` runs after each ring-down deck and prints
 fp_khz and q of the record read at tbus.  `python3 -m tresq.bench trim` is a
 command bench: ring-down at code 16 read at tbus with V1 selected, the code
-from the fitted Q, then one ring-down at that code read at vout and, beside it,
-a tone at the code-16 fp applied to vin in normal operation for the peak gain.
+from the fitted Q, then one run at that code, whose ring-down is read at vout
+and which then returns to normal operation with a tone at the code-16 fp on
+vin for the peak gain.
 """
 
 import math
@@ -27,17 +28,28 @@ PERIOD = 1 / FS
 # through phase 2, but there it carries the kick of CC's load, which adds
 # noise near fp to the fit and nothing else.
 SAMPLE_PHASE = {"v1": 95e-9, "v2": 45e-9}
-RING_SAMPLES = 200
-TRIM_SAMPLES = RING_SAMPLES
+RING_SAMPLES = 200               # the fp ring-down
+# The trim and model ring-downs give Q and a model comparison, not the fp row.
+# On the 200-cycle ring-downs of the clean-clone CI at c9fb829 the first 30
+# samples gave fp within 0.11 % and Q within 0.21 % at vout and 0.81 % at V1
+# of the fit of all 200 at the four corners (note on the short ring-downs).
+TRIM_SAMPLES = fit.SHORT_SAMPLES
 FP_LIMITS = (495.0, 505.0)       # kHz, the specification's fp row
 MIN_BUS_CORRELATION = 0.99         # V1 and V2 ring a quarter period apart (about 0)
 BUS_GAIN_LIMITS = (0.5, 1.1)
 TONE_AMPLITUDE = 0.05            # V peak at vin
-TONE_SETTLE = 6e-6              # power-up ring is fitted, not waited out
-# Five tone periods: on the trim records of the clean-clone CI at 4eae246 the
-# gain read over 100 cycles lay within 0.02 dB of the one over 140 at every
-# corner, and tone.sp stops 0.5 us after the last sample.
-TONE_CYCLES = 100
+TONE_SETTLE = 5e-6              # power-up ring is fitted, not waited out
+# Three tone periods: on the trim records of the clean-clone CI at f2d9196
+# the gain read over 60 cycles from 5 us lay within 0.02 dB of the one over
+# 100 from 6 us at tt, ss_hot and ff_hot (the tone at ss_cold had been
+# stopped), and tone.sp stops 0.5 us after the last sample.
+TONE_CYCLES = 60
+# In confirm.sp the sequencer returns to normal operation three p1 edges after
+# TEST falls; the tone is read from 1 us after the fall, and the ring that it
+# and the inject leave is fitted on the trimmed pole. At tt (2026-12-27) 30 to
+# 60 cycles read from there gave gains within 0.002 dB of each other.
+TONE_LEAD = 1e-6
+CONFIRM_TONE_CYCLES = 40
 
 # ---- sequence timing of ringdown.sp and seq.sv, in clock periods
 TEST_AT = 300e-9                 # TEST rises (test_at)
@@ -107,6 +119,11 @@ def spice_time(seconds):
 RING_STOP = spice_time(ringdown_stop(RING_SAMPLES))
 TRIM_STOP = spice_time(ringdown_stop(TRIM_SAMPLES))
 
+# confirm.sp: TEST falls after the trimmed ring-down, then the tone is read
+CONFIRM_DROP = ringdown_stop(TRIM_SAMPLES)
+CONFIRM_TONE_START = CONFIRM_DROP + TONE_LEAD
+CONFIRM_STOP = spice_time(CONFIRM_TONE_START + (CONFIRM_TONE_CYCLES + 5) * PERIOD)
+
 
 def sample(time, value, instants):
     if instants[-1] > time[-1] or instants[0] < time[0]:
@@ -151,7 +168,7 @@ def check_sequence(log_text):
 
 
 def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMPLES):
-    """Fit of one ring-down run; `selected` names the output on the bus."""
+    """Fit of one ring-down run of `count` samples; `selected` names the output on the bus."""
     check_sequence(log_text)
     t_fall = log_value(log_text, "t_inject_fall")
     time, values = read_columns(os.path.join(folder, "ringdown.txt"), ["tbus", "v1", "v2"])
@@ -160,7 +177,7 @@ def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMP
 
     gain, correlation = bus_tracking(record["tbus"], record[selected])
     check_bus(gain, correlation, selected)
-    result = fit.fit_ringdown(record[read_at], FS)
+    result = fit.fit_ringdown(record[read_at], FS, min_samples=count)
     return result, gain, correlation
 
 
@@ -298,21 +315,21 @@ def run_deck(name, template, parameters, stop=None, edit=None):
     return folder, finish_deck(name, folder, process)
 
 
-def tone_gain(folder, frequency, pole):
-    """Amplitude of vout over vin at the tone frequency.
+def tone_gain(folder, frequency, pole, start=TONE_SETTLE, cycles=TONE_CYCLES):
+    """Amplitude of vout over vin at the tone frequency, read over `cycles` from `start`.
 
-    The filter's own ring from power-up decays with the fitted pole, so it is
-    fitted beside the tone and does not bias the amplitude.
+    The filter's own ring decays with the fitted pole, so it is fitted beside
+    the tone and does not bias the amplitude.
     """
     time, values = read_columns(os.path.join(folder, "tone.txt"), ["vin", "vout"])
-    first = math.ceil(TONE_SETTLE / PERIOD)
-    instants = (first + np.arange(TONE_CYCLES)) * PERIOD + SAMPLE_PHASE["v2"]
+    first = math.ceil(start / PERIOD)
+    instants = (first + np.arange(cycles)) * PERIOD + SAMPLE_PHASE["v2"]
     phase = 2 * math.pi * frequency * instants
-    decay = complex(pole) ** np.arange(TONE_CYCLES)
+    decay = complex(pole) ** np.arange(cycles)
     amplitude = {}
     for name in ("vin", "vout"):
         samples = sample(time, values[name], instants)
-        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(TONE_CYCLES), decay.real, decay.imag])
+        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(cycles), decay.real, decay.imag])
         (cosine, sine, *_), *_ = np.linalg.lstsq(basis, samples, rcond=None)
         amplitude[name] = math.hypot(cosine, sine)
     if amplitude["vin"] < 0.5 * TONE_AMPLITUDE:
@@ -328,17 +345,19 @@ def trim_bench():
     untrimmed, gain_v1, _ = analyse_ringdown(folder, log_text, "v1", count=TRIM_SAMPLES)
     code = fit.trim_code(untrimmed.q, synthesis.CODE_MID, table)
 
-    # confirming ring-down at the chosen code, read at vout, then a tone at
-    # the code-16 fp applied to vin in normal operation; one deck at a time,
-    # because the bench holds one core
-    confirm_folder, log_text = run_deck("confirm", "ringdown.sp", {"code": code, "select": 1}, TRIM_STOP)
-    tone_folder, _ = run_deck("tone", "tone.sp", {"code": code, "tone_hz": f"{untrimmed.fp:.1f}"})
-
-    trimmed, _, _ = analyse_ringdown(confirm_folder, log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
+    # at the chosen code: ring-down read at vout, then normal operation with
+    # a tone at the code-16 fp on vin
+    parameters = {"code": code, "test_drop": spice_time(CONFIRM_DROP), "tone_hz": f"{untrimmed.fp:.1f}"}
+    folder, log_text = run_deck("confirm", "confirm.sp", parameters, CONFIRM_STOP)
+    trimmed, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
     fp_khz = trimmed.fp / 1e3
     if not FP_LIMITS[0] <= fp_khz <= FP_LIMITS[1]:
         raise BenchError(f"fp at the chosen code {code} is {fp_khz:.3f} kHz, outside 495 to 505 kHz")
-    gain_db = tone_gain(tone_folder, untrimmed.fp, trimmed.pole)
+    t_input = log_value(log_text, "t_input")
+    if not CONFIRM_DROP < t_input < CONFIRM_TONE_START - PERIOD:
+        raise BenchError(f"the input came back at {t_input * 1e6:.3f} us, not between TEST's fall "
+                         f"and a period before the tone is read")
+    gain_db = tone_gain(folder, untrimmed.fp, trimmed.pole, CONFIRM_TONE_START, CONFIRM_TONE_CYCLES)
 
     print(f"q_code16 = {untrimmed.q:.4f}")
     print(f"bus_gain_v1 = {gain_v1:.4f}")
@@ -381,8 +400,8 @@ def code_bench():
     if code not in synthesis.CODES:
         raise BenchError(f"trim code {code} is outside 0 to {len(synthesis.CODES) - 1}")
 
-    folder, log_text = run_deck(f"code{code}", "ringdown.sp", {"code": code, "select": 1}, TRIM_STOP)
-    result, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2", count=TRIM_SAMPLES)
+    folder, log_text = run_deck(f"code{code}", "ringdown.sp", {"code": code, "select": 1}, RING_STOP)
+    result, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2", count=RING_SAMPLES)
     print(f"code = {code}")
     print(f"fp_khz = {result.fp / 1e3:.4f}")
     print(f"q = {result.q:.4f}")

@@ -19,6 +19,7 @@ from tresq.charge import peak_magnitude, pole_frequency, pole_q
 
 FS = 10e6
 MIN_SAMPLES = 200                    # the specification's 200-cycle ring-down
+SHORT_SAMPLES = 30                   # trim and model ring-downs, Q and fp only
 MAX_RESIDUAL = 1e-2                  # rms misfit over first-sample amplitude
 Q_TARGET = 5.0
 
@@ -117,7 +118,7 @@ def refine_pole(x, guess, rounds=6, points=21):
     return best[2] * complex(math.cos(best[1]), math.sin(best[1]))
 
 
-def fit_ringdown(samples, fs=FS, delay=1, skip=2, max_residual=MAX_RESIDUAL):
+def fit_ringdown(samples, fs=FS, delay=1, skip=2, max_residual=MAX_RESIDUAL, min_samples=MIN_SAMPLES):
     """Fit one clock-rate ring-down.
 
     The first `skip` samples are left out of the fit.  Right after the packet
@@ -125,12 +126,13 @@ def fit_ringdown(samples, fs=FS, delay=1, skip=2, max_residual=MAX_RESIDUAL):
     model move fp by about 1 % when the first sample is fitted.  `delay` is the
     number of periods from the input sample that carried the packet to the
     first sample given.  Amplitude and phase refer to that first sample.
+    A record shorter than `min_samples` is refused.
     """
     record = np.asarray(samples, dtype=float)
     if record.ndim != 1:
         raise RecordError("samples must be one column")
-    if len(record) < MIN_SAMPLES:
-        raise RecordError(f"only {len(record)} samples, at least {MIN_SAMPLES} needed")
+    if len(record) < min_samples:
+        raise RecordError(f"only {len(record)} samples, at least {min_samples} needed")
     if not np.all(np.isfinite(record)):
         raise RecordError("samples hold inf or nan")
     x = record[skip:]

@@ -361,8 +361,8 @@ def run_block(name, template, parameters=None, stop=None):
 
 
 def ring_cycles():
-    """Ring-down length: 200 cycles, or fewer by hand while developing."""
-    text = os.environ.get(CYCLES_VARIABLE, str(bench.RING_SAMPLES))
+    """Ring-down length: the trim bench's, or another by hand while developing."""
+    text = os.environ.get(CYCLES_VARIABLE, str(bench.TRIM_SAMPLES))
     try:
         cycles = int(text)
     except ValueError:

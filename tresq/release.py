@@ -27,7 +27,7 @@ from tresq import bench, fit
 
 RAILS = ("low", "high")
 WINDOW_CYCLES = 30
-FIT_CYCLES = 60
+FIT_CYCLES = 30
 NORMAL_CYCLES = 10
 V1_PHASE = 95e-9                 # end of phase 2, V1 integrated
 V2_PHASE = 45e-9                 # end of phase 1, V2 integrated
