@@ -122,8 +122,9 @@ a check in the bench that it names.
        pass every row, and a reset state 2 mV off the operating point starts a second ring that can
        move the packet reading by 0.6 dB.
      - blocks gain_trimmed
-     - Peak gain is read from a tone at fp applied to vin at the chosen code, in normal operation with
-       TEST never pulsed, and the settled amplitude at vout is fitted beside the power-up ring.
+     - Peak gain is read from a tone at fp applied to vin at the chosen code, in normal operation once
+       the confirming ring-down's test sequence has ended and in_en is back high, and the amplitude at
+       vout is fitted beside the ring that the sequence leaves.
      - trim bench (gain_db)
    * - S2
      - fp was judged at code 16 only, while the trim moves fp by up to 0.26 %, so a corner at 504.2 kHz
@@ -169,16 +170,21 @@ schematic unless marked.
      - costs CI time
      - KLU in the configuration, the decks of a command bench run one after another, and each long
        deck prints ngspice's own analysis time. A 24.2 us ring-down took 508 s of analysis at tt,
-       over the 6 CPU-min aim (twelve attempts are recorded in doc/notes/ci-ringdown-time.md). The
-       configurations run side by side and signoff keeps 16 runs going, so that the model fault runs
-       its four corners at once. The clean-clone CI run at commit 237ad14 ran its specification in
-       91.4 min on 8 cores, and the whole run 108.8 min, over the 45-min budget.
+       over the 6 CPU-min aim (twenty attempts are recorded in doc/notes/ci-ringdown-time.md). The
+       configurations run side by side, with sixteen one-thread runs of the filter and one of the Ki
+       core at once, so that the trim chains start beside the ring-downs. The
+       trim and model ring-downs are 30 cycles, the trim bench reads its tone in the run that confirms
+       the code, the loop-gain decks clock 2.0 us before each held phase and the release fit takes 30
+       cycles (doc/notes/ci-short-runs.md).
+       The clean-clone CI run at commit 7b39261 took 125.5 min on 8 cores, over the 120-min stop at
+       that night's pace and over the 45-min budget.
      - README CI table
    * - R15
      - The fit accepted 150 samples.
      - costs the fit's guard
-     - The fit refuses fewer than 200 samples and the trim ring-downs are 200 cycles.
-     - tests/test_fit.py (199 samples fail)
+     - The fit refuses a record shorter than its bench's count: 200 samples for the fp ring-down, 40
+       for the trim and model ring-downs, which judge no fp row.
+     - tests/test_fit.py (199 of 200 and 39 of 40 samples fail)
    * - R16
      - The vcmi and output-return regulators had no stability or start-up check.
      - blocks a check of the specification
@@ -289,3 +295,9 @@ each. Figures are from the schematic unless marked.
        it centred tt but left ss_hot at 512.99 kHz and was withdrawn. Open: the summing-side plates
        carry 0.8 to 1.4 pF to vss (doc/notes on the array's track coupling).
      - make extracted (signoff/pending)
+   * - R29
+     - With the Ki core extracted, Q at code 16 falls from 5.512 (ss_cold) to 4.711 (ss_hot); no held
+       trim code keeps 4.75 to 5.25 at both.
+     - misses q_trimmed, drawn core
+     - Open, with R28.
+     - make extracted at e6c03e7 (signoff/pending)

@@ -27,32 +27,40 @@ every unit its own instance).
 ## 2. Results
 
 The table gives each locked row and each row of the project's own configuration at every corner. The
-figures come from one run of `.ci/run` on a clean clone at commit e6c03e7 (2026-12-25, 8 cores); its
+figures come from one run of `.ci/run` on a clean clone at commit 7b39261 (2026-12-27, 8 cores); its
 end is in section 5. Every figure of signoff/tresq.toml comes from the schematic with estimated wire
 loads (every array with the drawn units' plate fringe of 4.0 fF a unit), because that configuration
 does not take the Ki core's layout. The ki_pm figures come from the extracted Ki core
-(signoff/ki_core.toml in the same run).
+(signoff/ki_core.toml in the same run). The two rows marked "Ki core extracted" come from the ring-down
+of `make extracted` (2026-12-25, on the netlists of commit e6c03e7, extracted) at code 16. The trim
+code, Q after trim and peak gain after trim are for a code chosen at each corner by the trim bench, on
+the schematic, from 30-cycle ring-downs and a tone read over 40 cycles in the run that confirms the
+code. With 200-cycle trim ring-downs (clean-clone CI at e6c03e7) the bench chose code 20 at ff_hot,
+with Q 4.980 and 0.274 dB, and the same codes elsewhere. The fp, q_untrimmed and supply rows come from
+the ringdown bench's 200-cycle ring-downs and equal those of the run at e6c03e7 to the last digit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical, fp (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | met |
 | fp_mismatch (kHz), 8 samples at tt | 495 to 505 | 497.93 to 499.28 | | | | met |
+| fp (kHz), Ki core extracted, code 16 | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | not met |
+| Q, Ki core extracted, code 16 | printed | 5.759 | 5.512 | 4.711 | 5.666 | printed |
 | q_untrimmed (stretch) | printed | 5.334 | 5.269 | 5.273 | 5.223 | printed |
 | supply_current (mA) | 5 or less | 4.453 | | | | met |
-| trim code chosen | | 23 | 21 | 21 | 20 | |
-| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.946 | 4.988 | 4.976 | 4.980 | met |
-| fp at the chosen code (kHz) | | 499.09 | 499.36 | 503.55 | 500.27 | |
-| gain_trimmed (dB) | -0.5 to 0.5 | 0.222 | 0.271 | 0.193 | 0.274 | met |
+| trim code chosen | | 23 | 21 | 21 | 21 | |
+| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.943 | 4.996 | 4.985 | 4.938 | met on the schematic |
+| fp at the chosen code (kHz) | | 499.07 | 499.58 | 503.57 | 500.21 | |
+| gain_trimmed (dB) | -0.5 to 0.5 | 0.206 | 0.285 | 0.187 | 0.181 | met on the schematic |
 | amp_gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | met |
 | amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 98.00 to 104.39 | | | | met |
-| amp_pm (deg) | 55 or more | 61.96 | 64.05 | 62.05 | 60.79 | met |
-| ki_pm (deg), extracted Ki core | 55 or more | 61.82 | 63.45 | 62.04 | 60.25 | met |
+| amp_pm (deg) | 55 or more | 62.01 | 64.02 | 62.05 | 60.74 | met |
+| ki_pm (deg), extracted Ki core | 55 or more | 61.84 | 63.48 | 61.99 | 60.25 | met |
 | seq_failures, seq_reset_unknowns | 0 | 0, 0 | | | | met |
 | seq_route_violations | 0 | 0 | | | | met |
 | seq_setup_slack, seq_hold_slack (ns) | 0 or more | 36.05, 0.199 | | | | met |
 | escape_recovery (ns) | 100 or less | 34.56 | 30.70 | 50.57 | 40.18 | met |
-| release_balance (mV) | 40 or less | 20.14 | 20.99 | 20.78 | 23.80 | met |
-| release_vcm (mV) | 5 or less | 3.22 | 3.22 | 3.29 | 2.18 | met |
+| release_balance (mV) | 40 or less | 20.12 | 20.99 | 20.76 | 23.79 | met |
+| release_vcm (mV) | 5 or less | 3.24 | 3.28 | 3.30 | 2.17 | met |
 | regulator_pm_vcmi (deg) | 45 or more | 50.49 | 63.68 | 53.82 | 45.32 | met |
 | regulator_pm_ret (deg) | 45 or more | 66.35 | 60.69 | 66.43 | 68.39 | met |
 | startup_settle (us) | 5 or less | 3.671 | 3.916 | 3.936 | 3.396 | met |
@@ -61,31 +69,34 @@ does not take the Ki core's layout. The ki_pm figures come from the extracted Ki
 The Ki core is drawn in Magic by layout/ki_core.tcl (0.250 mm2, DRC clean, LVS match) and described in
 doc/ki_core_layout.md. Of the four planted faults of that run, three were caught: the amplifier load
 typed twice as wide (amp_gain), an inject of two periods (seq_failures) and a CB unit wired into the CC
-array (lvs). CE's V2-side switch on p1d moved the model bench's fp_error_pct to 2.90 % at tt, 2.91 % at
-ss_hot and 3.27 % at ff_hot, but model_fp fails without it too, so signoff counts it as not caught
-(signoff/pending).
+array (lvs). CE's V2-side switch on p1d moved the model bench's fp_error_pct to 2.59 % at tt, 2.68 % at
+ss_hot and 3.02 % at ff_hot, and at ss_cold the faulty ring failed the fit's 1 % guard, but model_fp
+fails without it too, so signoff counts it as not caught (signoff/pending).
 
 Every row of the specification on transistors is met at the four corners and over mismatch on the
-schematic. The regulator of vcmi keeps 45.32 degrees at ff_hot, 0.32 degrees above its row. With the
-extracted Ki core in place of its schematic the filter rings at 494.10 kHz with Q 5.759 at tt, 494.80
-kHz and 5.512 at ss_cold, 508.35 kHz and 4.711 at ss_hot and 494.25 kHz and 5.666 at ff_hot (the
-ring-down of `make extracted`, 2026-12-25, on the netlists of commit e6c03e7, extracted), a spread of 2.9 % that the fp row's 2 %
-cannot hold. A capacitor correction taken from that run centred the extracted filter at tt (499.71 kHz) but
-left it at 512.99 kHz at ss_hot, so it was withdrawn (doc/notes/ki-core-track-coupling.md and
-signoff/pending). The specification's fp row with the core extracted is not met yet.
+schematic, Q after trim and peak gain after trim with the code chosen at each corner. The regulator of
+vcmi keeps 45.32 degrees at ff_hot, 0.32 degrees above its row. With the extracted Ki core in place of
+its schematic fp spreads by 2.9 % over the corners, which the fp row's 2 % cannot hold, so that row is
+not met with the drawn core yet. A capacitor correction taken from that run centred the extracted
+filter at tt (499.71 kHz) but left it at 512.99 kHz at ss_hot, so it was withdrawn
+(doc/notes/ki-core-track-coupling.md and signoff/pending). With the drawn Ki core, Q at a fixed code
+falls from 5.512 at ss_cold to 4.711 at ss_hot (code 16), a ratio of 1.17 where the row's window spans
+5.25 / 4.75 = 1.105, so a trim code that is set once and held fails Q after trim (4.75 to 5.25) at one
+end of the temperature range, and the row is not met with the drawn core. Peak gain after trim with a
+held code was not run on the drawn core.
 
 ### 2.1 Model
 
-The model bench in the same CI run (block benches and the transistor ring-down on the schematic,
-model figures from tresq.model) gave the following figures.
+The model bench in the same CI run (block benches and the 30-cycle transistor ring-down on the
+schematic, model figures from tresq.model) gave the following figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| model_fp (%) | 0.3 or less | 0.636 | 0.457 | 1.384 | 0.365 | open |
+| model_fp (%) | 0.3 or less | 0.667 | 0.416 | 1.371 | 0.469 | open |
 | model fp (kHz), Q | | 501.73, 4.753 | 501.13, 4.796 | 496.07, 5.575 | 501.70, 4.766 | |
 | thd_stretch (dBc), model | -50 or less | -51.63 | -50.25 | -51.02 | -52.20 | printed |
 
-The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 2.90 % at tt. The model,
+The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 2.59 % at tt. The model,
 its known answers and the attempts on model_fp are in doc/model.md and doc/notes/model-fp-agreement.md.
 
 ## 3. Getting started
@@ -123,34 +134,51 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-The last clean-clone run of `.ci/run` (commit e6c03e7, 2026-12-25, 8 cores) is the run of section 2.
-It took 89.4 minutes of wall time (5366 s from clone to verdict), under the 120-minute stop, and exited
-0: signoff/ki_core.toml ended in SIGNOFF PASS and signoff/tresq.toml in SIGNOFF OPEN, whose
-specification phase took 75.0 minutes and whose only open items are model_fp and the planted model
-fault, both in signoff/pending. The 45-minute budget and the 30-minute aim are not met (signoff/pending,
-row ci_time).
+The clean-clone run of `.ci/run` at commit 7b39261 (2026-12-27, 8 cores, empty HOME) is the run of
+section 2. It started at 00:28 and took 125.5 minutes of wall time (7530 s from clone to verdict),
+over the 120-minute stop, and exited 0. Its Python tests passed (317), signoff/ki_core.toml ended in
+SIGNOFF PASS, and signoff/tresq.toml ended in SIGNOFF OPEN, whose only open items are model_fp and the
+planted model fault, both in signoff/pending. Its specification phase took 111.6 minutes (6697 s)
+and its planted faults 13.0 minutes (781 s), the model fault's four corners at once. The 45-minute
+budget and the 30-minute aim are not met, and at the pace of that night neither is the stop
+(signoff/pending, row ci_time).
+
 The table gives the runs of each bench and their time, read from the "Total analysis time" in each
-run's own log, which counts wall time: signoff kept 16 runs going on the 8 cores, so each figure is
-about two and a half times what the same run takes alone (a ring-down alone: 800 to 1150 s at the
-four corners).
+run's own log, which counts wall time. signoff kept sixteen runs of the filter and one of the Ki core
+going on the 8 cores, so each figure is two to three times what the same run takes alone.
 
 | bench | runs | analysis minutes each | analysis minutes in all |
 |---|---|---|---|
-| ringdown | 4 corners and 8 mismatch samples | 37.3 to 43.2 | 467.3 |
-| trim | 4 corners, 3 decks each | 70.9 to 74.8 | 288.9 |
-| model | 4 corners, 6 decks each | 24.5 to 26.6 | 100.9 |
-| release | 4 corners, 2 decks each | 19.1 to 22.3 | 83.9 |
-| amp_loop | 4 corners | 2.7 to 2.9 | 11.2 |
-| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 2.5 to 3.2 | 11.7 |
-| escape, regulators, startup | 4 corners each | under 0.3 | 1.6 |
+| ringdown | 4 corners and 8 mismatch samples, 24.2 us each | 80.9 to 91.2 | 998.9 |
+| trim | 4 corners: a 30-cycle ring-down at code 16, then one 12.7 us run at the chosen code (30-cycle ring-down, then the tone) | 67.3 to 77.0 | 281.6 |
+| release | 4 corners, one 7.2 us deck from each rail | 25.4 to 28.3 | 105.4 |
+| model | 4 corners, 6 decks each with a 30-cycle ring-down | 16.5 to 18.6 | 69.4 |
+| amp_loop | 4 corners | 1.9 to 4.1 | 13.8 |
+| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 2.5 to 3.2 | 10.9 |
+| escape, regulators, startup | 4 corners each | under 0.7 | 3.9 |
 | amp_dc, testbus, seq_bench, seq_flow | 4 corners each, amp_dc also 16 samples; 1 each | not printed by their decks | |
 
-The planted faults of signoff/tresq.toml took 13.9 minutes after the specification's runs, the model
-fault's four corners at once. The integrator, vcmi_kick and headroom benches hold no row, so
-`signoff run` does not run them.
+The ring-downs ended between 82 and 92 minutes and the trim chains between 68 and 78. The model and
+release benches, whose rows come later, started at 81 to 84 minutes, and the release chains ended the
+specification phase at 109 to 112 minutes, the last 14 of them with four runs on the eight cores.
+The integrator, vcmi_kick and headroom benches hold no row, so `signoff run` does not run them.
 
-The work is about 550 minutes of a single quiet core, 210 of them in the ringdown bench's twelve
-ring-downs, 190 in the trim chains, 76 in the model bench and 60 in the release bench, and the
-machine gives about six quiet cores' worth when all eight are busy. Where a ring-down spends its time
-is in doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and the clock
-generator's chain of gates sets about 40 % of the time points.
+The pace of this machine changes from hour to hour by up to two times (doc/notes/ci-short-runs.md).
+The twelve ring-downs of this run are the very runs of the clean-clone CI at c9fb829 (2026-12-26),
+which gave the same figures to the last digit in 835.5 analysis minutes against 998.9 here, so that
+night ran about 1.2 times slower. The CI at c9fb829 took 114.7 minutes with 40-cycle trim and model
+ring-downs, a separate 11.5 us tone and 3.2 us loop-gain runs; on the landing machine it did not end
+within the stop. This run's trim and model ring-downs are 30 cycles, the trim bench reads its tone in
+the run that confirms the code, and the loop-gain decks clock 2.0 us before each held phase, which
+took the whole-filter transient of a CI from about 530 us to about 490 us and the trim chain from 28
+to 20 us (doc/notes/ci-short-runs.md). Earlier runs are recorded there: at e6c03e7 (89.4 minutes, with
+200-cycle trim and model ring-downs, 2026-12-25), at 04a66e9 (205.5 minutes), at f2d9196 (128.2
+minutes) and at a8773f3 (twenty-four runs at once, stopped at 95 minutes with no ring-down ended).
+`make signoff` keeps sixteen.
+
+The ringdown bench's twelve 200-cycle runs (290 us) are now about 60 % of the work. Alone on the 8
+cores they would take about 52 minutes at the pace of the run at c9fb829 and 62 minutes at this run's
+(a calculation from the analysis minutes above, with two runs a core). Where a ring-down spends its
+time is in doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and with
+ideal phases in place of the clock generator a slice of it takes about 36 % less time. A faster
+whole-filter transient is the path that remains to the budget.

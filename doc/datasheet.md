@@ -26,7 +26,14 @@ at commit e6c03e7 on 2026-12-25 (schematic, with every array carrying the drawn 
 ki_pm on the extracted Ki core from signoff/ki_core.toml in the same run). "Model bench" is the model
 bench in that CI run (block benches on the schematic, figures marked model from tresq.model). The
 curves were drawn from the runs at commit 4eae246, before the plate fringe was estimated, which rang
-0.07 % higher and with a Q 0.9 % lower at tt.
+0.07 % higher and with a Q 0.9 % lower at tt. In that CI run the trim and model benches fitted
+200-cycle ring-downs and the release bench 60 cycles after release. They now fit 30 cycles each,
+and the trim bench reads its tone over 40 cycles in the run that confirms the code. In the clean-clone
+CI at 7b39261 (schematic) the trim bench then chose the same codes at tt, ss_cold and ss_hot and code
+21 in place of 20 at ff_hot, and gave Q after trim 4.943, 4.996, 4.985 and 4.938 and peak gain 0.206,
+0.285, 0.187 and 0.181 dB at tt, ss_cold, ss_hot and ff_hot, and with the loop-gain decks now
+clocking 2.0 us before each held phase the least margins were 62.01, 64.02, 62.05 and 60.74 degrees
+(amp_pm) and 61.84, 63.48, 61.99 and 60.25 degrees (ki_pm, extracted) (README, Results).
 
 ## 2. Pins
 
@@ -71,10 +78,11 @@ passives low).
 |---|---|---|---|---|---|---|
 | fp, untrimmed (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | CI, schematic |
 | fp over 8 mismatch samples (kHz) | 495 to 505 | 497.93 to 499.28 | | | | CI, schematic |
-| fp with the Ki core extracted (kHz) | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | `make extracted` on the netlists of e6c03e7, extracted, not met |
+| fp with the Ki core extracted, code 16 (kHz) | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | `make extracted` on the netlists of e6c03e7, extracted, not met |
+| Q with the Ki core extracted, code 16, printed | | 5.759 | 5.512 | 4.711 | 5.666 | `make extracted` on the netlists of e6c03e7, extracted |
 | Q untrimmed, printed | | 5.334 | 5.269 | 5.273 | 5.223 | CI, schematic |
-| Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.946 | 4.988 | 4.976 | 4.980 | CI, schematic |
-| peak gain after trim (dB) | -0.5 to 0.5 | 0.222 | 0.271 | 0.193 | 0.274 | CI, schematic |
+| Q after trim | 4.75 to 5.25 (stretch 4.9 to 5.1) | 4.946 | 4.988 | 4.976 | 4.980 | CI, schematic, code chosen at each corner |
+| peak gain after trim (dB) | -0.5 to 0.5 | 0.222 | 0.271 | 0.193 | 0.274 | CI, schematic, code chosen at each corner |
 | amplifier DC gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | CI, schematic |
 | amplifier DC gain over 16 mismatch samples (V/V) | 92 to 108 | 98.00 to 104.39 | | | | CI, schematic |
 | amplifier phase margin (deg) | 55 or more | 61.96 | 64.05 | 62.05 | 60.79 | CI, schematic |
@@ -82,6 +90,11 @@ passives low).
 | supply current (mA) | 5 or less | 4.453 | | | | CI, schematic |
 | model against transistors on fp (%) | 0.3 or less | 0.636 | 0.457 | 1.384 | 0.365 | model bench, not met |
 | THD, 0.4 Vpp tone at fp (dBc), stretch | -50 or less | -51.63 | -50.25 | -51.02 | -52.20 | model bench, model |
+
+With the drawn Ki core, Q at a fixed code falls from 5.512 at ss_cold to 4.711 at ss_hot (code 16), a
+ratio of 1.17 where the row's window spans 5.25 / 4.75 = 1.105, so a trim code that is set once and
+held fails Q after trim (4.75 to 5.25) at one end of the temperature range, and the row is not met with
+the drawn core. Peak gain after trim with a held code was not run on the drawn core.
 
 The project's own rows, which guard the reset, the regulators and the test path, are given in the
 following table, all from CI on the schematic.
@@ -129,8 +142,9 @@ transistor ring-downs at tt (tresq.synthesis, built set).
 
 ## 6. Trim
 
-The trim code is chosen by the trim bench from the Q of a ring-down at code 16 and confirmed by a
-ring-down at the chosen code. The model's fp and Q against code at each corner are given in the
+The trim code is chosen by the trim bench at each corner of the tables of section 4, from the Q of a
+30-cycle ring-down at code 16 at that corner, and confirmed by a 30-cycle ring-down at the chosen code;
+no code is held from one corner to another. The model's fp and Q against code at each corner are given in the
 following table (tresq.model trim_curve on the parameters of the model bench runs of 2026-12-24, one
 corner at a time before the plate fringe was estimated; the CI's model, which carries it, rings at
 501.73 kHz and Q 4.753 at tt at code 16).
@@ -151,8 +165,9 @@ Figure 4 shows the trim curve of the model at tt with the transistor points.
 
 Transistor ring-downs at codes 0, 16 and 31 at tt (`make trim-codes`, 2026-12-24 at commit ec95c56,
 schematic, read at vout) are given in the following table beside the model at tt. The transistor
-filter spans Q 6.39 to 4.53 over the code range, so a Q of 5 is within reach of the trim at every
-corner, and fp moves by 0.55 % from code 0 to code 31.
+filter spans Q 6.39 to 4.53 over the code range, so on the schematic a Q of 5 is within reach of the
+trim at every corner with the code chosen at that corner, and fp moves by 0.55 % from code 0 to code
+31.
 
 | code | transistors | model |
 |---|---|---|
@@ -206,8 +221,8 @@ The following items stand in signoff/pending with their reasons.
 
 | item | reason |
 |---|---|
-| fp with the Ki core extracted | 494.10 to 508.35 kHz over the corners, a spread of 2.9 %; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; signoff/tresq.toml still simulates the core's schematic |
+| fp and Q after trim with the Ki core extracted | fp 494.10 to 508.35 kHz over the corners (`make extracted` at e6c03e7, extracted), a spread of 2.9 %; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; Q at code 16 falls from 5.512 at ss_cold to 4.711 at ss_hot (5.759 at tt, 5.666 at ff_hot), so Q after trim fails at ss_hot for a code held from a trim at ss_cold, and at ss_cold for one held from ss_hot; signoff/tresq.toml still simulates the core's schematic |
 | model against transistors on fp | met at no corner; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
-| CI time | 89.4 min on 8 cores (clean-clone CI at e6c03e7) against the 45-min budget; a ring-down takes 13 to 19 minutes of analysis alone |
+| CI time | 125.5 min on 8 cores (clean-clone CI at 7b39261, 2026-12-27), over the 120-min stop and the 45-min budget, with 30-cycle trim and model ring-downs; the same twelve 200-cycle ring-downs ran 1.2 times slower that night than in the CI at c9fb829 (114.7 min with longer trim, model and loop-gain runs), and the pace of this machine changes from hour to hour by up to two times (README, CI time) |
 | planted model fault | not counted as caught while model_fp fails without it |
 | integrator rows | the integrator bench holds no row |

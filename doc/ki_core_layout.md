@@ -55,7 +55,7 @@ placed back to back keep 1.34 um from every MiM top plate (capm.11).
 ## 3. Verification
 
 The following results come from `signoff run signoff/ki_core.toml` in the clean-clone CI at commit
-e6c03e7 (2026-12-25), which ended in SIGNOFF PASS. The phase margins are simulated on the extracted
+7b39261 (2026-12-27), which ended in SIGNOFF PASS. The phase margins are simulated on the extracted
 netlist.
 
 | check | result |
@@ -72,13 +72,13 @@ rshunt).
 
 | corner | phase 1 | phase 2 | phase 1, reset | phase 2, reset | least |
 |---|---|---|---|---|---|
-| tt | 65.78 (20.37 MHz) | 63.55 (30.33 MHz) | 65.46 (27.65 MHz) | 61.82 (35.36 MHz) | 61.82 |
-| ss_cold | 67.38 (21.03 MHz) | 65.96 (31.43 MHz) | 67.50 (29.22 MHz) | 63.45 (36.49 MHz) | 63.45 |
-| ss_hot | 64.97 (15.78 MHz) | 64.12 (23.64 MHz) | 65.78 (21.79 MHz) | 62.04 (27.15 MHz) | 62.04 |
-| ff_hot | 65.10 (20.02 MHz) | 61.29 (30.31 MHz) | 64.10 (26.80 MHz) | 60.25 (35.22 MHz) | 60.25 |
+| tt | 65.71 (20.34 MHz) | 63.59 (30.34 MHz) | 65.47 (27.65 MHz) | 61.84 (35.37 MHz) | 61.84 |
+| ss_cold | 67.36 (21.03 MHz) | 66.02 (31.45 MHz) | 67.52 (29.22 MHz) | 63.48 (36.50 MHz) | 63.48 |
+| ss_hot | 65.00 (15.80 MHz) | 64.09 (23.64 MHz) | 65.77 (21.80 MHz) | 61.99 (27.14 MHz) | 61.99 |
+| ff_hot | 65.00 (20.00 MHz) | 61.28 (30.32 MHz) | 64.11 (26.80 MHz) | 60.25 (35.22 MHz) | 60.25 |
 
 The vss tracks beside the plate tracks added 4.8 pF of wiring capacitance. The crossover in phase 1 fell by
-12 to 13 % against the unshielded array (23.52 MHz at tt and 17.98 MHz at ss_hot in the CI at
+12 to 14 % against the unshielded array (23.52 MHz at tt and 17.98 MHz at ss_hot in the CI at
 4eae246), because the summing-side plates now carry 0.8 to 1.4 pF to vss.
 
 Each unit carries 3.8 to 4.2 fF between its plates in the extraction beyond the kit's model (4.1 fF on
@@ -95,7 +95,7 @@ above, the switch row and the channel below it, and amplifier 2 at the bottom.
 The ki_loop bench (benches/ki_loop.sp, typed by tools/gen_ki_loop.py) simulates the core alone. Bench
 sources drive the phases with 1 ns edges and gate them for reset, and the Nagaraj integrator, the input
 branch and the next section's input branch load the core as in the filter. For each configuration the
-phases run 20 reset and 10 normal periods and then hold one phase. Every net without a DC path is then
+phases run 12 reset and 6 normal periods and then hold one phase. Every net without a DC path is then
 kept at its clocked level through 1 Mohm (boosted nodes) or 100 kohm (plates), connected only for the
 .op and .ac, and a run in which leakage moved a floating net too far is refused; each amplifier input is servoed through a 1 GH choke so its
 output sits at vcm, and .ac breaks amplifier 2's loop at its output port by Middlebrook's double

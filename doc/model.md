@@ -247,7 +247,7 @@ next phase and so reaches every capacitor on it.
 ## 5. Agreement with the transistors
 
 The model bench (`model` in signoff/tresq.toml, tresq.model_bench) builds the model at each corner from
-that corner's block benches and compares it with one 200-cycle transistor ring-down of the whole IP at
+that corner's block benches and compares it with one 30-cycle transistor ring-down of the whole IP at
 code 16, fitted as in the ringdown bench. Its block figures at the four corners are given in the
 following table (`signoff sim signoff/tresq.toml model --corner CORNER --samples 0 -j 1`, schematic,
 2026-12-24). GBW and the second pole are those of the Nagaraj amplifier in phase 2 and of the Ki
@@ -276,7 +276,9 @@ the row stands in signoff/pending.
 
 In the clean-clone CI at commit e6c03e7, where every array and the model's unit carry the plate fringe
 of the drawn units (4.0 fF a unit), the bench gave 0.636, 0.457, 1.384 and 0.365 % at the four corners,
-with the model at 501.73 kHz and Q 4.753 and the transistors at 498.56 kHz and Q 5.334 at tt.
+with the model at 501.73 kHz and Q 4.753 and the transistors at 498.56 kHz and Q 5.334 at tt. With the
+30-cycle transistor ring-down that the bench now fits (clean-clone CI at 7b39261, schematic) it gave
+0.667, 0.416, 1.371 and 0.469 %, with the transistors at 498.41 kHz and Q 5.342 at tt.
 
 The THD of a 0.4 Vpp tone at fp is the stretch row thd_stretch (below -50 dBc) and comes from the
 model with the amplifier's DC curve from amp_curve, whose gain runs from about 55 at 0.3 V below vcm to

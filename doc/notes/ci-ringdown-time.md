@@ -24,6 +24,12 @@ with other runs beside it.
 | 12 | attempt 4 with the next stage's pulse sources replaced by breakpoint-free smooth (tanh) phases of the same timing | 86,936 time points and a slice 9 % quicker, but fp fell to 497.03 kHz from 498.91 and the fit residual rose to 0.89 % at tt: rejected |
 | 13 | attempt 4 with xmu 0.45 (trapezoidal integration damped), or with a 20 ns step limit in place of 5 ns, on a 2 us slice at tt | 11,943 and 12,053 time points against 12,064: no gain |
 | 14 | the Ki core extracted as Magic writes it (every finger its own device) against the same with the fingers merged into one device each (layout/ki_core_pex.py) | 1462 s against 839 s for a whole ring-down at tt: the merged netlist is kept for every extracted run |
+| 15 | the next stage's input branch and its eight pulse sources left out, run only to bound their share and never in a bench, on a 2 us slice at tt with one thread (2026-12-26, schematic) | 7,282 time points and 197 s against 8,830 and 235 s: the next stage costs at most 16 % |
+| 16 | the next stage's pulse sources moved to the filter's own phase instants (p1 rising about 4 ns and p2d falling about 2 ns after the clock's rising edge, from the clock generator's bench at tt), same slice | 8,879 time points and 239 s: no gain, so its edges do not share the filter's time points |
+| 17 | the clock generator replaced by ideal pulse phases at its own timing at tt (p2 falling 1.02 ns, p2d 2.18 ns, p1 rising 4.15 ns and p1d 5.13 ns after the start of the clock's rise, 0.3 ns edges), alone and with the next stage left out too, run only to bound their share and never in a bench, on a 2 us slice at tt with one thread, four copies at once (2026-12-26, schematic, at f2d9196) | 50.5 s and 33.3 s against 78.5 s as built and 65.0 s with only the next stage left out; 7,861 and 5,967 accepted time points against 8,830, and 35,067 and 25,894 Newton iterations against 47,043: the clock generator costs about 36 % of a slice and the two together about 58 % |
+| 18 | where the clock generator's time goes, on copies of the same slice never used in a bench (2026-12-26, schematic, at f2d9196, two or three copies at once, each compared within its batch): the generator left running unloaded beside the ideal phases of attempt 17; the same without its 16 output devices; with its long-channel delay inverters made 0.15 um long; and, in the filter as built, its four always-on transmission gates shorted, then also its start inverter pairs removed | 116 s against 57 s for the ideal phases alone, 97 s without the output devices, 112 s with short delay inverters; 108 s and 98 s against 103 s as built: the cost is spread over the generator's own transitions, a third of it in the output stages; fewer stages alone gain at most 5 % |
+| 19 | the MiM units of each array merged into one capacitor, run only to bound their share and never in a bench, on the first 0.8 us of the tt ring-down with one thread, alone (2026-12-27, schematic, netlists of c9fb829) | 81.2 s against 80.5 s: the 2,000 units cost nothing measurable |
+| 20 | the next stage's gating logic (46 of its 60 transistors) left out and its switches driven from bench sources at their own timing, same slice, run only to bound their share | 81.8 s against 80.5 s: no gain, so the next stage's cost lies in its switches and their edges |
 
 **Where the time goes.** ngspice's own account of a 2 us slice at tt (`rusage all`, schematic at commit 7cb61f4): 12,064
 time points, 3,182 of them rejected, 47,220 Newton iterations, and 3,381 equations, because the kit's
@@ -37,8 +43,21 @@ with its outputs from sources took 93 s against 91 s). The bench pulse sources t
 stage its phases set twelve breakpoints a period, and after each ngspice starts again from a small
 step: that was attempt 11's gain, which the fit could not keep.
 
+**Time-outs at 11ce9bb.** A clean-clone CI at commit 11ce9bb (2026-12-25, 8 cores, documents only since
+932e7f8) did not finish. Cause: its ring-downs and ki_loop ran more than twice as long as in the CI at
+e6c03e7, and the benches' time-outs leave no room for that. The ring-downs stood at about 22.6 of 24.2
+us at their 90-minute time-out (16 runs on the 8 cores), so at that pace they would need about 96
+minutes. ki_loop took 1605 s elapsed at ff_hot and over its default 30 minutes at tt and ss_cold; at tt
+alone beside the CI (`signoff sim`) it took 1655 s. Its log counts only 402 and 533 s of those as
+analysis, and the rest was not looked into. Fix: none taken. No time-out was raised, because the whole
+run would still be far over the 120-minute stop. Making the ring-down faster remains the fix.
+
 **Open.** Accuracy comes first, so the aim is still missed by a factor of about 2.3. The clock
 generator's edges are the design's own, and loosening the truncation-error tolerance that resolves
 them (attempts 1 to 3, 6) or smoothing them (attempt 8) cost the fit its accuracy. The next place to
-look is the clock generator itself: each clock edge passes about 22 gates one after another, and a
-chain with fewer stages for the same phase widths and non-overlap would take fewer time points.
+look is the clock generator itself. With ideal phases in its place a slice took 36 % less time,
+mostly in fewer Newton iterations (attempt 17). Run unloaded beside ideal phases, the generator alone
+doubled the time of a slice, a third of that in its output stages, while fewer stages in the filter
+as built gained at most 5 % (attempt 18). A generator with fewer transitions of its
+own for the same phase widths and non-overlap has not been designed. It would change every
+whole-filter figure, so it needs the whole sign-off again before it can stand.

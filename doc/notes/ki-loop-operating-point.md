@@ -9,7 +9,7 @@ The boost plate (top) and the release gate (release) of each closed bootstrapped
 a held phase, like the switch's gate. They are now kept at their clocked levels too.
 
 With KLU the .op still failed in most configurations, while SPARSE 1.3 converged by gmin stepping on the
-same deck. signoff/ki_core.toml sets no klu. The transient of the Ki core alone is short (3.2 us), so the
+same deck. signoff/ki_core.toml sets no klu. The transient of the Ki core alone is short (2.0 us), so the
 solver costs little time.
 
 With the servo gain of 1000 the DC loop through each amplifier had a gain near 1e5, and each .op landed
