@@ -7,7 +7,17 @@ TRESQ step ring-down of the whole filter
 .include $ROOT/spice/tresq.spice
 .include $ROOT/benches/include/bench_top.spice
 
-.param code=16 select=1 test_at=300n
+.param code=16 select=1 test_at=300n samples=200
+
+* ---- record length ------------------------------------------------------------
+* The mismatch samples are the CI check's short mismatch run and ring 40
+* cycles, which gave fp within 0.08 % of the 200-cycle fit on every sample of
+* the CI at f2d9196. The stop counts TEST, synchroniser, reset, settle,
+* inject, ring and margin periods.
+.param ring_samples={MC_MM_SWITCH > 0.5 ? 40 : samples}
+.param ring_stop={test_at + (2 + 32 + 2 + 1 + ring_samples + 2) * 100n}
+.csparam ring_samples={ring_samples}
+.csparam ring_stop={ring_stop}
 
 * ---- supplies and references ------------------------------------------------
 Vdd     vdd     0       {vdd}
@@ -41,16 +51,17 @@ Ctbus   tbus    0       10p
 .options xtrtol=1
 .control
 save v(tbus) v(xdut.v1) v(vout) v(inject) v(ring) v(rst_int) i(vdd)
-tran 5n 24.2u
+tran 5n $&ring_stop
 meas tran t_reset when v(rst_int)=0.9 rise=1
 meas tran t_release when v(rst_int)=0.9 fall=1
 meas tran t_inject_rise when v(inject)=0.9 rise=1
 meas tran t_inject_fall when v(inject)=0.9 fall=1
 let inject_ns = (t_inject_fall - t_inject_rise)*1e9
-meas tran idd_avg avg i(vdd) from=t_inject_fall to=24.2u
+meas tran idd_avg avg i(vdd) from=t_inject_fall to=$&ring_stop
 let idd_ma = -idd_avg*1000
 echo "inject_ns = $&inject_ns"
 echo "idd_ma = $&idd_ma"
+echo "ring_samples = $&ring_samples"
 echo "t_inject_fall = $&t_inject_fall"
 wrdata ringdown.txt v(tbus) v(xdut.v1) v(vout)
 rusage

@@ -173,10 +173,9 @@ def test_tone_gain_refuses_a_missing_tone(tmp_path):
 def test_trim_deck_is_shortened_and_parameterised(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.62")
     monkeypatch.setenv("SIGNOFF_TEMP", "-40")
-    text = bench.deck_text("ringdown.sp", {"code": 21, "select": 0}, "head.spice", "cells.spice", "17.5u")
-    assert ".param code=21 select=0" in text
-    assert "\ntran 5n 17.5u\n" in text
-    assert "to=17.5u" in text and bench.RING_STOP not in text
+    text = bench.deck_text("ringdown.sp", {"code": 21, "select": 0, "samples": 30}, "head.spice", "cells.spice")
+    assert ".param code=21 select=0 test_at=300n samples=30\n" in text
+    assert "\ntran 5n $&ring_stop\n" in text and "to=$&ring_stop" in text
     assert ".param vdd=1.62" in text and ".temp -40" in text
     assert "$ROOT" not in text
     with pytest.raises(bench.BenchError):
@@ -216,8 +215,9 @@ def test_ringdown_stop_counts_the_sequence():
     # 300 ns + (2 sync + 32 reset + 2 settle + 1 inject + 200 samples + 2) periods
     assert bench.ringdown_stop(200) == pytest.approx(24.2e-6, abs=1e-12)
     assert bench.ringdown_stop(150) == pytest.approx(19.2e-6, abs=1e-12)
-    assert bench.RING_SAMPLES == 200 and bench.RING_STOP == "24.2u"
-    assert bench.TRIM_SAMPLES == 30 and bench.TRIM_STOP == "7.2u"
+    assert bench.ringdown_stop(bench.TRIM_SAMPLES) == pytest.approx(7.2e-6, abs=1e-12)
+    assert bench.ringdown_stop(bench.MISMATCH_SAMPLES) == pytest.approx(8.2e-6, abs=1e-12)
+    assert (bench.RING_SAMPLES, bench.MISMATCH_SAMPLES, bench.TRIM_SAMPLES) == (200, 40, 30)
 
 
 def test_late_test_edge_still_gives_200_samples():
@@ -233,12 +233,54 @@ def test_late_test_edge_still_gives_200_samples():
 def test_sequence_timing_matches_the_deck_and_the_rtl():
     deck = open(os.path.join(bench.ROOT, "benches", "ringdown.sp")).read()
     rtl = open(os.path.join(bench.ROOT, "rtl", "seq.sv")).read()
-    assert re.search(r"^tran \S+ (\S+)$", deck, re.MULTILINE).group(1) == bench.RING_STOP
-    assert f"to={bench.RING_STOP}" in deck
+    counts = (bench.SYNC_CYCLES, bench.RESET_CYCLES, bench.SETTLE_CYCLES, bench.INJECT_CYCLES)
+    stop = (f"ring_stop={{test_at + ({' + '.join(map(str, counts))} + ring_samples"
+            f" + {bench.STOP_MARGIN_CYCLES}) * {bench.PERIOD * 1e9:.0f}n}}")
+    assert f".param {stop}\n" in deck
+    assert f"? {bench.MISMATCH_SAMPLES} : samples}}" in deck
+    assert re.search(r"\bsamples=(\d+)", deck).group(1) == str(bench.RING_SAMPLES)
+    assert "\ntran 5n $&ring_stop\n" in deck and "to=$&ring_stop" in deck
     assert re.search(r"test_at=(\d+)n", deck).group(1) == f"{bench.TEST_AT * 1e9:.0f}"
     assert int(re.search(r"RESET_CYCLES\s*=\s*(\d+)", rtl).group(1)) == bench.RESET_CYCLES
     assert int(re.search(r"SETTLE_CYCLES\s*=\s*(\d+)", rtl).group(1)) == bench.SETTLE_CYCLES
     assert "test_sync <= {test_sync[0], test}" in rtl
+
+
+@pytest.mark.parametrize("switch, printed, count", [("0", "200", 200), ("1", "40", 40)])
+def test_ringdown_post_fits_the_corner_or_sample_length(tmp_path, monkeypatch, capsys, switch, printed, count):
+    (tmp_path / "run.sp").write_text(f"* run\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n")
+    (tmp_path / "run.log").write_text(f"idd_ma = 1.2\nring_samples = {printed}\n")
+    counts = []
+    result = type("Fit", (), {"fp": 499.12e3, "q": 5.31})()
+
+    def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=bench.RING_SAMPLES):
+        counts.append(count)
+        return result, 0.97, 1.0
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "analyse_ringdown", analyse_ringdown)
+    bench.ringdown_post()
+    assert counts == [count]
+    assert "fp_khz = 499.1200\nq = 5.3100\n" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("deck, log", [
+    ("MC_MM_SWITCH=1", "ring_samples = 200"),   # a sample that rang the corners' length
+    ("MC_MM_SWITCH=0", "ring_samples = 40"),    # a corner that rang the samples' length
+    ("MC_MM_SWITCH=0", "idd_ma = 1.2"),         # no length printed
+    ("MC_MM_SWITCH=0", "ring_samples = two"),
+    ("MC_MM_SWITCH=on", "ring_samples = 200"),
+    ("MC_PR_SWITCH=0", "ring_samples = 200"),   # no mismatch switch
+    (None, "ring_samples = 200"),
+])
+def test_ringdown_post_refuses_a_wrong_or_missing_length(tmp_path, monkeypatch, deck, log):
+    if deck is not None:
+        (tmp_path / "run.sp").write_text(f"* run\n.param {deck}\n")
+    (tmp_path / "run.log").write_text(log + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "analyse_ringdown", lambda *args, **kwargs: pytest.fail("fitted"))
+    with pytest.raises(bench.BenchError):
+        bench.ringdown_post()
 
 
 def test_command_decks_inline_files_that_name_the_root(monkeypatch):
@@ -326,7 +368,7 @@ def test_trim_bench_runs_short_ringdowns_then_the_tone(monkeypatch, capsys):
 
     code = int(re.search(r"^code = (\d+)$", printed, re.MULTILINE).group(1))
     assert code > 16
-    assert calls[0] == ("code16", "ringdown.sp", {"code": 16, "select": 0}, bench.TRIM_STOP)
+    assert calls[0] == ("code16", "ringdown.sp", {"code": 16, "select": 0, "samples": 30}, None)
     assert calls[1] == ("confirm", "confirm.sp", {"code": code, "test_drop": "7.2u", "tone_hz": "499000.0"},
                         "12.7u")
     assert len(calls) == 2

@@ -467,7 +467,7 @@ def test_model_bench_fills_the_model(tmp_path, monkeypatch, capsys):
     assert stand_in.noise_given["CJ"] == pytest.approx(0.9 * BOLTZMANN * kelvin / (32 * UNIT), rel=3e-3)
     assert set(stand_in.noise_given) == set(mb.CAPACITORS)
     assert parameters_given["amp_ac"][0]["n_ce"] == 104
-    assert parameters_given["ringdown"] == ({"code": 16, "select": 1}, "7.2u")
+    assert parameters_given["ringdown"] == ({"code": 16, "select": 1, "samples": 30}, None)
 
 
 def test_parameters_are_written_and_read_back(tmp_path):

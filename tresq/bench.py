@@ -29,6 +29,7 @@ PERIOD = 1 / FS
 # noise near fp to the fit and nothing else.
 SAMPLE_PHASE = {"v1": 95e-9, "v2": 45e-9}
 RING_SAMPLES = 200               # the fp ring-down
+MISMATCH_SAMPLES = 40            # the short mismatch run (ringdown.sp)
 # The trim and model ring-downs give Q and a model comparison, not the fp row.
 # On the 200-cycle ring-downs of the clean-clone CI at c9fb829 the first 30
 # samples gave fp within 0.11 % and Q within 0.21 % at vout and 0.81 % at V1
@@ -116,9 +117,6 @@ def spice_time(seconds):
     return f"{round(seconds * 1e6, 6):g}u"
 
 
-RING_STOP = spice_time(ringdown_stop(RING_SAMPLES))
-TRIM_STOP = spice_time(ringdown_stop(TRIM_SAMPLES))
-
 # confirm.sp: TEST falls after the trimmed ring-down, then the tone is read
 CONFIRM_DROP = ringdown_stop(TRIM_SAMPLES)
 CONFIRM_TONE_START = CONFIRM_DROP + TONE_LEAD
@@ -183,13 +181,29 @@ def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMP
 
 # ---- ring-down deck post-processing ---------------------------------------------------
 
+def mismatch_run(deck_text):
+    """True where signoff's header of the run turns device mismatch on."""
+    match = re.search(r"^\.param MC_MM_SWITCH=(\S+)$", deck_text, re.MULTILINE)
+    if not match or match.group(1) not in ("0", "1"):
+        raise BenchError("the run's deck does not say whether mismatch is on")
+    return match.group(1) == "1"
+
+
 def ringdown_post():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     log_path = os.path.join(folder, "run.log")
-    if not os.path.exists(log_path):
-        raise BenchError(f"{log_path}: no run log")
+    deck_path = os.path.join(folder, "run.sp")
+    for path in (log_path, deck_path):
+        if not os.path.exists(path):
+            raise BenchError(f"{path}: missing")
     log_text = open(log_path).read()
-    result, gain, _ = analyse_ringdown(folder, log_text, "v2")
+
+    # the corners ring 200 cycles, the mismatch samples 40
+    count = MISMATCH_SAMPLES if mismatch_run(open(deck_path).read()) else RING_SAMPLES
+    printed = log_value(log_text, "ring_samples")
+    if printed != count:
+        raise BenchError(f"the deck rang {printed:g} cycles where this run needs {count}")
+    result, gain, _ = analyse_ringdown(folder, log_text, "v2", count=count)
     print(f"fp_khz = {result.fp / 1e3:.4f}")
     print(f"q = {result.q:.4f}")
     print(f"bus_gain = {gain:.4f}")
@@ -341,7 +355,8 @@ def trim_bench():
     table = synthesis.trim_table(synthesis.built())
 
     # ring-down at mid code, V1 on the bus
-    folder, log_text = run_deck("code16", "ringdown.sp", {"code": synthesis.CODE_MID, "select": 0}, TRIM_STOP)
+    folder, log_text = run_deck("code16", "ringdown.sp",
+                                {"code": synthesis.CODE_MID, "select": 0, "samples": TRIM_SAMPLES})
     untrimmed, gain_v1, _ = analyse_ringdown(folder, log_text, "v1", count=TRIM_SAMPLES)
     code = fit.trim_code(untrimmed.q, synthesis.CODE_MID, table)
 
@@ -400,7 +415,7 @@ def code_bench():
     if code not in synthesis.CODES:
         raise BenchError(f"trim code {code} is outside 0 to {len(synthesis.CODES) - 1}")
 
-    folder, log_text = run_deck(f"code{code}", "ringdown.sp", {"code": code, "select": 1}, RING_STOP)
+    folder, log_text = run_deck(f"code{code}", "ringdown.sp", {"code": code, "select": 1})
     result, _, _ = analyse_ringdown(folder, log_text, "v2", read_at="v2", count=RING_SAMPLES)
     print(f"code = {code}")
     print(f"fp_khz = {result.fp / 1e3:.4f}")

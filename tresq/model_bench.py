@@ -471,8 +471,8 @@ def model_bench():
     sys.stdout.flush()
 
     # transistor ring-down at code 16, V2 on the bus
-    stop = bench.spice_time(bench.ringdown_stop(cycles))
-    folder, text, cpu["ringdown"] = run_block("ringdown", "ringdown.sp", {"code": CODE, "select": 1}, stop)
+    folder, text, cpu["ringdown"] = run_block("ringdown", "ringdown.sp",
+                                              {"code": CODE, "select": 1, "samples": cycles})
     result, _, _ = bench.analyse_ringdown(folder, text, "v2", count=cycles)
     show("transistor_fp_khz", result.fp / 1e3)
     show("transistor_q", result.q)
