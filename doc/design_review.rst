@@ -182,9 +182,10 @@ schematic unless marked.
    * - R15
      - The fit accepted 150 samples.
      - costs the fit's guard
-     - The fit refuses a record shorter than its bench's count: 200 samples for the fp ring-down, 40
-       for the trim and model ring-downs, which judge no fp row.
-     - tests/test_fit.py (199 of 200 and 39 of 40 samples fail)
+     - The fit refuses a record shorter than its bench's count: 200 samples for the fp ring-down at
+       the corners, 40 for the short mismatch run of the eight mismatch samples, and 30 for the trim
+       and model ring-downs, which judge no fp row.
+     - tests/test_fit.py (199 of 200, 39 of 40 and 29 of 30 samples fail)
    * - R16
      - The vcmi and output-return regulators had no stability or start-up check.
      - blocks a check of the specification

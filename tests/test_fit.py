@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from tresq import biquad, fit, synthesis
+from tresq import bench, biquad, fit, synthesis
 from tresq.charge import resonant_pole
 
 FS = 10e6
@@ -98,14 +98,16 @@ def test_fit_needs_the_whole_ringdown():
     assert result.q == pytest.approx(5.0, rel=5e-3)
 
 
+# trim and model ring-downs, and the mismatch samples' short run
+@pytest.mark.parametrize("count", [fit.SHORT_SAMPLES, bench.MISMATCH_SAMPLES])
 @pytest.mark.parametrize("fp, q", [(497e3, 4.6), (503e3, 5.4)])
-def test_short_ringdown_of_the_trim_and_model_benches(fp, q):
-    record = ringdown(fp, q, count=fit.SHORT_SAMPLES)
-    result = fit.fit_ringdown(record, min_samples=fit.SHORT_SAMPLES)
+def test_short_ringdowns(fp, q, count):
+    record = ringdown(fp, q, count=count)
+    result = fit.fit_ringdown(record, min_samples=count)
     assert result.fp == pytest.approx(fp, rel=5e-4)
     assert result.q == pytest.approx(q, rel=5e-3)
-    with pytest.raises(fit.RecordError, match="only 29 samples, at least 30 needed"):
-        fit.fit_ringdown(record[:29], min_samples=fit.SHORT_SAMPLES)
+    with pytest.raises(fit.RecordError, match=f"only {count - 1} samples, at least {count} needed"):
+        fit.fit_ringdown(record[:count - 1], min_samples=count)
     with pytest.raises(fit.RecordError, match="at least 200 needed"):
         fit.fit_ringdown(record)
 

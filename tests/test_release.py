@@ -124,3 +124,22 @@ def test_a_record_without_rst_int_fails(tmp_path):
     np.savetxt(tmp_path / "release.txt", rows)
     with pytest.raises(release.bench.BenchError, match="8 columns"):
         release.bench.read_columns(str(tmp_path / "release.txt"), ["v1", "v2", "vcm", "rst_int"])
+
+
+# ---- rail of a run ------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, level", [("0", 0), ("1", 1), ("1.0", 1)])
+def test_rail_comes_from_the_rows_condition(monkeypatch, text, level):
+    monkeypatch.setenv("SIGNOFF_RAIL", text)
+    assert release.rail_level() == level
+    assert release.RAILS[release.rail_level()] == ("low", "high")[level]
+
+
+@pytest.mark.parametrize("text", [None, "", "high", "2", "-1", "0.5"])
+def test_a_missing_or_wrong_rail_fails(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_RAIL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_RAIL", text)
+    with pytest.raises(release.ReleaseError):
+        release.rail_level()

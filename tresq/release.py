@@ -118,22 +118,33 @@ def analyse(time, v1, v2, vcm, t_reset, t_release):
     return 1e3 * distance, 1e3 * move
 
 
+def rail_level():
+    """Rail of this run, from the rows' rail condition: 0 starts low, 1 high."""
+    text = os.environ.get("SIGNOFF_RAIL")
+    if text is None:
+        raise ReleaseError("SIGNOFF_RAIL is not set: give the rows a rail condition")
+    try:
+        level = float(text)
+    except ValueError:
+        raise ReleaseError(f"SIGNOFF_RAIL {text!r} is not 0 or 1") from None
+    if level not in (0, 1):
+        raise ReleaseError(f"SIGNOFF_RAIL {text!r} is not 0 or 1")
+    return int(level)
+
+
 def main():
-    distances, moves = [], []
-    for rail, level in zip(RAILS, (0, 1)):
-        folder, log_text = bench.run_deck(f"rail_{rail}", "release.sp", {"rail": level})
-        if bench.log_value(log_text, "inject_max") > 0.45:
-            raise ReleaseError(f"inject was asserted in the {rail}-rail run")
-        time, values = bench.read_columns(os.path.join(folder, "release.txt"), ["v1", "v2", "vcm", "rst_int"])
-        t_reset, t_release = reset_edges(time, values["rst_int"])
-        distance, move = analyse(time, values["v1"], values["v2"], values["vcm"], t_reset, t_release)
-        print(f"reset_{rail}_periods = {(t_release - t_reset) / bench.PERIOD:.3f}")
-        print(f"release_{rail}_mv = {distance:.3f}")
-        print(f"vcm_move_{rail}_mv = {move:.3f}")
-        distances.append(distance)
-        moves.append(move)
-    print(f"release_mv = {max(distances):.3f}")
-    print(f"vcm_move_mv = {max(moves):.3f}")
+    # one rail a run, so that the two rails of a corner run side by side
+    level = rail_level()
+    rail = RAILS[level]
+    folder, log_text = bench.run_deck(f"rail_{rail}", "release.sp", {"rail": level})
+    if bench.log_value(log_text, "inject_max") > 0.45:
+        raise ReleaseError(f"inject was asserted in the {rail}-rail run")
+    time, values = bench.read_columns(os.path.join(folder, "release.txt"), ["v1", "v2", "vcm", "rst_int"])
+    t_reset, t_release = reset_edges(time, values["rst_int"])
+    distance, move = analyse(time, values["v1"], values["v2"], values["vcm"], t_reset, t_release)
+    print(f"reset_periods = {(t_release - t_reset) / bench.PERIOD:.3f}")
+    print(f"release_mv = {distance:.3f}")
+    print(f"vcm_move_mv = {move:.3f}")
 
 
 if __name__ == "__main__":
