@@ -176,8 +176,9 @@ schematic unless marked.
        trim and model ring-downs are 30 cycles, the trim bench reads its tone in the run that confirms
        the code, the loop-gain decks clock 2.0 us before each held phase and the release fit takes 30
        cycles (doc/notes/ci-short-runs.md).
-       The clean-clone CI run at commit 7b39261 took 125.5 min on 8 cores, over the 120-min stop at
-       that night's pace and over the 45-min budget.
+       The eight mismatch samples ring 40 cycles and each release rail is a run of its own. The
+       clean-clone CI run at commit 92cc88f took 104.4 min on 8 cores, under the 120-min stop and
+       over the 45-min budget.
      - README CI table
    * - R15
      - The fit accepted 150 samples.

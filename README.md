@@ -27,7 +27,7 @@ every unit its own instance).
 ## 2. Results
 
 The table gives each locked row and each row of the project's own configuration at every corner. The
-figures come from one run of `.ci/run` on a clean clone at commit 7b39261 (2026-12-27, 8 cores); its
+figures come from one run of `.ci/run` on a clean clone at commit 92cc88f (2026-12-27, 8 cores); its
 end is in section 5. Every figure of signoff/tresq.toml comes from the schematic with estimated wire
 loads (every array with the drawn units' plate fringe of 4.0 fF a unit), because that configuration
 does not take the Ki core's layout. The ki_pm figures come from the extracted Ki core
@@ -37,12 +37,14 @@ code, Q after trim and peak gain after trim are for a code chosen at each corner
 the schematic, from 30-cycle ring-downs and a tone read over 40 cycles in the run that confirms the
 code. With 200-cycle trim ring-downs (clean-clone CI at e6c03e7) the bench chose code 20 at ff_hot,
 with Q 4.980 and 0.274 dB, and the same codes elsewhere. The fp, q_untrimmed and supply rows come from
-the ringdown bench's 200-cycle ring-downs and equal those of the run at e6c03e7 to the last digit.
+the ringdown bench's 200-cycle ring-downs and equal those of the run at e6c03e7 to the last digit. The
+eight mismatch samples ring 40 cycles, the short mismatch run of the CI check (doc/notes/ci-short-runs.md);
+with 200 cycles (clean-clone CI at 7b39261) they rang at 497.93 to 499.28 kHz.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_typical, fp (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | met |
-| fp_mismatch (kHz), 8 samples at tt | 495 to 505 | 497.93 to 499.28 | | | | met |
+| fp_mismatch (kHz), 8 samples at tt, 40 cycles | 495 to 505 | 498.07 to 498.88 | | | | met |
 | fp (kHz), Ki core extracted, code 16 | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | not met |
 | Q, Ki core extracted, code 16 | printed | 5.759 | 5.512 | 4.711 | 5.666 | printed |
 | q_untrimmed (stretch) | printed | 5.334 | 5.269 | 5.273 | 5.223 | printed |
@@ -134,51 +136,51 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-The clean-clone run of `.ci/run` at commit 7b39261 (2026-12-27, 8 cores, empty HOME) is the run of
-section 2. It started at 00:28 and took 125.5 minutes of wall time (7530 s from clone to verdict),
-over the 120-minute stop, and exited 0. Its Python tests passed (317), signoff/ki_core.toml ended in
+The clean-clone run of `.ci/run` at commit 92cc88f (2026-12-27, 8 cores, empty HOME) is the run of
+section 2. It started at 07:18 and took 104.4 minutes of wall time (6265 s from clone to verdict),
+under the 120-minute stop, and exited 0. Its Python tests passed (337), signoff/ki_core.toml ended in
 SIGNOFF PASS, and signoff/tresq.toml ended in SIGNOFF OPEN, whose only open items are model_fp and the
-planted model fault, both in signoff/pending. Its specification phase took 111.6 minutes (6697 s)
-and its planted faults 13.0 minutes (781 s), the model fault's four corners at once. The 45-minute
-budget and the 30-minute aim are not met, and at the pace of that night neither is the stop
-(signoff/pending, row ci_time).
+planted model fault, both in signoff/pending. Its specification phase took 90.8 minutes (5449 s) and
+its planted faults 12.4 minutes (746 s), the model fault's four corners at once. The 45-minute
+budget and the 30-minute aim are not met (signoff/pending, row ci_time).
 
 The table gives the runs of each bench and their time, read from the "Total analysis time" in each
 run's own log, which counts wall time. signoff kept sixteen runs of the filter and one of the Ki core
-going on the 8 cores, so each figure is two to three times what the same run takes alone.
+going on the 8 cores, so each figure is several times what the same run takes alone.
 
 | bench | runs | analysis minutes each | analysis minutes in all |
 |---|---|---|---|
-| ringdown | 4 corners and 8 mismatch samples, 24.2 us each | 80.9 to 91.2 | 998.9 |
-| trim | 4 corners: a 30-cycle ring-down at code 16, then one 12.7 us run at the chosen code (30-cycle ring-down, then the tone) | 67.3 to 77.0 | 281.6 |
-| release | 4 corners, one 7.2 us deck from each rail | 25.4 to 28.3 | 105.4 |
-| model | 4 corners, 6 decks each with a 30-cycle ring-down | 16.5 to 18.6 | 69.4 |
-| amp_loop | 4 corners | 1.9 to 4.1 | 13.8 |
-| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 2.5 to 3.2 | 10.9 |
-| escape, regulators, startup | 4 corners each | under 0.7 | 3.9 |
+| ringdown | 4 corners, 24.2 us each | 86.0 to 90.7 | 351.3 |
+| ringdown | 8 mismatch samples, 8.2 us each | 36.3 to 37.7 | 296.5 |
+| trim | 4 corners: a 30-cycle ring-down at code 16 (7.2 us), then one 12.7 us run at the chosen code (30-cycle ring-down, then the tone) | 78.4 to 83.9 | 321.8 |
+| release | 4 corners and 2 rails, one 7.2 us deck each | 14.8 to 27.9 | 177.8 |
+| model | 4 corners, 6 decks each with a 30-cycle ring-down | 29.7 to 33.4 | 124.2 |
+| amp_loop | 4 corners | 3.3 to 4.0 | 14.7 |
+| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 2.9 to 3.7 | 12.6 |
+| escape, regulators, startup | 4 corners each | under 0.5 | 2.6 |
 | amp_dc, testbus, seq_bench, seq_flow | 4 corners each, amp_dc also 16 samples; 1 each | not printed by their decks | |
 
-The ring-downs ended between 82 and 92 minutes and the trim chains between 68 and 78. The model and
-release benches, whose rows come later, started at 81 to 84 minutes, and the release chains ended the
-specification phase at 109 to 112 minutes, the last 14 of them with four runs on the eight cores.
-The integrator, vcmi_kick and headroom benches hold no row, so `signoff run` does not run them.
+The mismatch samples ended at 38 to 39 minutes, the model runs at 69 to 72, the trim chains at 80 to
+86, the release runs at 80 to 88 and the corner ring-downs at 87 to 92 minutes, which ended the
+specification phase. The integrator, vcmi_kick and headroom benches hold no row, so `signoff run` does
+not run them.
 
-The pace of this machine changes from hour to hour by up to two times (doc/notes/ci-short-runs.md).
-The twelve ring-downs of this run are the very runs of the clean-clone CI at c9fb829 (2026-12-26),
-which gave the same figures to the last digit in 835.5 analysis minutes against 998.9 here, so that
-night ran about 1.2 times slower. The CI at c9fb829 took 114.7 minutes with 40-cycle trim and model
-ring-downs, a separate 11.5 us tone and 3.2 us loop-gain runs; on the landing machine it did not end
-within the stop. This run's trim and model ring-downs are 30 cycles, the trim bench reads its tone in
-the run that confirms the code, and the loop-gain decks clock 2.0 us before each held phase, which
-took the whole-filter transient of a CI from about 530 us to about 490 us and the trim chain from 28
-to 20 us (doc/notes/ci-short-runs.md). Earlier runs are recorded there: at e6c03e7 (89.4 minutes, with
-200-cycle trim and model ring-downs, 2026-12-25), at 04a66e9 (205.5 minutes), at f2d9196 (128.2
-minutes) and at a8773f3 (twenty-four runs at once, stopped at 95 minutes with no ring-down ended).
+The figures of this run equal those of the clean-clone CI at 7b39261 to the last digit, but for the
+mismatch samples, which rang 200 cycles there. That run took 125.5 minutes and did not end within the
+stop on the landing machine. Its mismatch samples were 194 of its 490 us of whole-filter transient,
+and its release bench ran its two rails one after the other after the ring-downs had ended. The
+samples now ring 40 cycles, and each rail of each corner is a run of its own, which took the
+whole-filter transient of a CI to about 360 us (doc/notes/ci-short-runs.md). Earlier runs are recorded
+there: at e6c03e7 (89.4 minutes, with 200-cycle trim and model ring-downs, 2026-12-25), at 04a66e9
+(205.5 minutes), at f2d9196 (128.2 minutes), at a8773f3 (twenty-four runs at once, stopped at 95
+minutes with no ring-down ended), at c9fb829 (114.7 minutes) and at 7b39261 (125.5 minutes).
 `make signoff` keeps sixteen.
 
-The ringdown bench's twelve 200-cycle runs (290 us) are now about 60 % of the work. Alone on the 8
-cores they would take about 52 minutes at the pace of the run at c9fb829 and 62 minutes at this run's
-(a calculation from the analysis minutes above, with two runs a core). Where a ring-down spends its
-time is in doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and with
-ideal phases in place of the clock generator a slice of it takes about 36 % less time. A faster
-whole-filter transient is the path that remains to the budget.
+The pace of this machine changes from hour to hour by up to two times. On the morning of this run a
+one-thread 2 us slice of the tt ring-down took 136 s of analysis alone on the idle machine, and in
+the run each corner ring-down had had 39 minutes of CPU after 82 minutes and reached 18 us, so the
+8 cores gave about four times the work of one run alone. The four corner ring-downs (97 us) are now
+the longest runs, and where a ring-down spends its time is in doc/notes/ci-ringdown-time.md: about
+70 % of it evaluates the kit's transistors, and with ideal phases in place of the clock generator a
+slice of it takes about 36 % less time. A faster whole-filter transient is the path that remains to
+the budget.
