@@ -1,10 +1,11 @@
 # -----------------------------------------------------------------------------
 # release.py : distance from balance after release
 # -----------------------------------------------------------------------------
-"""Figures of the release bench, one run of benches/release.sp for each rail.
+"""Figures of the release bench, one run of benches/release.sp for one rail.
 
 `python3 -m tresq.release` is a command bench: d_cosim does not survive an
-ngspice reset, so each rail is its own deck, run one after the other.
+ngspice reset, so each rail is its own deck. The rows' rail condition gives
+each rail of a corner its own run.
 
 After release the filter rings down on its own poles toward its balance, so
 the balance is fitted as the offset of one damped sinusoid over the whole
