@@ -166,21 +166,21 @@ specification phase. The integrator, vcmi_kick and headroom benches hold no row,
 not run them.
 
 The figures of this run equal those of the clean-clone CI at 7b39261 to the last digit, but for the
-mismatch samples, which rang 200 cycles there. That run took 125.5 minutes and did not end within the
-stop on the landing machine. Its mismatch samples were 194 of its 490 us of whole-filter transient,
-and its release bench ran its two rails one after the other after the ring-downs had ended. The
-samples now ring 40 cycles, and each rail of each corner is a run of its own, which took the
-whole-filter transient of a CI to about 360 us (doc/notes/ci-short-runs.md). Earlier runs are recorded
-there: at e6c03e7 (89.4 minutes, with 200-cycle trim and model ring-downs, 2026-12-25), at 04a66e9
-(205.5 minutes), at f2d9196 (128.2 minutes), at a8773f3 (twenty-four runs at once, stopped at 95
-minutes with no ring-down ended), at c9fb829 (114.7 minutes) and at 7b39261 (125.5 minutes).
-`make signoff` keeps sixteen.
+mismatch samples, which rang 200 cycles there. That run took 125.5 minutes, and on the landing machine
+the CI of the same try's last commit (87597f2) did not end within the stop. Its mismatch samples were
+194 of its 490 us of whole-filter transient, and its release bench ran its two rails one after the
+other after the ring-downs had ended. The samples now ring 40 cycles, and each rail of each corner is
+a run of its own, which took the whole-filter transient of a CI to about 360 us
+(doc/notes/ci-short-runs.md). Earlier runs are recorded there: at e6c03e7 (89.4 minutes, with
+200-cycle trim and model ring-downs, 2026-12-25), at 04a66e9 (205.5 minutes), at f2d9196 (128.2
+minutes), at a8773f3 (twenty-four runs at once, stopped at 95 minutes with no ring-down ended), at
+c9fb829 (114.7 minutes) and at 7b39261 (125.5 minutes). `make signoff` keeps sixteen.
 
 The pace of this machine changes from hour to hour by up to two times. On the morning of this run a
-one-thread 2 us slice of the tt ring-down took 136 s of analysis alone on the idle machine, and in
-the run each corner ring-down had had 39 minutes of CPU after 82 minutes and reached 18 us, so the
-8 cores gave about four times the work of one run alone. The four corner ring-downs (97 us) are now
-the longest runs, and where a ring-down spends its time is in doc/notes/ci-ringdown-time.md: about
-70 % of it evaluates the kit's transistors, and with ideal phases in place of the clock generator a
-slice of it takes about 36 % less time. A faster whole-filter transient is the path that remains to
-the budget.
+one-thread 2 us slice of the tt ring-down (schematic) took 136 s of analysis alone on the idle
+machine, and in the run each corner ring-down had had 39 minutes of CPU after 82 minutes and reached
+18 to 21 us, so the 8 cores gave about four times the work of one run alone. The four corner
+ring-downs (97 us) are now the longest runs, and where a ring-down spends its time is in
+doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and with ideal phases
+in place of the clock generator a slice of it takes about 36 % less time. A faster whole-filter
+transient is the path that remains to the budget.

@@ -99,18 +99,18 @@ trim within 0.017 and peak gain within 0.03 dB of it. At the pace of the run at 
 taken about 105 minutes (125.5 over 1.2, an estimate). The model and release benches still start only
 as the ring-downs end, and the faults take 13 minutes after them with four runs on the eight cores.
 
-**Fourth cut.** The CI at 7b39261 did not end within the stop on the landing machine either. Of its
-490 us of whole-filter transient, the ringdown bench's eight mismatch samples took 194 us. The
-specification ties the 200-cycle ring-down to fp at every corner and asks CI for a short fixed-seed
-mismatch run where matching matters, and the fp_mismatch row judges fp alone. The samples now ring
-40 cycles (8.2 us), and the corners keep 200. Over the first 40 samples of the 200-cycle records of
-the CI at f2d9196, fp lay within 0.08 % of the fit of all 200 on every corner and sample (second cut
-above). ringdown.sp takes its length from the mismatch switch in signoff's header of the run
-(MC_MM_SWITCH) and prints it as ring_samples, and the post refuses a run whose printed length does
-not match the switch. At tt (`signoff sim signoff/tresq.toml ringdown --corner tt`, schematic,
-2026-12-27, ten runs on the 8 cores) seven of the samples rang at 498.07 to 498.88 kHz in 852 to 944 s
-of analysis each, and the eighth was stopped. The whole-filter transient of a CI went from about
-490 us to about 360 us.
+**Fourth cut.** On the landing machine the CI of the same try's last commit after 7b39261 (87597f2)
+did not end within the stop either. Of the 490 us of whole-filter transient of the CI at 7b39261, the
+ringdown bench's eight mismatch samples took 194 us. The specification ties the 200-cycle ring-down to
+fp at every corner and asks CI for a short fixed-seed mismatch run where matching matters, and the
+fp_mismatch row judges fp alone. The samples now ring 40 cycles (8.2 us), and the corners keep 200.
+Over the first 40 samples of the 200-cycle records of the CI at f2d9196, fp lay within 0.08 % of the
+fit of all 200 on every corner and sample (second cut above). ringdown.sp takes its length from the
+mismatch switch in signoff's header of the run (MC_MM_SWITCH) and prints it as ring_samples, and the
+post refuses a run whose printed length does not match the switch. At tt (`signoff sim
+signoff/tresq.toml ringdown --corner tt`, schematic, 2026-12-27, ten runs on the 8 cores) seven of the
+samples rang at 498.07 to 498.88 kHz in 852 to 944 s of analysis each, and the eighth was stopped. The
+whole-filter transient of a CI went from about 490 us to about 360 us.
 
 The release bench ran its two rails one after the other at each corner, and its rows come after the
 specification's, so in the CI at 7b39261 its chains started at 81 to 84 minutes and ended the
@@ -123,9 +123,9 @@ CI at 7b39261 to the last digit, but for the mismatch samples, which rang at 498
 40 cycles against 497.93 to 499.28 kHz over 200. The samples ended at 38 to 39 minutes, so the model
 and release runs started beside the corner ring-downs, and the corner ring-downs, the longest runs,
 ended the specification phase at 87 to 92 minutes. That morning was a slow one: a one-thread 2 us
-slice of the tt ring-down took 136 s of analysis alone on the idle machine, and in the run each
-corner ring-down had had 39 minutes of CPU after 82 minutes and reached 18 to 21 us, so the 8 cores
-gave about four times the work of one run alone.
+slice of the tt ring-down (schematic) took 136 s of analysis alone on the idle machine, and in the run
+each corner ring-down had had 39 minutes of CPU after 82 minutes and reached 18 to 21 us, so the 8
+cores gave about four times the work of one run alone.
 
 **Runs at once.** The first 2 us of the tt ring-down (schematic, at 3da0797) were run as identical
 copies side by side on the 8 cores, with ngspice's own analysis time of each copy:
