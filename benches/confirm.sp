@@ -39,12 +39,20 @@ Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
 Xload vdd 0 vout vcm next_stage
 Ctbus   tbus    0       10p
 
-* ngspice's own truncation-error tolerance with XSPICE devices: at 7 the
-* ring-down at ff_hot was off by 2 % in fp and 6 % in Q
+* ---- truncation-error tolerance ---------------------------------------------------
+* As in ringdown.sp: the reset at 7, and from one period before release on,
+* the ring and the tone included, at 1.
+.param tight_at={test_at + (2 + 32 - 1) * 100n}
+.csparam tight_at={tight_at}
 .options xtrtol=1
 .control
+stop when time > $&tight_at
 save v(tbus) v(xdut.v1) v(vout) v(vin) v(inject) v(rst_int) v(in_en)
+option xtrtol=7
 tran 5n 12.7u
+delete 1
+option xtrtol=1
+resume
 meas tran t_reset when v(rst_int)=0.9 rise=1
 meas tran t_release when v(rst_int)=0.9 fall=1
 meas tran t_inject_rise when v(inject)=0.9 rise=1

@@ -10,11 +10,12 @@ TRESQ step ring-down of the whole filter
 .param code=16 select=1 test_at=300n samples=200
 
 * ---- record length ------------------------------------------------------------
-* The mismatch samples are the CI check's short mismatch run and ring 40
-* cycles, which gave fp within 0.08 % of the 200-cycle fit on every sample of
-* the CI at f2d9196. The stop counts TEST, synchroniser, reset, settle,
-* inject, ring and margin periods.
-.param ring_samples={MC_MM_SWITCH > 0.5 ? 40 : samples}
+* The mismatch samples are the CI check's short mismatch run and ring 30
+* cycles: on the samples of the CI at f2d9196, 40 cycles gave fp within
+* 0.08 % of the 200-cycle fit, and on those of a tt run of 2026-12-27, 30
+* gave fp within 0.03 % of 40. The stop counts TEST, synchroniser, reset,
+* settle, inject, ring and margin periods.
+.param ring_samples={MC_MM_SWITCH > 0.5 ? 30 : samples}
 .param ring_stop={test_at + (2 + 32 + 2 + 1 + ring_samples + 2) * 100n}
 .csparam ring_samples={ring_samples}
 .csparam ring_stop={ring_stop}
@@ -46,12 +47,25 @@ Xseq vdd 0 p1 rst_n test sel in_en inject rst_int bus_en bus_sel ring sequencer
 Xload vdd 0 vout vcm next_stage
 Ctbus   tbus    0       10p
 
+* ---- truncation-error tolerance ---------------------------------------------------
 * ngspice's own truncation-error tolerance with XSPICE devices: at 7 the
-* ring-down at ff_hot was off by 2 % in fp and 6 % in Q
+* ring-down at ff_hot was off by 2 % in fp and 6 % in Q. The reset only
+* brings the filter to its balance, and the fit reads the ring that follows
+* inject, so the run takes the reset at 7 and pauses one period before
+* release, where ngspice reads xtrtol again as it resumes: release, settling,
+* inject and ring run at 1. The pause is the first entry of the list that
+* stop and save fill, so delete 1 removes it and keeps the saves.
+.param tight_at={test_at + (2 + 32 - 1) * 100n}
+.csparam tight_at={tight_at}
 .options xtrtol=1
 .control
+stop when time > $&tight_at
 save v(tbus) v(xdut.v1) v(vout) v(inject) v(ring) v(rst_int) i(vdd)
+option xtrtol=7
 tran 5n $&ring_stop
+delete 1
+option xtrtol=1
+resume
 meas tran t_reset when v(rst_int)=0.9 rise=1
 meas tran t_release when v(rst_int)=0.9 fall=1
 meas tran t_inject_rise when v(inject)=0.9 rise=1

@@ -262,7 +262,9 @@ each. Figures are from the schematic unless marked.
      - every filter figure wrong
      - The ringdown, tone and release decks set xtrtol to 1, ngspice's own value with XSPICE
        devices. A slice agrees with reltol 1e-4 within 0.2 % in fp (doc/notes on the truncation
-       error of the ring-down). A ring-down now takes about 900 s of analysis at tt.
+       error of the ring-down). A ring-down now takes about 900 s of analysis at tt. The ringdown
+       and confirm decks take only the reset before release at 7, which no fit reads, and go back
+       to 1 one period before release; their posts refuse a run that did not.
      - ringdown, trim, release
    * - R25
      - The sequencer's input bridge gave x while p1 crossed its band, and Icarus counted 0 to x and

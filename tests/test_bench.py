@@ -105,6 +105,69 @@ def test_sequence_without_its_measures_fails():
         bench.check_sequence(text.replace("inject_ns = 100.1", "inject_ns = failed"))
 
 
+# ---- truncation-error tolerance of a run ----------------------------------------------------
+
+def tolerance_log(paused_at="3.6e-06", t_release=3.70656e-6, loose=True, tight=True, loose_again=False):
+    lines = ["Override trtol to 7 for xspice 'A' devices"] if loose else []
+    lines += [f"1 : condition met: stop  when time > {paused_at}", "doAnalyses: Too many iterations without convergence",
+              "tran simulation interrupted"]
+    lines += ["Override trtol to 1 for xspice 'A' devices"] if tight else []
+    lines += ["Override trtol to 7 for xspice 'A' devices"] if loose_again else []
+    lines += [f"t_release           =  {t_release:.6e}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_reset_at_seven_and_ring_at_one_passes():
+    bench.check_tolerance(tolerance_log())
+    bench.check_tolerance(tolerance_log(paused_at="3.65e-06"))
+
+
+def test_run_that_did_not_go_back_to_one_fails():
+    with pytest.raises(bench.BenchError, match="did not resume at trtol 1"):
+        bench.check_tolerance(tolerance_log(tight=False))
+    with pytest.raises(bench.BenchError, match="did not resume at trtol 1"):
+        bench.check_tolerance(tolerance_log(loose_again=True))
+
+
+def test_run_without_its_pause_or_loose_reset_fails():
+    text = tolerance_log()
+    with pytest.raises(bench.BenchError, match="did not take its reset at trtol 7 and pause"):
+        bench.check_tolerance("\n".join(line for line in text.splitlines() if "condition met" not in line))
+    with pytest.raises(bench.BenchError, match="did not take its reset at trtol 7 and pause"):
+        bench.check_tolerance(tolerance_log(loose=False))
+    with pytest.raises(bench.BenchError, match="did not take its reset at trtol 7 and pause"):
+        bench.check_tolerance("")
+
+
+def test_pause_at_or_after_release_fails():
+    # half a period before release is the latest pause that passes
+    bench.check_tolerance(tolerance_log(paused_at="3.65e-06", t_release=3.70e-6))
+    for paused_at in ("3.66e-06", "3.7e-06", "4.0e-06"):
+        with pytest.raises(bench.BenchError, match="not before release"):
+            bench.check_tolerance(tolerance_log(paused_at=paused_at, t_release=3.70e-6))
+
+
+def test_garbled_pause_or_missing_release_fails():
+    with pytest.raises(bench.BenchError, match="not a time"):
+        bench.check_tolerance(tolerance_log(paused_at="3.6e-0x"))
+    text = "\n".join(line for line in tolerance_log().splitlines() if not line.startswith("t_release"))
+    with pytest.raises(bench.BenchError, match="the run printed no t_release"):
+        bench.check_tolerance(text)
+
+
+def test_decks_pause_one_period_before_release():
+    counts = f"(2 + 32 - 1) * {bench.PERIOD * 1e9:.0f}n"
+    assert bench.SYNC_CYCLES + bench.RESET_CYCLES - 1 == 33
+    for name in ("ringdown.sp", "confirm.sp"):
+        deck = open(os.path.join(bench.ROOT, "benches", name)).read()
+        assert f".param tight_at={{test_at + {counts}}}\n" in deck
+        control = deck[deck.index(".control"):]
+        # the pause is entry 1, then the loose reset, the run, and the ring at 1
+        assert control.index("stop when time > $&tight_at") < control.index("save ")
+        order = ["option xtrtol=7", "\ntran 5n ", "delete 1", "option xtrtol=1", "resume"]
+        assert [control.index(step) for step in order] == sorted(control.index(step) for step in order)
+
+
 # ---- log values and records ---------------------------------------------------------------
 
 def test_log_value_reads_and_refuses():
@@ -216,8 +279,8 @@ def test_ringdown_stop_counts_the_sequence():
     assert bench.ringdown_stop(200) == pytest.approx(24.2e-6, abs=1e-12)
     assert bench.ringdown_stop(150) == pytest.approx(19.2e-6, abs=1e-12)
     assert bench.ringdown_stop(bench.TRIM_SAMPLES) == pytest.approx(7.2e-6, abs=1e-12)
-    assert bench.ringdown_stop(bench.MISMATCH_SAMPLES) == pytest.approx(8.2e-6, abs=1e-12)
-    assert (bench.RING_SAMPLES, bench.MISMATCH_SAMPLES, bench.TRIM_SAMPLES) == (200, 40, 30)
+    assert bench.ringdown_stop(bench.MISMATCH_SAMPLES) == pytest.approx(7.2e-6, abs=1e-12)
+    assert (bench.RING_SAMPLES, bench.MISMATCH_SAMPLES, bench.TRIM_SAMPLES) == (200, 30, 30)
 
 
 def test_late_test_edge_still_gives_200_samples():
@@ -246,7 +309,7 @@ def test_sequence_timing_matches_the_deck_and_the_rtl():
     assert "test_sync <= {test_sync[0], test}" in rtl
 
 
-@pytest.mark.parametrize("switch, printed, count", [("0", "200", 200), ("1", "40", 40)])
+@pytest.mark.parametrize("switch, printed, count", [("0", "200", 200), ("1", "30", 30)])
 def test_ringdown_post_fits_the_corner_or_sample_length(tmp_path, monkeypatch, capsys, switch, printed, count):
     (tmp_path / "run.sp").write_text(f"* run\n.param MC_MM_SWITCH={switch}\n.param MC_PR_SWITCH=0\n")
     (tmp_path / "run.log").write_text(f"idd_ma = 1.2\nring_samples = {printed}\n")
@@ -266,7 +329,7 @@ def test_ringdown_post_fits_the_corner_or_sample_length(tmp_path, monkeypatch, c
 
 @pytest.mark.parametrize("deck, log", [
     ("MC_MM_SWITCH=1", "ring_samples = 200"),   # a sample that rang the corners' length
-    ("MC_MM_SWITCH=0", "ring_samples = 40"),    # a corner that rang the samples' length
+    ("MC_MM_SWITCH=0", "ring_samples = 30"),    # a corner that rang the samples' length
     ("MC_MM_SWITCH=0", "idd_ma = 1.2"),         # no length printed
     ("MC_MM_SWITCH=0", "ring_samples = two"),
     ("MC_MM_SWITCH=on", "ring_samples = 200"),

@@ -52,6 +52,8 @@ def ringdown_folder(folder, extracted=False, log=True):
     if log:
         t_release = T_RESET + 32 * bench.PERIOD
         (folder / "run.log").write_text(
+            "Override trtol to 7 for xspice 'A' devices\n1 : condition met: stop  when time > 3.6e-06\n"
+            "Override trtol to 1 for xspice 'A' devices\n"
             f"t_reset = {T_RESET:.6e}\nt_release = {t_release:.6e}\n"
             f"t_inject_rise = {t_release + 2 * bench.PERIOD:.6e}\ninject_ns = 100.0\n"
             f"t_inject_fall = {T_FALL:.6e}\n")

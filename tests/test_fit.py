@@ -99,7 +99,7 @@ def test_fit_needs_the_whole_ringdown():
 
 
 # trim and model ring-downs, and the mismatch samples' short run
-@pytest.mark.parametrize("count", [fit.SHORT_SAMPLES, bench.MISMATCH_SAMPLES])
+@pytest.mark.parametrize("count", sorted({fit.SHORT_SAMPLES, bench.MISMATCH_SAMPLES}))
 @pytest.mark.parametrize("fp, q", [(497e3, 4.6), (503e3, 5.4)])
 def test_short_ringdowns(fp, q, count):
     record = ringdown(fp, q, count=count)

@@ -29,7 +29,10 @@ PERIOD = 1 / FS
 # noise near fp to the fit and nothing else.
 SAMPLE_PHASE = {"v1": 95e-9, "v2": 45e-9}
 RING_SAMPLES = 200               # the fp ring-down
-MISMATCH_SAMPLES = 40            # the short mismatch run (ringdown.sp)
+# The short mismatch run (ringdown.sp): on the eight samples of a tt run with
+# the reset at trtol 7 (2026-12-27), the first 30 samples gave fp within
+# 0.03 % of the fit of 40 (note on the short CI runs).
+MISMATCH_SAMPLES = 30
 # The trim and model ring-downs give Q and a model comparison, not the fp row.
 # On the 200-cycle ring-downs of the clean-clone CI at c9fb829 the first 30
 # samples gave fp within 0.11 % and Q within 0.21 % at vout and 0.81 % at V1
@@ -60,6 +63,11 @@ SETTLE_CYCLES = 2
 INJECT_CYCLES = 1
 STOP_MARGIN_CYCLES = 2
 SEQUENCE_TOLERANCE = 0.05        # periods
+# ringdown.sp and confirm.sp take the reset at ngspice's truncation-error
+# tolerance of 7 and pause one period before release to set it back to 1
+LOOSE_TRTOL = "Override trtol to 7 for xspice"
+TIGHT_TRTOL = "Override trtol to 1 for xspice"
+PAUSE = re.compile(r"condition met: stop\s+when time > (\S+)")
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -165,9 +173,33 @@ def check_sequence(log_text):
             raise BenchError(f"{name} lasted {periods:.2f} periods, not the sequencer's {cycles}")
 
 
+def check_tolerance(log_text):
+    """Reset at trtol 7, then a pause before release and trtol 1 from there on.
+
+    The fit reads the ring after inject, so a run that did not go back to 1
+    before release, or went back to 7 after it, is refused.
+    """
+    pause = PAUSE.search(log_text)
+    loose = log_text.find(LOOSE_TRTOL)
+    if pause is None or not 0 <= loose < pause.start():
+        raise BenchError("the run did not take its reset at trtol 7 and pause")
+    after = log_text[pause.end():]
+    if TIGHT_TRTOL not in after or LOOSE_TRTOL in after:
+        raise BenchError("the run did not resume at trtol 1 after its pause")
+    try:
+        paused_at = float(pause.group(1))
+    except ValueError:
+        raise BenchError(f"the run paused at {pause.group(1)!r}, not a time") from None
+    t_release = log_value(log_text, "t_release")
+    if not paused_at <= t_release - PERIOD / 2:
+        raise BenchError(f"the run paused at {paused_at * 1e6:.3f} us, not before release "
+                         f"at {t_release * 1e6:.3f} us")
+
+
 def analyse_ringdown(folder, log_text, selected, read_at="tbus", count=RING_SAMPLES):
     """Fit of one ring-down run of `count` samples; `selected` names the output on the bus."""
     check_sequence(log_text)
+    check_tolerance(log_text)
     t_fall = log_value(log_text, "t_inject_fall")
     time, values = read_columns(os.path.join(folder, "ringdown.txt"), ["tbus", "v1", "v2"])
     instants = ring_instants(t_fall, count, SAMPLE_PHASE[selected])

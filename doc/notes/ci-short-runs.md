@@ -127,6 +127,25 @@ slice of the tt ring-down (schematic) took 136 s of analysis alone on the idle m
 each corner ring-down had had 39 minutes of CPU after 82 minutes and reached 18 to 21 us, so the 8
 cores gave about four times the work of one run alone.
 
+**Fifth cut.** On the landing machine the CI at b49cab4 (101.5 minutes here) did not end within the
+stop either. Every run of ringdown.sp and confirm.sp spends 3.6 of its 7.2 to 24.2 us in TEST's
+synchroniser and the sequencer's 32-cycle reset, which only bring the filter to its balance; the fit
+reads the ring after inject. Those decks now take that part at ngspice's truncation-error tolerance
+of 7 and pause one period before release (`stop when time > tight_at`, 3.6 us), where they set
+xtrtol back to 1, which ngspice reads again as a run resumes; release, settling, inject, ring and tone
+run at 1 as before. The ring-down post refuses a run that did not take its reset at 7, did not pause
+half a period or more before release, or did not resume at 1. The release bench, whose figures are
+read through reset and right after release, keeps 1 throughout. On the 30-cycle code-16 ring-down of
+the trim bench (attempt 21 in the note on the ring-down's CPU time) a run took 25 to 31 % less time at
+tt, ff_hot and ss_hot, and fp moved by 0.031 % and Q by 0.12 % at most. With the decks as committed
+(`signoff sim signoff/tresq.toml trim --corner tt`, schematic, 2026-12-27) the trim bench chose code
+23 and gave Q 4.9425 and 0.2068 dB, against code 23, Q 4.9431 and 0.2056 dB in the CI at b49cab4. The
+eight mismatch samples of `signoff sim signoff/tresq.toml ringdown --corner tt` (40 cycles, the same
+day) rang at 498.15 to 498.82 kHz, each within 0.1 kHz of the same sample in the CI at b49cab4, with
+fit residuals of 0.03 to 0.07 % of the amplitude, and the first 30 samples of each gave fp within
+0.03 % of the fit of 40. The samples now ring 30 cycles (7.2 us). The tt corner of that run was
+stopped before its end to free the machine.
+
 **Runs at once.** The first 2 us of the tt ring-down (schematic, at 3da0797) were run as identical
 copies side by side on the 8 cores, with ngspice's own analysis time of each copy:
 
