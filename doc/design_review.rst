@@ -176,17 +176,18 @@ schematic unless marked.
        trim and model ring-downs are 30 cycles, the trim bench reads its tone in the run that confirms
        the code, the loop-gain decks clock 2.0 us before each held phase and the release fit takes 30
        cycles (doc/notes/ci-short-runs.md).
-       The eight mismatch samples ring 40 cycles and each release rail is a run of its own. The
-       clean-clone CI run at commit 92cc88f took 104.4 min on 8 cores, under the 120-min stop and
-       over the 45-min budget.
+       The eight mismatch samples ring 30 cycles, each release rail is a run of its own, and the
+       ring-down and confirming decks take the reset at a truncation-error tolerance of 7. The
+       clean-clone CI run at commit 600846d took 67.5 min on 8 cores on a fast afternoon, under the
+       120-min stop and over the 45-min budget.
      - README CI table
    * - R15
      - The fit accepted 150 samples.
      - costs the fit's guard
      - The fit refuses a record shorter than its bench's count: 200 samples for the fp ring-down at
-       the corners, 40 for the short mismatch run of the eight mismatch samples, and 30 for the trim
-       and model ring-downs, which judge no fp row.
-     - tests/test_fit.py (199 of 200, 39 of 40 and 29 of 30 samples fail)
+       the corners, and 30 for the short mismatch run of the eight mismatch samples and for the trim
+       and model ring-downs.
+     - tests/test_fit.py (199 of 200 and 29 of 30 samples fail)
    * - R16
      - The vcmi and output-return regulators had no stability or start-up check.
      - blocks a check of the specification

@@ -27,7 +27,7 @@ every unit its own instance).
 ## 2. Results
 
 The table gives each locked row and each row of the project's own configuration at every corner. The
-figures come from one run of `.ci/run` on a clean clone at commit 92cc88f (2026-12-27, 8 cores); its
+figures come from one run of `.ci/run` on a clean clone at commit 600846d (2026-12-27, 8 cores); its
 end is in section 5. Every figure of signoff/tresq.toml comes from the schematic with estimated wire
 loads (every array with the drawn units' plate fringe of 4.0 fF a unit), because that configuration
 does not take the Ki core's layout. The ki_pm figures come from the extracted Ki core
@@ -37,22 +37,27 @@ code, Q after trim and peak gain after trim are for a code chosen at each corner
 the schematic, from 30-cycle ring-downs and a tone read over 40 cycles in the run that confirms the
 code. With 200-cycle trim ring-downs (clean-clone CI at e6c03e7) the bench chose code 20 at ff_hot,
 with Q 4.980 and 0.274 dB, and the same codes elsewhere. The fp, q_untrimmed and supply rows come from
-the ringdown bench's 200-cycle ring-downs and equal those of the run at e6c03e7 to the last digit. The
-eight mismatch samples ring 40 cycles, the short mismatch run of the CI check (doc/notes/ci-short-runs.md);
-with 200 cycles (clean-clone CI at 7b39261) they rang at 497.93 to 499.28 kHz.
+the ringdown bench's 200-cycle ring-downs. The ring-down and confirming decks take TEST's synchroniser
+and the reset at ngspice's truncation-error tolerance of 7 and go back to 1 one period before release,
+for release, settling, inject, ring and tone (doc/notes/ci-short-runs.md, fifth cut). With the whole
+run at 1 (clean-clone CI at 92cc88f) fp was 498.56, 498.85, 503.03 and 499.88 kHz, within 0.02 % of
+the figures below, Q untrimmed 5.334, 5.269, 5.273 and 5.223, and Q after trim and peak gain 4.943,
+4.996, 4.985 and 4.938 and 0.206, 0.285, 0.187 and 0.181 dB with the same codes. The eight mismatch
+samples ring 30 cycles, the short mismatch run of the CI check; with 40 cycles (CI at 92cc88f) they
+rang at 498.07 to 498.88 kHz, and with 200 (clean-clone CI at 7b39261) at 497.93 to 499.28 kHz.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| function_typical, fp (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | met |
-| fp_mismatch (kHz), 8 samples at tt, 40 cycles | 495 to 505 | 498.07 to 498.88 | | | | met |
+| function_typical, fp (kHz) | 495 to 505 | 498.49 | 498.84 | 503.08 | 499.97 | met |
+| fp_mismatch (kHz), 8 samples at tt, 30 cycles | 495 to 505 | 498.22 to 498.68 | | | | met |
 | fp (kHz), Ki core extracted, code 16 | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | not met |
 | Q, Ki core extracted, code 16 | printed | 5.759 | 5.512 | 4.711 | 5.666 | printed |
-| q_untrimmed (stretch) | printed | 5.334 | 5.269 | 5.273 | 5.223 | printed |
+| q_untrimmed (stretch) | printed | 5.342 | 5.255 | 5.273 | 5.213 | printed |
 | supply_current (mA) | 5 or less | 4.453 | | | | met |
 | trim code chosen | | 23 | 21 | 21 | 21 | |
-| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.943 | 4.996 | 4.985 | 4.938 | met on the schematic |
-| fp at the chosen code (kHz) | | 499.07 | 499.58 | 503.57 | 500.21 | |
-| gain_trimmed (dB) | -0.5 to 0.5 | 0.206 | 0.285 | 0.187 | 0.181 | met on the schematic |
+| q_trimmed, q_trimmed_stretch | 4.75 to 5.25, 4.9 to 5.1 | 4.943 | 5.028 | 4.982 | 4.935 | met on the schematic |
+| fp at the chosen code (kHz) | | 499.13 | 499.61 | 503.55 | 500.01 | |
+| gain_trimmed (dB) | -0.5 to 0.5 | 0.207 | 0.310 | 0.183 | 0.171 | met on the schematic |
 | amp_gain (V/V) | 92 to 108 | 100.73 | 100.66 | 104.37 | 98.45 | met |
 | amp_gain_mismatch (V/V), 16 samples at tt | 92 to 108 | 98.00 to 104.39 | | | | met |
 | amp_pm (deg) | 55 or more | 62.01 | 64.02 | 62.05 | 60.74 | met |
@@ -71,7 +76,7 @@ with 200 cycles (clean-clone CI at 7b39261) they rang at 497.93 to 499.28 kHz.
 The Ki core is drawn in Magic by layout/ki_core.tcl (0.250 mm2, DRC clean, LVS match) and described in
 doc/ki_core_layout.md. Of the four planted faults of that run, three were caught: the amplifier load
 typed twice as wide (amp_gain), an inject of two periods (seq_failures) and a CB unit wired into the CC
-array (lvs). CE's V2-side switch on p1d moved the model bench's fp_error_pct to 2.59 % at tt, 2.68 % at
+array (lvs). CE's V2-side switch on p1d moved the model bench's fp_error_pct to 2.61 % at tt, 2.61 % at
 ss_hot and 3.02 % at ff_hot, and at ss_cold the faulty ring failed the fit's 1 % guard, but model_fp
 fails without it too, so signoff counts it as not caught (signoff/pending).
 
@@ -94,11 +99,11 @@ schematic, model figures from tresq.model) gave the following figures.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| model_fp (%) | 0.3 or less | 0.667 | 0.416 | 1.371 | 0.469 | open |
+| model_fp (%) | 0.3 or less | 0.658 | 0.418 | 1.352 | 0.445 | open |
 | model fp (kHz), Q | | 501.73, 4.753 | 501.13, 4.796 | 496.07, 5.575 | 501.70, 4.766 | |
 | thd_stretch (dBc), model | -50 or less | -51.63 | -50.25 | -51.02 | -52.20 | printed |
 
-The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 2.59 % at tt. The model,
+The planted fault that puts CE's V2-side switch on p1d moved fp_error_pct to 2.61 % at tt. The model,
 its known answers and the attempts on model_fp are in doc/model.md and doc/notes/model-fp-agreement.md.
 
 ## 3. Getting started
@@ -136,51 +141,54 @@ The project is laid out by view, as the following table shows.
 
 ## 5. CI time
 
-The clean-clone run of `.ci/run` at commit 92cc88f (2026-12-27, 8 cores, empty HOME) is the run of
-section 2. It started at 07:18 and took 104.4 minutes of wall time (6265 s from clone to verdict),
-under the 120-minute stop, and exited 0. Its Python tests passed (337), signoff/ki_core.toml ended in
+The clean-clone run of `.ci/run` at commit 600846d (2026-12-27, 8 cores, empty HOME) is the run of
+section 2. It started at 14:07 and took 67.5 minutes of wall time (4051 s from clone to verdict),
+under the 120-minute stop, and exited 0. Its Python tests passed (341), signoff/ki_core.toml ended in
 SIGNOFF PASS, and signoff/tresq.toml ended in SIGNOFF OPEN, whose only open items are model_fp and the
-planted model fault, both in signoff/pending. Its specification phase took 90.8 minutes (5449 s) and
-its planted faults 12.4 minutes (746 s), the model fault's four corners at once. The 45-minute
-budget and the 30-minute aim are not met (signoff/pending, row ci_time).
+planted model fault, both in signoff/pending. Its specification phase took 61.7 minutes (3702 s) and
+its planted faults 4.8 minutes (285 s), the model fault's four corners at once. The 45-minute budget
+and the 30-minute aim are not met (signoff/pending, row ci_time).
 
 The table gives the runs of each bench and their time, read from the "Total analysis time" in each
 run's own log, which counts wall time. signoff kept sixteen runs of the filter and one of the Ki core
-going on the 8 cores, so each figure is several times what the same run takes alone.
+going on the 8 cores, so each figure is several times what the same run takes alone. The ringdown and
+trim decks take their first 3.6 us, TEST's synchroniser and the reset, at ngspice's truncation-error
+tolerance of 7 and the rest at 1; the release decks run at 1 throughout.
 
 | bench | runs | analysis minutes each | analysis minutes in all |
 |---|---|---|---|
-| ringdown | 4 corners, 24.2 us each | 86.0 to 90.7 | 351.3 |
-| ringdown | 8 mismatch samples, 8.2 us each | 36.3 to 37.7 | 296.5 |
-| trim | 4 corners: a 30-cycle ring-down at code 16 (7.2 us), then one 12.7 us run at the chosen code (30-cycle ring-down, then the tone) | 78.4 to 83.9 | 321.8 |
-| release | 4 corners and 2 rails, one 7.2 us deck each | 14.8 to 27.9 | 177.8 |
-| model | 4 corners, 6 decks each with a 30-cycle ring-down | 29.7 to 33.4 | 124.2 |
-| amp_loop | 4 corners | 3.3 to 4.0 | 14.7 |
-| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 2.9 to 3.7 | 12.6 |
-| escape, regulators, startup | 4 corners each | under 0.5 | 2.6 |
+| ringdown | 4 corners, 24.2 us each | 58.4 to 61.5 | 237.9 |
+| ringdown | 8 mismatch samples, 7.2 us each | 23.4 to 24.3 | 191.3 |
+| trim | 4 corners: a 30-cycle ring-down at code 16 (7.2 us), then one 12.7 us run at the chosen code (30-cycle ring-down, then the tone) | 53.2 to 56.5 | 217.0 |
+| release | 4 corners and 2 rails, one 7.2 us deck each | 10.3 to 17.3 | 113.5 |
+| model | 4 corners, 6 decks each with a 30-cycle ring-down | 19.9 to 22.4 | 82.5 |
+| amp_loop | 4 corners | 2.9 to 3.3 | 12.4 |
+| ki_loop (signoff/ki_core.toml, beside it) | 4 corners | 1.6 to 3.3 | 9.7 |
+| escape, regulators, startup | 4 corners each | under 0.5 | 2.1 |
 | amp_dc, testbus, seq_bench, seq_flow | 4 corners each, amp_dc also 16 samples; 1 each | not printed by their decks | |
 
-The mismatch samples ended at 38 to 39 minutes, the model runs at 69 to 72, the trim chains at 80 to
-86, the release runs at 80 to 88 and the corner ring-downs at 87 to 92 minutes, which ended the
-specification phase. The integrator, vcmi_kick and headroom benches hold no row, so `signoff run` does
-not run them.
+The mismatch samples and the trim ring-downs at code 16 ended at 25 to 29 minutes, the model runs at
+46 to 48, the trim chains at 55 to 58, the release runs at 56 to 58 and the corner ring-downs at 60 to
+63 minutes, which ended the specification phase. The integrator, vcmi_kick and headroom benches hold
+no row, so `signoff run` does not run them.
 
-The figures of this run equal those of the clean-clone CI at 7b39261 to the last digit, but for the
-mismatch samples, which rang 200 cycles there. That run took 125.5 minutes, and on the landing machine
-the CI of the same try's last commit (87597f2) did not end within the stop. Its mismatch samples were
-194 of its 490 us of whole-filter transient, and its release bench ran its two rails one after the
-other after the ring-downs had ended. The samples now ring 40 cycles, and each rail of each corner is
-a run of its own, which took the whole-filter transient of a CI to about 360 us
-(doc/notes/ci-short-runs.md). Earlier runs are recorded there: at e6c03e7 (89.4 minutes, with
-200-cycle trim and model ring-downs, 2026-12-25), at 04a66e9 (205.5 minutes), at f2d9196 (128.2
-minutes), at a8773f3 (twenty-four runs at once, stopped at 95 minutes with no ring-down ended), at
-c9fb829 (114.7 minutes) and at 7b39261 (125.5 minutes). `make signoff` keeps sixteen.
+The clean-clone CI at 92cc88f took 104.4 minutes and that at b49cab4 101.5, both here, and on the
+landing machine the CI at b49cab4 did not end within the stop. This run differs from them in two
+ways (doc/notes/ci-short-runs.md, fifth cut): the reset of every ring-down and confirming run at a
+tolerance of 7, which on copies of a 30-cycle run side by side took 25 to 31 % less time, and 30-cycle
+mismatch samples in place of 40. Much of the rest of the gain is the pace of the machine that
+afternoon: a one-thread 2 us slice of the tt ring-down with the whole deck at 1 (the deck of the CI
+at b49cab4, schematic) took 79.3 s of analysis alone at 15:21, just after this run, against 136 s on
+the morning of the run at 92cc88f. At that morning's pace this run would take longer than 67.5
+minutes. Earlier runs
+are recorded in the same note: at e6c03e7 (89.4 minutes, with 200-cycle trim and model ring-downs,
+2026-12-25), at 04a66e9 (205.5 minutes), at f2d9196 (128.2 minutes), at a8773f3 (twenty-four runs at
+once, stopped at 95 minutes with no ring-down ended), at c9fb829 (114.7 minutes), at 7b39261 (125.5
+minutes), at 92cc88f (104.4 minutes) and at b49cab4 (101.5 minutes). `make signoff` keeps sixteen.
 
-The pace of this machine changes from hour to hour by up to two times. On the morning of this run a
-one-thread 2 us slice of the tt ring-down (schematic) took 136 s of analysis alone on the idle
-machine, and in the run each corner ring-down had had 39 minutes of CPU after 82 minutes and reached
-18 to 21 us, so the 8 cores gave about four times the work of one run alone. The four corner
-ring-downs (97 us) are now the longest runs, and where a ring-down spends its time is in
-doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and with ideal phases
-in place of the clock generator a slice of it takes about 36 % less time. A faster whole-filter
-transient is the path that remains to the budget.
+The pace of this machine changes from hour to hour by up to two times, as the slice above shows, so
+a CI time tells the pace of its hour as much as its work. The four corner ring-downs (97 us, 200
+cycles each) are the longest runs and ended the specification phase, and where a ring-down spends its
+time is in doc/notes/ci-ringdown-time.md: about 70 % of it evaluates the kit's transistors, and with
+ideal phases in place of the clock generator a slice of it takes about 36 % less time. A faster
+whole-filter transient is the path that remains to the budget.

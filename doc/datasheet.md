@@ -34,9 +34,14 @@ CI at 7b39261 (schematic) the trim bench then chose the same codes at tt, ss_col
 0.285, 0.187 and 0.181 dB at tt, ss_cold, ss_hot and ff_hot, and with the loop-gain decks now
 clocking 2.0 us before each held phase the least margins were 62.01, 64.02, 62.05 and 60.74 degrees
 (amp_pm) and 61.84, 63.48, 61.99 and 60.25 degrees (ki_pm, extracted) (README, Results). The eight
-mismatch samples now ring 40 cycles, the short mismatch run of the CI check, and the corners 200. In
+mismatch samples then rang 40 cycles, the short mismatch run of the CI check, and the corners 200. In
 the clean-clone CI at 92cc88f (schematic) the samples rang at 498.07 to 498.88 kHz, and every other
-figure equalled that of the CI at 7b39261.
+figure equalled that of the CI at 7b39261. The ring-down and confirming decks now take TEST's
+synchroniser and the reset at a truncation-error tolerance of 7 and the rest at 1, and the samples
+ring 30 cycles. In the clean-clone CI at 600846d (schematic) fp was 498.49, 498.84, 503.08 and 499.97
+kHz, the samples rang at 498.22 to 498.68 kHz, the trim bench chose the same codes with Q after trim
+4.943, 5.028, 4.982 and 4.935 and peak gain 0.207, 0.310, 0.183 and 0.171 dB, and the model bench gave
+0.658, 0.418, 1.352 and 0.445 % at tt, ss_cold, ss_hot and ff_hot (README, Results).
 
 ## 2. Pins
 
@@ -80,7 +85,7 @@ passives low).
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run, source |
 |---|---|---|---|---|---|---|
 | fp, untrimmed (kHz) | 495 to 505 | 498.56 | 498.85 | 503.03 | 499.88 | CI, schematic |
-| fp over 8 mismatch samples (kHz), 40-cycle ring-downs | 495 to 505 | 498.07 to 498.88 | | | | CI at 92cc88f, schematic (497.93 to 499.28 over 200 cycles in CI) |
+| fp over 8 mismatch samples (kHz), 30-cycle ring-downs | 495 to 505 | 498.22 to 498.68 | | | | CI at 600846d, schematic (497.93 to 499.28 over 200 cycles in CI) |
 | fp with the Ki core extracted, code 16 (kHz) | 495 to 505 | 494.10 | 494.80 | 508.35 | 494.25 | `make extracted` on the netlists of e6c03e7, extracted, not met |
 | Q with the Ki core extracted, code 16, printed | | 5.759 | 5.512 | 4.711 | 5.666 | `make extracted` on the netlists of e6c03e7, extracted |
 | Q untrimmed, printed | | 5.334 | 5.269 | 5.273 | 5.223 | CI, schematic |
@@ -226,6 +231,6 @@ The following items stand in signoff/pending with their reasons.
 |---|---|
 | fp and Q after trim with the Ki core extracted | fp 494.10 to 508.35 kHz over the corners (`make extracted` at e6c03e7, extracted), a spread of 2.9 %; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; Q at code 16 falls from 5.512 at ss_cold to 4.711 at ss_hot (5.759 at tt, 5.666 at ff_hot), so Q after trim fails at ss_hot for a code held from a trim at ss_cold, and at ss_cold for one held from ss_hot; signoff/tresq.toml still simulates the core's schematic |
 | model against transistors on fp | met at no corner; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
-| CI time | 104.4 min on 8 cores (clean-clone CI at 92cc88f, 2026-12-27), under the 120-min stop but over the 45-min budget and the 30-min aim; the four 200-cycle corner ring-downs are the longest runs, and the pace of this machine changes from hour to hour by up to two times (README, CI time) |
+| CI time | 67.5 min on 8 cores (clean-clone CI at 600846d, 2026-12-27, on a fast afternoon), under the 120-min stop but over the 45-min budget and the 30-min aim; the four 200-cycle corner ring-downs are the longest runs, and the pace of this machine changes from hour to hour by up to two times (README, CI time) |
 | planted model fault | not counted as caught while model_fp fails without it |
 | integrator rows | the integrator bench holds no row |

@@ -278,7 +278,9 @@ In the clean-clone CI at commit e6c03e7, where every array and the model's unit 
 of the drawn units (4.0 fF a unit), the bench gave 0.636, 0.457, 1.384 and 0.365 % at the four corners,
 with the model at 501.73 kHz and Q 4.753 and the transistors at 498.56 kHz and Q 5.334 at tt. With the
 30-cycle transistor ring-down that the bench now fits (clean-clone CI at 7b39261, schematic) it gave
-0.667, 0.416, 1.371 and 0.469 %, with the transistors at 498.41 kHz and Q 5.342 at tt.
+0.667, 0.416, 1.371 and 0.469 %, with the transistors at 498.41 kHz and Q 5.342 at tt. With that
+ring-down's reset taken at a truncation-error tolerance of 7 (clean-clone CI at 600846d, schematic) it
+gave 0.658, 0.418, 1.352 and 0.445 %, with the transistors at 498.45 kHz and Q 5.347 at tt.
 
 The THD of a 0.4 Vpp tone at fp is the stretch row thd_stretch (below -50 dBc) and comes from the
 model with the amplifier's DC curve from amp_curve, whose gain runs from about 55 at 0.3 V below vcm to

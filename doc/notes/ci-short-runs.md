@@ -146,6 +146,17 @@ fit residuals of 0.03 to 0.07 % of the amplitude, and the first 30 samples of ea
 0.03 % of the fit of 40. The samples now ring 30 cycles (7.2 us). The tt corner of that run was
 stopped before its end to free the machine.
 
+The clean-clone CI at 600846d (2026-12-27, from 14:07, schematic) took 67.5 minutes and exited 0, with
+a specification phase of 61.7 minutes and planted faults of 4.8. fp at the corners came within 0.02 %
+of the CI at 92cc88f (498.49, 498.84, 503.08 and 499.97 kHz), the samples rang at 498.22 to 498.68 kHz
+over 30 cycles, the trim bench chose the same codes with Q after trim within 0.032 and peak gain
+within 0.025 dB of that run, and every figure of a deck that runs at 1 throughout (release, loop
+gain, escape, regulators, start-up, test bus) equalled it. The mismatch samples ended at 25 minutes,
+the trim chains at 55 to 58, the release runs at 56 to 58 and the corner ring-downs at 60 to 63. That
+afternoon was a fast one: the one-thread 2 us slice of the tt ring-down with the whole deck at 1 (the
+deck of the CI at b49cab4) took 79.3 s of analysis alone at 15:21, against 136 s on the morning of the
+run at 92cc88f, so the 67.5 minutes owe much to the hour and would be longer at that morning's pace.
+
 **Runs at once.** The first 2 us of the tt ring-down (schematic, at 3da0797) were run as identical
 copies side by side on the 8 cores, with ngspice's own analysis time of each copy:
 
