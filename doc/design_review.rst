@@ -178,8 +178,8 @@ schematic unless marked.
        cycles (doc/notes/ci-short-runs.md).
        The eight mismatch samples ring 30 cycles, each release rail is a run of its own, and the
        ring-down and confirming decks take the reset at a truncation-error tolerance of 7. The
-       clean-clone CI run at commit 600846d took 67.5 min on 8 cores on a fast afternoon, under the
-       120-min stop and over the 45-min budget.
+       clean-clone CI runs at commits 600846d and e4e2063 (the same code) took 67.5 and 46.7 min on
+       8 cores on one afternoon, under the 120-min stop and over the 45-min budget.
      - README CI table
    * - R15
      - The fit accepted 150 samples.

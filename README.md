@@ -180,7 +180,11 @@ mismatch samples in place of 40. Much of the rest of the gain is the pace of the
 afternoon: a one-thread 2 us slice of the tt ring-down with the whole deck at 1 (the deck of the CI
 at b49cab4, schematic) took 79.3 s of analysis alone at 15:21, just after this run, against 136 s on
 the morning of the run at 92cc88f. At that morning's pace this run would take longer than 67.5
-minutes. Earlier runs
+minutes. A second clean-clone run, of commit e4e2063, which changes only documents and
+signoff/pending after 600846d, started at 15:27 and took 46.7 minutes (2801 s), exited 0 and gave
+every figure of the first to the last digit, with a specification phase of 40.7 minutes and planted
+faults of 5.2. The same slice took 78.3 s alone just after it, so the two runs ran at one
+single-thread pace while the eight cores together gave about 1.45 times as much work in the second. Earlier runs
 are recorded in the same note: at e6c03e7 (89.4 minutes, with 200-cycle trim and model ring-downs,
 2026-12-25), at 04a66e9 (205.5 minutes), at f2d9196 (128.2 minutes), at a8773f3 (twenty-four runs at
 once, stopped at 95 minutes with no ring-down ended), at c9fb829 (114.7 minutes), at 7b39261 (125.5

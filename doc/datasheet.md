@@ -231,6 +231,6 @@ The following items stand in signoff/pending with their reasons.
 |---|---|
 | fp and Q after trim with the Ki core extracted | fp 494.10 to 508.35 kHz over the corners (`make extracted` at e6c03e7, extracted), a spread of 2.9 %; a correction taken from the drawn core centred tt but left ss_hot at 512.99 kHz, because the drawn summing-side plates carry 0.8 to 1.4 pF to vss; Q at code 16 falls from 5.512 at ss_cold to 4.711 at ss_hot (5.759 at tt, 5.666 at ff_hot), so Q after trim fails at ss_hot for a code held from a trim at ss_cold, and at ss_cold for one held from ss_hot; signoff/tresq.toml still simulates the core's schematic |
 | model against transistors on fp | met at no corner; three attempts are recorded, and the Nagaraj integrator's extra phase error in the transistors is not in the model |
-| CI time | 67.5 min on 8 cores (clean-clone CI at 600846d, 2026-12-27, on a fast afternoon), under the 120-min stop but over the 45-min budget and the 30-min aim; the four 200-cycle corner ring-downs are the longest runs, and the pace of this machine changes from hour to hour by up to two times (README, CI time) |
+| CI time | 67.5 and 46.7 min on 8 cores (clean-clone CIs at 600846d and e4e2063, 2026-12-27, one afternoon), under the 120-min stop but over the 45-min budget and the 30-min aim; the four 200-cycle corner ring-downs are the longest runs, and the pace of this machine changes from hour to hour by up to two times (README, CI time) |
 | planted model fault | not counted as caught while model_fp fails without it |
 | integrator rows | the integrator bench holds no row |

@@ -156,6 +156,11 @@ the trim chains at 55 to 58, the release runs at 56 to 58 and the corner ring-do
 afternoon was a fast one: the one-thread 2 us slice of the tt ring-down with the whole deck at 1 (the
 deck of the CI at b49cab4) took 79.3 s of analysis alone at 15:21, against 136 s on the morning of the
 run at 92cc88f, so the 67.5 minutes owe much to the hour and would be longer at that morning's pace.
+A second clean-clone CI, of e4e2063 (documents and signoff/pending only after 600846d), started at
+15:27 and took 46.7 minutes with every figure the same: the samples ended at 14 minutes, the trim
+chains at 34 to 38, the corner ring-downs at 39 to 42, and the faults took 5.2. The slice took 78.3 s
+alone just after it, the same single-thread pace as after the first, while the eight cores together
+gave about 1.45 times as much work.
 
 **Runs at once.** The first 2 us of the tt ring-down (schematic, at 3da0797) were run as identical
 copies side by side on the 8 cores, with ngspice's own analysis time of each copy:
