@@ -30,7 +30,7 @@ with other runs beside it.
 | 18 | where the clock generator's time goes, on copies of the same slice never used in a bench (2026-12-26, schematic, at f2d9196, two or three copies at once, each compared within its batch): the generator left running unloaded beside the ideal phases of attempt 17; the same without its 16 output devices; with its long-channel delay inverters made 0.15 um long; and, in the filter as built, its four always-on transmission gates shorted, then also its start inverter pairs removed | 116 s against 57 s for the ideal phases alone, 97 s without the output devices, 112 s with short delay inverters; 108 s and 98 s against 103 s as built: the cost is spread over the generator's own transitions, a third of it in the output stages; fewer stages alone gain at most 5 % |
 | 19 | the MiM units of each array merged into one capacitor, run only to bound their share and never in a bench, on the first 0.8 us of the tt ring-down with one thread, alone (2026-12-27, schematic, netlists of c9fb829) | 81.2 s against 80.5 s: the 2,000 units cost nothing measurable |
 | 20 | the next stage's gating logic (46 of its 60 transistors) left out and its switches driven from bench sources at their own timing, same slice, run only to bound their share | 81.8 s against 80.5 s: no gain, so the next stage's cost lies in its switches and their edges |
-| 21 | the reset at a truncation-error tolerance of 7 and the rest at 1: the deck pauses one period before release (3.6 us) and resumes with xtrtol 1, which ngspice reads again as a run resumes; the 30-cycle code-16 ring-down of the trim bench, each variant beside the deck as built (2026-12-27, schematic, copies of the decks of the CI at b49cab4, two to five runs at once) | 466, 564 and 610 s against 619, 820 and 849 s at tt, ff_hot and ss_hot (25 to 31 % less), with 6,057 to 6,435 time points before the pause against 15,505 to 15,987 and the same within 1.5 % after it; fp within 0.031 % and Q within 0.12 % of the deck as built at tbus, V1 and V2: taken in ringdown.sp and confirm.sp (note on the short CI runs) |
+| 21 | the reset at a truncation-error tolerance of 7 and the rest at 1: the deck pauses one period before release (3.6 us) and resumes with xtrtol 1, which ngspice reads again as a run resumes; the 30-cycle code-16 ring-down of the trim bench, each variant beside the deck as built (2026-12-27, schematic, copies of the decks of the CI at b49cab4, two to five runs at once) | 466, 564 and 610 s against 619, 820 and 849 s at tt, ff_hot and ss_hot (25 to 31 % less), with 6,057 to 6,435 time points before the pause against 15,505 to 15,987 and the same within 1.5 % after it; fp within 0.031 % and Q within 0.12 % of the deck as built at tbus, V1 and V2: taken in ringdown.sp and confirm.sp (note on the short CI runs). Two trials of the same day failed first: with the pause left in the list, `resume` met it again at once and the run ended at 3.6 us (fix: `delete 1`, the pause being the list's first entry); and with reltol 5e-3 before the pause, `option reltol=2e-3` did not reach the running analysis, the ring window kept 8,659 time points against 13,690 and the fit failed its 1 % guard with 1.14 % at tt (fix: only xtrtol, which ngspice reads again on resume, is switched) |
 
 **Where the time goes.** ngspice's own account of a 2 us slice at tt (`rusage all`, schematic at commit 7cb61f4): 12,064
 time points, 3,182 of them rejected, 47,220 Newton iterations, and 3,381 equations, because the kit's
